@@ -1,0 +1,38 @@
+level_up delay into a trim DAC switch gate
+.include ../build/netlist/level_up.spice
+
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+
+* standard-cell-like drive
+vdrive drive 0 pulse(0 {vddd} 5n 100p 100p 10n 20n)
+rdrive drive a 1k
+
+xshift vdd vddd 0 a y level_up
+
+* trim DAC switch gate and wire
+cload y 0 3f
+
+.control
+set num_threads=1
+save v(a) v(y) v(vddd) v(vdd) i(vdd) i(vddd)
+tran 5p 25n
+let half_low = v(vddd)[0] / 2
+let half_high = v(vdd)[0] / 2
+meas tran rise_s trig v(a) val=$&half_low rise=1 targ v(y) val=$&half_high rise=1
+meas tran fall_s trig v(a) val=$&half_low fall=1 targ v(y) val=$&half_high fall=1
+meas tran high_a avg i(vdd) from=13n to=14.9n
+meas tran low_a avg i(vdd) from=23n to=24.9n
+meas tran high_vddd_a avg i(vddd) from=13n to=14.9n
+meas tran low_vddd_a avg i(vddd) from=23n to=24.9n
+meas tran y_high_v find v(y) at=14.9n
+meas tran y_low_v find v(y) at=24.9n
+let rise_ns = rise_s * 1e9
+let fall_ns = fall_s * 1e9
+let delay_ns = max(rise_ns, fall_ns)
+let idle_na = (abs(high_a) + abs(low_a) + abs(high_vddd_a) + abs(low_vddd_a)) * 1e9
+let y_high_drop_mv = (v(vdd)[0] - y_high_v) * 1e3
+let y_low_mv = abs(y_low_v) * 1e3
+print rise_ns fall_ns delay_ns idle_na y_high_drop_mv y_low_mv
+.endc
+.end

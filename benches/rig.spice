@@ -1,0 +1,46 @@
+* frame timing, supplies and loads around one cenmir, shared by the pixel benches
+
+.include ../spice/cenmir.spice
+.include photodiode.spice
+
+.param frame=50n treset=3n tstrobe=48n edge=0.2n vreset=1.1 ibias=10u
+
+* supplies through their wiring
+vvdd vdd_source 0 {vdd}
+rvdd vdd_source vdd 1
+vvddd vddd_source 0 {vddd}
+rvddd vddd_source vddd 1
+
+* bias current from the column, off the pixel supply
+vvref vref 0 {vdd}
+iibias vref ibias {ibias}
+cibias ibias 0 200f
+
+* reset level and frame clocks from the column drivers
+vvrst vrst_source 0 {vreset}
+rvrst vrst_source vrst 200
+vrst rst_source 0 pulse(0 {vdd} 0 {edge} {edge} {treset-edge} {frame})
+rrst rst_source rst 500
+vstrobe strobe_source 0 pulse(0 {vdd} {tstrobe} {edge} {edge} 1.5n {frame})
+rstrobe strobe_source strobe 500
+
+* pixel, photodiode and output loads
+xdut vdd vddd 0 ibias pd vrst rst strobe code0 code1 code2 code3 code4 done
++ out10 out50 out100 outr decision cenmir
+xphotodiode pd 0 photodiode
+cout10 out10 0 100f
+cout50 out50 0 100f
+cout100 out100 0 100f
+coutr outr 0 100f
+cdecision decision 0 3f
+
+* replica bias on its own supply, so the pixel's power can be told apart
+vvddb vddb 0 {vdd}
+vvrefb vrefb 0 {vdd}
+iibiasb vrefb ibiasb {ibias}
+xbiasb vddb 0 ibiasb vbnb vbncb vbpcb vcgb vbfb bias
+cvbnb vbnb 0 2f
+cvbncb vbncb 0 2f
+cvbpcb vbpcb 0 2f
+cvcgb vcgb 0 1f
+cvbfb vbfb 0 2f
