@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/trim_sar_cosim.so
 
-.PHONY: all netlists cosim sim mc blocks test unit signoff corner-check
+.PHONY: all netlists cosim sim corners mc blocks test unit signoff corner-check
 all: netlists cosim
 
 netlists: $(NETLISTS)
@@ -35,6 +35,9 @@ corner-check:
 
 sim: corner-check all
 	signoff sim $(CONFIG) frames --corner $(CORNER)
+
+corners: all
+	@for bench in frames gain swing lag; do signoff sim $(CONFIG) $$bench --corner tt,ss_cold,ff_hot || exit 1; done
 
 mc: all
 	signoff sim $(CONFIG) trim --corner tt --samples $(SEEDS)

@@ -3,7 +3,7 @@ cenmir frames: six frames at 20 Mfps, light on the second half of frames 2 and 4
 .include rig.spice
 .include code_mid.spice
 
-.param ilight=1.4u
+.param ilight=1.55u
 .csparam vsupply={vdd}
 .csparam vlogic={vddd}
 iph pd 0 pwl(0 0 75n 0 76n {ilight} 99n {ilight} 100n 0 175n 0 176n {ilight} 199n {ilight} 200n 0)

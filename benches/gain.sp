@@ -1,23 +1,23 @@
-cenmir gain: a known charge at mid-range against a dark frame
+cenmir gain: a known charge at mid-range against a dark frame, after a settling frame
 .include leaves.spice
 .include rig.spice
 .include code_mid.spice
 
-* 0.5 uA for 32 ns in frame 2: 16 fC, about 1e5 electrons
+* 0.5 uA for 32 ns in frame 3: 16 fC, about 1e5 electrons
 .param icharge=0.5u tcharge=32n
 .csparam electrons={icharge*tcharge/1.602177e-19}
-iph pd 0 pwl(0 0 60n 0 60.5n {icharge} {60n+tcharge} {icharge} {60.5n+tcharge} 0)
+iph pd 0 pwl(0 0 110n 0 110.5n {icharge} {110n+tcharge} {icharge} {110.5n+tcharge} 0)
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(xdut.xpixel.n10) v(out10) v(outr)
-tran 50p 100n 0 0.5n
-meas tran node_dark find v(xdut.xpixel.n10) at=48n
-meas tran node_light find v(xdut.xpixel.n10) at=98n
+tran 50p 150n 0 0.5n
+meas tran node_dark find v(xdut.xpixel.n10) at=98n
+meas tran node_light find v(xdut.xpixel.n10) at=148n
 let signal = v(out10) - v(outr)
-meas tran out_dark find signal at=48n
-meas tran out_light find signal at=98n
+meas tran out_dark find signal at=98n
+meas tran out_light find signal at=148n
 let cg10_uv = 1e6 * (node_light - node_dark) / electrons
 let cg10_out_uv = 1e6 * (out_light - out_dark) / electrons
 let cnode_ff = 1e15 * 1.602177e-19 / (1e-6 * cg10_uv)

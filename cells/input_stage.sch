@@ -35,7 +35,9 @@ C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=CW1 model=cparasitic C=1f spiceprefi
 C {lab_pin.sym} 600 -30 0 0 {name=l13 lab=PD}
 C {lab_pin.sym} 600 30 0 0 {name=l14 lab=VSS}
 T {photodiode strap, 10 um} 540 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CCG model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l15 lab=VCG}
-C {lab_pin.sym} 800 30 0 0 {name=l16 lab=VSS}
-T {1 pf holds vcg against the reset kick, over the devices} 740 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MCAP l=8u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 0 0 0 {name=l15 lab=VCG}
+C {lab_pin.sym} 820 -30 0 0 {name=l16 lab=VSS}
+C {lab_pin.sym} 820 30 0 0 {name=l17 lab=VSS}
+C {lab_pin.sym} 820 0 0 0 {name=l18 lab=VSS}
+T {3 pf gate cap holds vcg against the reset kick} 740 45 0 0 0.2 0.2 {}

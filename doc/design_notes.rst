@@ -1,0 +1,198 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and its fix. Figures are from
+``signoff sim`` runs on the schematic at the corner named, unless an entry says otherwise.
+
+Operating point
+---------------
+
+IBIAS was chosen from pixel runs of the ``lag``, ``noise`` and ``swing`` benches at tt with IBIAS set to 8,
+10 and 12 uA (``signoff sim signoff/cenmir.toml BENCH --corner tt --at ibias=8e-6,10e-6,12e-6``, schematic).
+The trim DAC tracks IBIAS, so the LSB moved with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - IBIAS (uA)
+     - Lag (%)
+     - Noise estimate (e- rms)
+     - Linear swing (V)
+   * - 8
+     - 0.43
+     - 1494
+     - 1.34
+   * - 10
+     - 0.13
+     - 1593
+     - 1.26
+   * - 12
+     - 0.02
+     - 1680
+     - 1.17
+
+Lag at ss_cold is 0.56 % at 10 uA and grows fast below it, while the noise falls only as the square root of
+the current, so IBIAS stays at 10 uA. The noise row is not met at this point (see below).
+
+The front-end block runs gave the mirror's side of the same sweep (``mirror`` and ``input`` benches at tt).
+The noise conductance of M9, M10a, M2 and M6a is taken from the model's drain noise, with the rppd
+degeneration counted by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - IBIAS (uA)
+     - Gate-node pole (ns)
+     - PD pole (ns)
+     - gm of M9 (uS)
+     - Noise conductance (uS)
+   * - 8
+     - 1.02
+     - 0.79
+     - 50.6
+     - 200
+   * - 10
+     - 0.96
+     - 0.67
+     - 56.2
+     - 227
+   * - 12
+     - 0.93
+     - 0.59
+     - 60.2
+     - 252
+
+Mirror and input stage
+----------------------
+
+Noise conductance above budget
+   The hv PSP model gives a drain noise of about 4kT·gm (an effective gamma near 1), and each degenerated
+   NMOS sink adds about 26 uS against 20 uS, so the four devices give 227 uS against the 150 uS that the
+   budget assumed with a factor of 2/3. The ``noise`` bench estimates 1593 e- rms at tt against 1500.
+   Its spectrum at the held node is white at 1.66 pA/rtHz from 1 to 30 MHz (166 uS of noise
+   conductance), flicker adds about 340 e- below 1 MHz. Open, with one attempt so far:
+
+   #. M9, M10a at 4.2u/1.2u and the quarter devices to match (gm/Id about 4.3, same area): 1454 e- at tt,
+      but lag rose to 1.09 % at tt and 1.18 % at ss_cold, and with ideal capacitors on every bias line it
+      still read 0.8 %, so the slower gate node itself sets it. Not kept.
+
+PMOS pair mismatch above budget
+   The kit's W and L spread and mobility factor add to its 4.5 mV·um threshold mismatch, so M9 and M10a at
+   5.6u/0.9u (two fingers) give 2.4 % sigma over 10 samples against 1.65 %. 1.6 times the area would meet it
+   and push the gate node to about 68 fF. Open, traded against the gate-node pole.
+
+NMOS pair mismatch above budget
+   The NMOS current unit (2u/4u with 19 kOhm of rppd) gives 0.99 % for M2 against M6a against 0.7 %. Open.
+
+Gate node at 59.5 fF instead of 45 fF
+   MCG's gate-drain capacitance couples GP onto VCG, which the bench fed through 10 kOhm. With VCG held
+   by a large capacitor the node reads 45.4 fF and its pole 0.73 ns at tt. Fixed in the pixel by the VCG
+   capacitor below.
+
+PD pole at 0.75 ns at ff_hot against 0.7 ns
+   MCG reaches 225 uS of gm and gmb against the 324 uS of I/UT, and a wider device adds its own gate
+   capacitance. Open; lag at ff_hot is 0.01 %, so the pole budget does not bind there.
+
+M2 in triode
+   With VBNC at 1.6 V, S2 sat at 0.61 V because M3's Vgs with body effect is about 0.95 V. VBNC was
+   raised to 1.78 V, which puts S2 near 0.9 V.
+
+Branches, trim DAC and followers
+--------------------------------
+
+Reset error after a 2.2 V fall
+   The bench's copy of M10a recovered from triode and kicked its own gate node. Buffering that gate in
+   the bench gives 0.04 to 0.16 mV. In the pixel the same recovery kicks GP and is part of the lag.
+
+Node capacitance of 22.4 fF at ss_cold
+   M8, M5, the follower's gate and the wire estimate added to the cap. M5 was cut to 2u (two fingers),
+   M8 to 6u and the follower to 2.5u, giving 20.7 fF at ss_cold from the ``branch`` bench.
+
+Release pedestal of about -70 mV on the 50 and 100 fF branches
+   The reset switches had been scaled with the capacitors. They are now sized for a time constant under
+   0.2 ns (1u and 1.5u), and the pedestal is about -30 mV.
+
+DAC cells could not copy VBN directly
+   Matching the current unit's 0.19 V degeneration drop at 40 nA would need 4.75 MOhm of rppd a cell. A
+   copy of IBIAS/10 made of ten units in series feeds a local 25-unit mirror through a 1:1 PMOS mirror.
+
+Switching a bit off dumped charge onto the DAC gate node
+   That node is about 5 pF and recovers over microseconds. Each bit now steers its current either to S or
+   to VDD, so every sink stays saturated.
+
+Bias, shifters and comparator
+-----------------------------
+
+VBNC sagged at ff_hot
+   A two-diode stack gave 1.47 V and left S2 below the unit sink's saturation voltage. A narrower bottom
+   diode and a cascode replica put S2 at 0.77 to 0.88 V over the corners.
+
+M9 out of headroom
+   VBPC at VDD - 1.25 V left M9 0.23 V of Vsd against 0.30 V of saturation voltage, because M7 needs about
+   1.03 V of Vsg. The PMOS diode of the bias cell went to 1u/4u, and VBPC sits 1.5 V below VDD.
+
+Comparator slow at ss_cold
+   The first cut decided in 1.16 ns. A wider skew-inverter NMOS, a wider NAND NMOS and a 10u/0.5u input
+   pair give 0.98 ns. Larger NAND pull-ups made it slower.
+
+Comparator offset over mismatch
+   At 0.3 V common mode the PMOS pair runs with about 1.9 V of overdrive, so it has almost no gain ahead of
+   the latch, whose mismatch dominates. The ``comparator`` bench, which drives the cell through two real
+   followers and steps the input by 1 mV a strobe, reads 28.6 mV sigma over 10 samples at tt. Open.
+
+Comparator redesign too slow for FCLK
+   A limited tail with a boost tail, switched on by a dynamic gate that senses the end of integration,
+   brought the bench's offset sigma to about 10 mV, but its decision took 0.92 ns at tt and drew 51 uW. In
+   the ``trim`` bench the level_down output crossed VDDD/2 at 1.17 ns after STROBE, after FCLK, so the
+   search used the previous frame's decision and the dark residual rose to 42365 mV2 over 40 samples.
+   The first cut was restored. With it a large decision reaches the logic about 0.95 ns after STROBE at
+   tt, so the comparator and level_down together are the binding path of the trim timing.
+
+Pixel
+-----
+
+Lag of 4 % after a light frame
+   The ``frames`` bench showed OUT10 53 mV higher in the frame after each light frame. The reset kicks GP,
+   MCG's gate-drain capacitance carries the kick onto VCG, which the bias cell holds through a high
+   impedance, and PD follows VCG, so the photodiode's 150 fF pushes its charge through the mirror. A 1 pF
+   cap_cmim from VCG to VSS in ``input_stage`` seemed to bring the error to 0.5 %, but see the next entry.
+
+Lag measured against an unsettled dark frame
+   The first ``lag`` bench took its dark reference from frame 1, which sits 14 mV above a settled dark
+   frame, and so read 0.13 % at tt. Against a settled dark frame the lag was 1.05 % at tt and 1.04 % at
+   ss_cold. The bench now runs a settling frame first. Runs with ideal capacitors on each bias line in
+   turn showed that only VCG and VBPC matter, and VCG most. The 1 pF capacitor was replaced by a 3 pF
+   thick-oxide gate capacitor (80u/8u in eight fingers) from VCG to VSS in ``input_stage``, which gives
+   0.37 % at tt, 0.48 % at ss_cold and 0.15 % at ff_hot. Each pixel carries its own, because every pixel
+   of a column resets at once.
+
+Linear swing read as 18 mV
+   A single ramp started at the reset release included the follower's recovery from its 90 uA reset sink
+   and the bias lines' settling, so no span stayed within 1 % of its endpoint line. The ``swing`` bench now
+   steps the light by 40 nA a frame over twenty frames and takes each frame's signal at the strobe less
+   the dark frame, so the settling common to every frame cancels.
+
+First frame after the operating point
+   The first frame after the DC solution reads 12 to 14 mV above a settled dark frame, because the first
+   reset kicks the bias lines from their DC values. The ``swing`` bench runs a settling dark frame first.
+
+Slow transients
+   A print step of 20 ps also capped ngspice's internal step at 20 ps, and 300 ns of the pixel took 50 s.
+   ``tran 50p T 0 0.5n`` takes a quarter of that and moves the frame figures by less than 0.5 mV.
+
+Node capacitance of 1 nF in the noise bench
+   The photocurrent source needs an AC magnitude for ``.noise`` to refer the noise to it, and the ``.ac``
+   that measures the node capacitance then drove it too. Its AC magnitude is set to 0 before the ``.ac``.
+
+Hot rerun at 27 C
+   ``option temp`` given before ``reset`` was undone by the reset. The trim bench resets first, then sets
+   the temperature.
+
+Trim logic never left its reset state
+   With RST_N low from time zero, Verilator saw no falling edge and CODE started at 00000. The bench pulses
+   RST_N high, then low.
+
+d_cosim pins in the wrong order
+   vlnggen's vectors are listed from the top bit in the d_cosim instance, so the first test drove the clock
+   into the decision bit. The instance lists decision, trim, reset and clock, then DONE and CODE[4] down to
+   CODE[0].

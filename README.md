@@ -1,0 +1,84 @@
+# CENMIR
+
+CENMIR is a current-mirroring-integration pixel front end with single-shot HDR, for the pixel tier of a
+burst image sensor that records at 20 Mfps. It is built on IHP SG13G2 with the 3.3 V thick-oxide devices.
+The photocurrent, plus an injected bias current, is copied by a cascoded PMOS mirror into integration
+branches of 10, 50 and 100 fF, so one exposure gives three conversion gains. Each branch withdraws the
+bias current again through a matched NMOS mirror. The 10 fF branch carries a 5-bit current trim DAC and a
+half-LSB cell, which a successive-approximation search sets over five dark frames, using an in-pixel
+StrongARM comparator that compares the buffered 10 fF output with the buffered reset level.
+
+```
+              VDD
+               |
+   mirror_core: M9 (diode) --- M10a ------ M10b (1/4) -- M10c (1/4)     gate GP
+               |                |            |             |
+   input_stage: M7 cascode     branch_10f   branch_50f    branch_100f   M8 cascode, cmim, reset to VRST
+   PD --- MCG common gate       |            |             |
+   |      M3 cascode           N10          N50           N100 -- follower -- OUT100
+ photodiode  |                  |            |                  N50 -- follower -- OUT50
+ (bench)  M2 injection         M5a -- S6A   M5b           M5c     N10 -- follower -- OUT10 --+
+             |                 M6a   |      M6b           M6c   VRST -- follower -- OUTR --+-- strongarm
+            VSS                      +-- trim_dac <-- level_up x6 <-- CODE[4:0], DONE        |
+                                                                                  level_down
+   IBIAS -- bias: VBN, VBNC, VBPC, VCG, VBF                  trim_sar (1.2 V) <-- DECISION
+```
+
+## Ports
+
+| Port | Direction | Level | Function |
+| --- | --- | --- | --- |
+| VDD | supply | 3.3 V (3.0 to 3.6 V) | pixel, followers, comparator, shifters |
+| VDDD | supply | 1.2 V (1.08 to 1.32 V) | trim logic and the low side of the shifters |
+| VSS | supply | 0 V | |
+| IBIAS | input | 10 uA into the IP | bandwidth, noise and power |
+| VRST | input | 1.1 V | reset level of every branch and input of the reference follower |
+| PD | input | photodiode cathode | |
+| RST | input | 3.3 V, 3 ns at each frame start | resets the integration nodes |
+| STROBE | input | 3.3 V, rising 2 ns before the frame ends | comparator decision |
+| CODE[4:0], DONE | input | 1.2 V | trim code and the half-LSB cell, from trim_sar |
+| OUT10, OUT50, OUT100 | output | analog | buffered branch outputs |
+| OUTR | output | analog | buffered reset level, the dark reference |
+| DECISION | output | 1.2 V | high when OUT10 is above OUTR at the strobe |
+
+`trim_sar` (rtl/trim_sar.sv) takes FCLK, RST_N, TRIM and DECISION and gives CODE[4:0] and DONE. A
+rising TRIM starts a search at the next FCLK edge. Each of the next five frames tries one bit from the
+mid code 10000 down, keeping it while DECISION is high, and DONE then switches the half-LSB cell on.
+
+## Results
+
+Every figure is from `signoff run signoff/cenmir.toml` on the schematic (no block is drawn yet), with
+junction areas and estimated wire loads. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, passives
+wcs) and ff_hot (3.6 V, 85 C, passives bcs). Mismatch rows use 40 fixed-seed samples at tt.
+
+RESULTS_TABLE
+
+Rows not met and parts not built yet are listed in `signoff/pending`, with their figures.
+
+## Build and test
+
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPICE, Verilator and
+Python 3, and the `signoff` command, which is the project's sign-off. Only a run that ends in
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
+
+| Command | What it runs |
+| --- | --- |
+| `make test` | netlists and the Verilator model, the unit tests, `signoff run signoff/cenmir.toml`, then prints `signoff/pending` |
+| `make sim CORNER=tt` | the six-frame `frames` bench at one corner |
+| `make corners` | the `frames`, `gain`, `swing` and `lag` benches at the three corners |
+| `make mc SEEDS=40` | the `trim` bench over that many mismatch samples at tt |
+| `make blocks CORNER=tt` | every block bench at one corner |
+
+`.ci/run` installs the system packages and Python packages that the project uses and runs `make test`.
+
+## Layout of the sources
+
+| Folder | Contents |
+| --- | --- |
+| cells | leaf cells as xschem schematics, netlisted into build/netlist by the Makefile |
+| spice | the levels above them: `pixel` and `cenmir` |
+| rtl | `trim_sar` in SystemVerilog |
+| benches | ngspice benches, the photodiode model, the trim command bench and the d_cosim wrapper |
+| cenmir | measurement code for the swing and noise benches |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| doc | design review table, port note and design notes |
