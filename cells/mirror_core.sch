@@ -27,7 +27,7 @@ C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=GP}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=D9}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VDD}
-T {gm/id 5.7, 1.64 % pair mismatch} 140 45 0 0 0.2 0.2 {}
+T {gm/id 5.7, area for pair matching} 140 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=M10A l=0.9u w=5.6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=GP}

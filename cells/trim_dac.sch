@@ -119,7 +119,7 @@ C {lab_pin.sym} 1700 370 0 0 {name=l73 lab=X0}
 C {lab_pin.sym} 1660 400 0 0 {name=l74 lab=VB}
 C {lab_pin.sym} 1700 430 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 1700 400 0 0 {name=l76 lab=VSS}
-T {1 units of 40 na} 1720 440 0 0 0.2 0.2 {}
+T {1 unit of 40 na} 1720 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=M15 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l77 lab=S}
 C {lab_pin.sym} -20 600 0 0 {name=l78 lab=B0}

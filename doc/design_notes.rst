@@ -138,15 +138,38 @@ Comparator slow at ss_cold
 Comparator offset over mismatch
    At 0.3 V common mode the PMOS pair runs with about 1.9 V of overdrive, so it has almost no gain ahead of
    the latch, whose mismatch dominates. The ``comparator`` bench, which drives the cell through two real
-   followers and steps the input by 1 mV a strobe, reads 28.6 mV sigma over 10 samples at tt. Open.
+   followers and steps the input by 1 mV a strobe, reads 28.6 mV sigma over 10 samples at tt for the
+   first cut.
 
 Comparator redesign too slow for FCLK
    A limited tail with a boost tail, switched on by a dynamic gate that senses the end of integration,
    brought the bench's offset sigma to about 10 mV, but its decision took 0.92 ns at tt and drew 51 uW. In
    the ``trim`` bench the level_down output crossed VDDD/2 at 1.17 ns after STROBE, after FCLK, so the
    search used the previous frame's decision and the dark residual rose to 42365 mV2 over 40 samples.
-   The first cut was restored. With it a large decision reaches the logic about 0.95 ns after STROBE at
-   tt, so the comparator and level_down together are the binding path of the trim timing.
+   The first cut was restored. With it a falling decision reaches the level_down output 0.98 ns after
+   STROBE at tt, so the comparator and level_down together are the binding path of the trim timing.
+
+Comparator output latch drained its own latch node
+   A first output stage cleared Q through an NMOS with its gate on XP and its source on XN. With Q already
+   low it conducted backwards and drained XN, so every decision went the same way. The detectors now
+   drive precharged nodes that start above XN or below XP, so they can't conduct backwards.
+
+Comparator offset from unequal detector loads
+   Two detectors with their gates on XN and sources on XP loaded the latch nodes unequally, which gave a
+   systematic offset above 12 mV. Four mirrored detectors load XP and XN equally.
+
+Comparator input pair at gm/Id near 1
+   With the tail a full-VDD switch, the pair's current-factor mismatch times Vov/2 dominated the offset.
+   The pair went to 16u/0.5u, the tail is limited to 3u/0.4u, and a boost tail of 8u/0.4u turns on about
+   100 ps later through two inverters from the inverted strobe. The bench reads 11.7 mV sigma over 10
+   samples at tt, against 28.6 mV for the first cut, and the ``trim`` bench 617 mV2 over 40 samples with a
+   signed mean of +2.2 mV.
+
+Slow falling decision
+   The level_down switches only when Q falls below about 0.4 V, and the NAND latch cleared Q in two stages
+   behind an inverter. Q is now cleared in one stage by an NMOS driven from the RESET detector node. The
+   falling decision still reaches the level_down output 0.90 ns after STROBE at tt and 1.25 ns at
+   ss_cold, against FCLK at 1 ns. Open, with the comparator's 49 uW at tt against 20 uW.
 
 Pixel
 -----
