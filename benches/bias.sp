@@ -2,7 +2,8 @@ bias cell operating point
 .include ../build/netlist/bias.spice
 
 vdd vdd 0 {vdd}
-ibias vdd ibias 10u
+.param ibias=8u
+ibias vdd ibias {ibias}
 xbias vdd 0 ibias vbn vbnc vbpc vcg vbf bias
 
 * column line loads
@@ -32,7 +33,8 @@ let vbf_v = v(vbf)
 let vbnc_over_vbn_v = v(vbnc) - v(vbn)
 let unit_ua = -i(vunit) * 1e6
 let sink_ua = -i(vsink) * 1e6
-let bias_power_uw = (-i(vdd) - 10u) * v(vdd) * 1e6 + 10 * v(vdd)
+* ibias is drawn from vdd here too
+let bias_power_uw = -i(vdd) * v(vdd) * 1e6
 print vbn_v vbnc_v vbpc_drop_v vcg_v vbf_v vbnc_over_vbn_v unit_ua sink_ua bias_power_uw
 .endc
 .end

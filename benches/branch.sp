@@ -8,10 +8,10 @@ VRST vrst0 0 1.1
 RVRST vrst0 vrst 100
 
 * bias references as the bias cell builds them
-IREF vdd vbn 10u
+IREF vdd vbn 8u
 XMREF vbn vbn sref 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 XRREF sref 0 0 rppd w=0.5u l=36u m=1 b=0
-IBF vdd vbf 4u
+IBF vdd vbf 3.2u
 XMBF vbf vbf 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 CBF vbf 0 100f
 * vbnc 1.6 v and vbpc vdd - 1.25 v stand in for the bias cell
@@ -23,7 +23,7 @@ RBPC vbpc0 vbpc 10k
 CBPC vbpc vdd 100f
 
 * mirror copies feeding the branch
-IP vpd 0 10u
+IP vpd 0 8u
 * the copy's gate is buffered, so the kick that the copy's recovery from
 * triode gives a real mirror gate node is not charged to the branch
 XMPD vpd vpd vdd vdd sg13_hv_pmos w=8u l=2u ng=1 m=1

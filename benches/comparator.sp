@@ -7,8 +7,8 @@ vdd vdd 0 {vdd}
 vcomparator vdd_comparator 0 {vdd}
 vddd vddd 0 {vddd}
 
-* follower sink gate from a 4 uA diode
-ibf vdd vbf 4u
+* follower sink gate from a 3.2 uA diode
+ibf vdd vbf 3.2u
 xmbf vbf vbf 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 
 * strobe every 10 ns, rising at 6 ns, 1.5 ns wide at half swing
@@ -20,7 +20,7 @@ rstrobe strobe_drive strobe 500
 * decisions 3 to 183: staircase from -90 to +90 mV in 1 mV steps at the follower gates
 * decisions 184 to 185: -, + at 1.4 V
 * decisions 186 to 188: INP gate at 0.8 V (OUT10 near 0.1 V), checked at the last for its level only
-* because the 4 uA follower sink slews the fall over more than one frame
+* because the 3.2 uA follower sink slews the fall over more than one frame
 * decision 189: INP gate at 2.6 V (OUT10 near 1.9 V)
 vinp inp_drive 0 pwl(
 + 0 1.0940 10n 1.0940 10.5n 1.1060 20n 1.1060 20.5n 1.0940 30n 1.0940 30.5n 1.0550

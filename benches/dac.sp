@@ -5,7 +5,7 @@ trim_dac bit currents, lsb and dnl
 VDD vdd 0 {vdd}
 
 * bias reference as the bias cell builds it
-IREF vdd vbn 10u
+IREF vdd vbn 8u
 XMREF vbn vbn sref 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 XRREF sref 0 0 rppd w=0.5u l=36u m=1 b=0
 CBN vbn 0 100f

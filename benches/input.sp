@@ -3,7 +3,7 @@ input stage pole at the photodiode node
 .include ../build/netlist/input_stage.spice
 .include photodiode.spice
 
-.param ib=10u
+.param ib=8u
 
 vdd vdd 0 {vdd}
 

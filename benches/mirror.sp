@@ -3,7 +3,7 @@ mirror gate node, transconductance and current ratios
 .include ../build/netlist/input_stage.spice
 .include photodiode.spice
 
-.param ib=10u
+.param ib=8u
 
 vdd vdd 0 {vdd}
 

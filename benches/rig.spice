@@ -3,7 +3,7 @@
 .include ../spice/cenmir.spice
 .include photodiode.spice
 
-.param frame=50n treset=3n tstrobe=48n edge=0.2n vreset=1.1 ibias=10u
+.param frame=50n treset=3n tstrobe=48n edge=0.2n vreset=1.1 ibias=8u
 
 * supplies through their wiring
 vvdd vdd_source 0 {vdd}

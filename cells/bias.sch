@@ -31,7 +31,7 @@ C {lab_pin.sym} 800 -30 0 0 {name=l16 lab=VBPC}
 C {lab_pin.sym} 760 0 0 0 {name=l17 lab=VBN}
 C {lab_pin.sym} 800 30 0 0 {name=l18 lab=S2}
 C {lab_pin.sym} 800 0 0 0 {name=l19 lab=VSS}
-T {quarter unit, 2.5 ua} 820 40 0 0 0.2 0.2 {}
+T {quarter unit, ibias/4} 820 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=R2 w=0.5u l=144u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 -30 0 0 {name=l20 lab=S2}
 C {lab_pin.sym} 1040 30 0 0 {name=l21 lab=VSS}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 1320 -30 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 lab=VBPC}
 C {lab_pin.sym} 1320 30 0 0 {name=l24 lab=VBPC}
 C {lab_pin.sym} 1320 0 0 0 {name=l25 lab=VDD}
-T {vsg 1.5 v at 2.5 ua} 1340 40 0 0 0.2 0.2 {}
+T {vsg 1.5 v at ibias/4} 1340 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 160 0 0 {name=MP2 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} -20 160 0 0 {name=l27 lab=VBPC}
@@ -83,13 +83,13 @@ C {lab_pin.sym} 20 290 0 0 {name=l50 lab=VDD}
 C {lab_pin.sym} -20 320 0 0 {name=l51 lab=VBPC}
 C {lab_pin.sym} 20 350 0 0 {name=l52 lab=VBF}
 C {lab_pin.sym} 20 320 0 0 {name=l53 lab=VDD}
-T {mp1 times 1.6, 4 ua} 40 360 0 0 0.2 0.2 {}
+T {mp1 times 1.6, 0.4 ibias} 40 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 320 0 0 {name=MF l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 290 0 0 {name=l54 lab=VBF}
 C {lab_pin.sym} 240 320 0 0 {name=l55 lab=VBF}
 C {lab_pin.sym} 280 350 0 0 {name=l56 lab=VSS}
 C {lab_pin.sym} 280 320 0 0 {name=l57 lab=VSS}
-T {follower sink master, 4 ua} 300 360 0 0 0.2 0.2 {}
+T {follower sink master, 0.4 ibias} 300 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 520 320 0 0 {name=CW1 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 520 290 0 0 {name=l58 lab=S1}
 C {lab_pin.sym} 520 350 0 0 {name=l59 lab=VSS}
@@ -126,10 +126,10 @@ C {sg13g2_pr/cap_cpara.sym} 1040 480 0 0 {name=CW9 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 1040 450 0 0 {name=l74 lab=VBF}
 C {lab_pin.sym} 1040 510 0 0 {name=l75 lab=VSS}
 T {about 20 um to the port} 1080 520 0 0 0.2 0.2 {}
-T {vbn 1.42 to 1.56 v, unit sinks at 10 ua} -400 -700 0 0 0.2 0.2 {}
+T {unit sinks carry ibias} -400 -700 0 0 0.2 0.2 {}
 T {vbnc keeps s2 above 0.7 v and under 0.9 v} -400 -670 0 0 0.2 0.2 {}
 T {vbpc drop exceeds m7 vsg plus 0.3 v} -400 -640 0 0 0.2 0.2 {}
 T {vbpc drop stays under m9 vsg plus m7 vth} -400 -610 0 0 0.2 0.2 {}
 T {vcg keeps pd between s2 plus 0.3 v and gp less 0.3 v} -400 -580 0 0 0.2 0.2 {}
-T {vbf sets 4 ua in a 4u/2u sink} -400 -550 0 0 0.2 0.2 {}
-T {replicas: cascode 10u/1u, mcg 40u/0.5u, at 10 ua} -400 -520 0 0 0.2 0.2 {}
+T {vbf sets 0.4 ibias in a 4u/2u sink} -400 -550 0 0 0.2 0.2 {}
+T {replicas of the cascode and mcg at ibias} -400 -520 0 0 0.2 0.2 {}

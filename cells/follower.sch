@@ -21,7 +21,7 @@ C {lab_pin.sym} 260 -30 0 0 {name=l5 lab=OUT}
 C {lab_pin.sym} 220 0 0 0 {name=l6 lab=VBF}
 C {lab_pin.sym} 260 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 260 0 0 0 {name=l8 lab=VSS}
-T {copy of the vbf reference, 4 ua} 280 40 0 0 0.2 0.2 {}
+T {copy of the vbf reference, 0.4 ibias} 280 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 0 0 0 {name=M3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l9 lab=OUT}
 C {lab_pin.sym} 460 0 0 0 {name=l10 lab=RST}

@@ -63,7 +63,7 @@ C {lab_pin.sym} 1420 -30 0 0 {name=l29 lab=S2}
 C {lab_pin.sym} 1380 0 0 0 {name=l30 lab=VBN}
 C {lab_pin.sym} 1420 30 0 0 {name=l31 lab=R2}
 C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=VSS}
-T {one current unit, 10 ua} 1340 45 0 0 0.2 0.2 {}
+T {one current unit, ibias} 1340 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R2 w=0.5u l=36u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l33 lab=R2}
 C {lab_pin.sym} 0 230 0 0 {name=l34 lab=VSS}

@@ -102,7 +102,7 @@ C {lab_pin.sym} 980 370 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 940 400 0 0 {name=l62 lab=P}
 C {lab_pin.sym} 980 430 0 0 {name=l63 lab=P}
 C {lab_pin.sym} 980 400 0 0 {name=l64 lab=VDD}
-T {1 ua mirror, long for matching} 1000 440 0 0 0.2 0.2 {}
+T {ibias/10 mirror, long for matching} 1000 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 400 0 0 {name=M12 l=10u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 1180 400 0 0 {name=l66 lab=P}
@@ -113,13 +113,13 @@ C {lab_pin.sym} 1460 370 0 0 {name=l69 lab=VB}
 C {lab_pin.sym} 1420 400 0 0 {name=l70 lab=VB}
 C {lab_pin.sym} 1460 430 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 1460 400 0 0 {name=l72 lab=VSS}
-T {25 units carry 1 ua} 1480 440 0 0 0.2 0.2 {}
+T {25 units carry ibias/10} 1480 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 400 0 0 {name=M14 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 370 0 0 {name=l73 lab=X0}
 C {lab_pin.sym} 1660 400 0 0 {name=l74 lab=VB}
 C {lab_pin.sym} 1700 430 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 1700 400 0 0 {name=l76 lab=VSS}
-T {1 unit of 40 na} 1720 440 0 0 0.2 0.2 {}
+T {one lsb unit} 1720 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=M15 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l77 lab=S}
 C {lab_pin.sym} -20 600 0 0 {name=l78 lab=B0}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 1460 570 0 0 {name=l97 lab=X1}
 C {lab_pin.sym} 1420 600 0 0 {name=l98 lab=VB}
 C {lab_pin.sym} 1460 630 0 0 {name=l99 lab=VSS}
 C {lab_pin.sym} 1460 600 0 0 {name=l100 lab=VSS}
-T {2 units of 40 na} 1480 640 0 0 0.2 0.2 {}
+T {2 lsb units} 1480 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 600 0 0 {name=M20 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 570 0 0 {name=l101 lab=S}
 C {lab_pin.sym} 1660 600 0 0 {name=l102 lab=B1}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 1220 770 0 0 {name=l121 lab=X2}
 C {lab_pin.sym} 1180 800 0 0 {name=l122 lab=VB}
 C {lab_pin.sym} 1220 830 0 0 {name=l123 lab=VSS}
 C {lab_pin.sym} 1220 800 0 0 {name=l124 lab=VSS}
-T {4 units of 40 na} 1240 840 0 0 0.2 0.2 {}
+T {4 lsb units} 1240 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 800 0 0 {name=M25 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 770 0 0 {name=l125 lab=S}
 C {lab_pin.sym} 1420 800 0 0 {name=l126 lab=B2}
@@ -223,7 +223,7 @@ C {lab_pin.sym} 980 970 0 0 {name=l145 lab=X3}
 C {lab_pin.sym} 940 1000 0 0 {name=l146 lab=VB}
 C {lab_pin.sym} 980 1030 0 0 {name=l147 lab=VSS}
 C {lab_pin.sym} 980 1000 0 0 {name=l148 lab=VSS}
-T {8 units of 40 na} 1000 1040 0 0 0.2 0.2 {}
+T {8 lsb units} 1000 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1000 0 0 {name=M30 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 0 {name=l149 lab=S}
 C {lab_pin.sym} 1180 1000 0 0 {name=l150 lab=B3}
@@ -257,7 +257,7 @@ C {lab_pin.sym} 740 1170 0 0 {name=l169 lab=X4}
 C {lab_pin.sym} 700 1200 0 0 {name=l170 lab=VB}
 C {lab_pin.sym} 740 1230 0 0 {name=l171 lab=VSS}
 C {lab_pin.sym} 740 1200 0 0 {name=l172 lab=VSS}
-T {16 units of 40 na} 760 1240 0 0 0.2 0.2 {}
+T {16 lsb units} 760 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 1200 0 0 {name=M35 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1170 0 0 {name=l173 lab=S}
 C {lab_pin.sym} 940 1200 0 0 {name=l174 lab=B4}
@@ -291,7 +291,7 @@ C {lab_pin.sym} 500 1370 0 0 {name=l193 lab=XH}
 C {lab_pin.sym} 460 1400 0 0 {name=l194 lab=VB}
 C {lab_pin.sym} 500 1430 0 0 {name=l195 lab=XM}
 C {lab_pin.sym} 500 1400 0 0 {name=l196 lab=VSS}
-T {two units in series, 20 na} 520 1440 0 0 0.2 0.2 {}
+T {two units in series, half lsb} 520 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 1400 0 0 {name=M40 l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1370 0 0 {name=l197 lab=XM}
 C {lab_pin.sym} 700 1400 0 0 {name=l198 lab=VB}

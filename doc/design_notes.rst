@@ -7,34 +7,40 @@ Each entry is a failure met while building the first cut, with its cause and its
 Operating point
 ---------------
 
-IBIAS was chosen from pixel runs of the ``lag``, ``noise`` and ``swing`` benches at tt with IBIAS set to 8,
-10 and 12 uA (``signoff sim signoff/cenmir.toml BENCH --corner tt --at ibias=8e-6,10e-6,12e-6``, schematic).
-The trim DAC tracks IBIAS, so the LSB moved with it.
+IBIAS was chosen from pixel runs of the ``lag``, ``noise`` and ``swing`` benches with IBIAS set to 8, 10
+and 12 uA (``signoff sim signoff/cenmir.toml BENCH --corner C --at ibias=8e-6,10e-6,12e-6``, schematic,
+with the VCG capacitor and the settled lag bench described below). The trim DAC and the follower sinks
+track IBIAS, so the LSB moved with it.
 
 .. list-table::
    :header-rows: 1
 
    * - IBIAS (uA)
-     - Lag (%)
-     - Noise estimate (e- rms)
-     - Linear swing (V)
+     - Lag tt / ss_cold / ff_hot (%)
+     - Noise estimate at tt (e- rms)
+     - Linear swing at tt (V)
    * - 8
-     - 0.43
-     - 1494
+     - 0.43 / 0.52 / 0.32
+     - 1493
      - 1.34
    * - 10
-     - 0.13
+     - 0.37 / 0.48 / 0.16
      - 1593
-     - 1.26
+     - 1.25
    * - 12
-     - 0.02
-     - 1680
-     - 1.17
+     - 0.39 / 0.48 / 0.07
+     - 1679
+     - 1.16
 
-Lag at ss_cold is 0.56 % at 10 uA and grows fast below it, while the noise falls only as the square root of
-the current, so IBIAS stays at 10 uA. The noise row is not met at this point (see below).
+Once VCG is decoupled, lag depends little on IBIAS, while the noise grows with it and the swing shrinks,
+so IBIAS is 8 uA, the low end of the plan's range. At 8 uA the ``trim`` bench gives 435 mV2 over 40
+samples, against 617 mV2 at 10 uA, because the LSB at OUT10 is smaller, and the linear swing at ss_cold is
+1.09 V against 1.01 V. The noise then meets its row with little margin. The mirror's pole budgets, which
+were set at 10 uA, are missed at 8 uA (see the pending list), and the measured lag is what the
+specification holds.
 
-The front-end block runs gave the mirror's side of the same sweep (``mirror`` and ``input`` benches at tt).
+The front-end block runs gave the mirror's side of the same sweep (``mirror`` and ``input`` benches at tt,
+before the VCG capacitor was added).
 The noise conductance of M9, M10a, M2 and M6a is taken from the model's drain noise, with the rppd
 degeneration counted by hand.
 
@@ -67,14 +73,16 @@ Mirror and input stage
 
 Noise conductance above budget
    The hv PSP model gives a drain noise of about 4kT·gm (an effective gamma near 1), and each degenerated
-   NMOS sink adds about 26 uS against 20 uS, so the four devices give 227 uS against the 150 uS that the
-   budget assumed with a factor of 2/3. The ``noise`` bench estimates 1593 e- rms at tt against 1500.
-   Its spectrum at the held node is white at 1.66 pA/rtHz from 1 to 30 MHz (166 uS of noise
-   conductance), flicker adds about 340 e- below 1 MHz. Open, with one attempt so far:
+   NMOS sink adds about 26 uS against 20 uS, so at 10 uA the four devices give 227 uS against the 150 uS
+   that the budget assumed with a factor of 2/3. At 10 uA the ``noise`` bench estimated 1593 e- rms at tt,
+   with a spectrum at the held node white at 1.66 pA/rtHz from 1 to 30 MHz (166 uS of noise conductance)
+   and flicker adding about 340 e- below 1 MHz. Two changes were tried:
 
-   #. M9, M10a at 4.2u/1.2u and the quarter devices to match (gm/Id about 4.3, same area): 1454 e- at tt,
-      but lag rose to 1.09 % at tt and 1.18 % at ss_cold, and with ideal capacitors on every bias line it
-      still read 0.8 %, so the slower gate node itself sets it. Not kept.
+   #. M9, M10a at 4.2u/1.2u and the quarter devices to match (gm/Id about 4.3, same area), at 10 uA:
+      1454 e- at tt, but lag rose to 1.09 % at tt and 1.18 % at ss_cold, and with ideal capacitors on
+      every bias line it still read 0.8 %, so the slower gate node itself sets it. Not kept.
+   #. IBIAS at 8 uA with the original mirror: 1493 e- at tt, lag at most 0.52 %. Kept (see the operating
+      point above).
 
 PMOS pair mismatch above budget
    The kit's W and L spread and mobility factor add to its 4.5 mV·um threshold mismatch, so M9 and M10a at

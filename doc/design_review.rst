@@ -36,7 +36,8 @@ finding, its fix and the bench or row that covers it in this project.
        near 1.05 ns at ff_hot, leaving 1.2 to 1.5 % lag.
      - high
      - IBIAS 10 uA, M10b, M10c, M6b and M6c at a quarter size, the gate node budgeted at 45 fF,
-       both poles budgeted at ff_hot (0.7 and 0.9 ns).
+       both poles budgeted at ff_hot (0.7 and 0.9 ns). The measured operating point is 8 uA, chosen
+       from the IBIAS sweep in the design notes once VCG was decoupled.
      - ``input`` bench (``input.tau_pd_ns``) and ``mirror`` bench (``mirror.tau_gate_ns``) at
        every corner, and the ``lag`` row.
    * - R4

@@ -28,9 +28,10 @@ Frame rate, bias current and reset
 ----------------------------------
 
 The source pixel ran at 10 Mfps with 1.2 uA of bias current and a 6 ns reset, and at 100 Mfps with
-12 uA and a 600 ps reset. CENMIR runs at 20 Mfps with IBIAS at 10 uA and a 3 ns reset, because the
-thick-oxide mirror poles are slower at a given current. The operating point was chosen from the sweep in
-the design notes.
+12 uA and a 600 ps reset. CENMIR runs at 20 Mfps with IBIAS at 8 uA and a 3 ns reset. The thick-oxide
+mirror poles are slower at a given current, but once the gate of the common-gate device is decoupled the
+lag depends little on IBIAS, and the noise sets it. The operating point was chosen from the sweep in the
+design notes.
 
 Added circuits
 --------------

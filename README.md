@@ -31,7 +31,7 @@ StrongARM comparator that compares the buffered 10 fF output with the buffered r
 | VDD | supply | 3.3 V (3.0 to 3.6 V) | pixel, followers, comparator, shifters |
 | VDDD | supply | 1.2 V (1.08 to 1.32 V) | trim logic and the low side of the shifters |
 | VSS | supply | 0 V | |
-| IBIAS | input | 10 uA into the IP | bandwidth, noise and power |
+| IBIAS | input | 8 uA into the IP | bandwidth, noise and power; the trim LSB is IBIAS/250 |
 | VRST | input | 1.1 V | reset level of every branch and input of the reference follower |
 | PD | input | photodiode cathode | |
 | RST | input | 3.3 V, 3 ns at each frame start | resets the integration nodes |
@@ -47,26 +47,29 @@ mid code 10000 down, keeping it while DECISION is high, and DONE then switches t
 
 ## Results
 
-Every figure is from `signoff run signoff/cenmir.toml` on the schematic (no block is drawn yet), with
-junction areas and estimated wire loads. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, passives
+Every figure is from the `signoff run signoff/cenmir.toml` that `make test` makes at this revision, on the
+schematic (no block is drawn yet), with junction areas and estimated wire loads. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, passives
 wcs) and ff_hot (3.6 V, 85 C, passives bcs). Mismatch rows use 40 fixed-seed samples at tt.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| Function: light signal at OUT10, smaller of frames 2 and 4 less dark frame 1 (`frames.light10_v`) | at least 0.8 V | 1.404 V | 1.252 V | 1.524 V |
+| Function: light signal at OUT10, smaller of frames 2 and 4 less dark frame 1 (`frames.light10_v`) | at least 0.8 V | 1.403 V | 1.250 V | 1.521 V |
 | Conversion gain of the 10 fF branch at its node (`gain.cg10_uv`) | at least 7 uV/e- | 9.10 | 8.49 | 9.70 |
-| The same at OUT10, printed (`gain.cg10_out_uv`) | | 7.66 | 7.11 | 8.19 |
-| Linear output swing at OUT10 (`swing.linear10_v`) | at least 1.0 V | 1.253 V | 1.009 V | 1.419 V |
-| Lag into the frame after a saturating frame (`lag.lag10_pct`) | at most 1 % | 0.37 % | 0.47 % | 0.16 % |
-| Dark residual after trim, mean square over 40 samples (`trim.residual2_mv2`) | at most 900 mV2 | 1033 mV2 (32.1 mV rms), not met | | |
-| Dark residual before trim, printed (`trim.untrimmed2_mv2`) | | 84959 mV2 (291 mV rms) | | |
-| Signed mean of the trimmed residual (`trim.residual_mv`) | | -9.0 mV | | |
+| The same at OUT10, printed (`gain.cg10_out_uv`) | | 7.66 | 7.10 | 8.18 |
+| Linear output swing at OUT10 (`swing.linear10_v`) | at least 1.0 V | 1.252 V | 1.008 V | 1.417 V |
+| Lag into the frame after a saturating frame (`lag.lag10_pct`) | at most 1 % | 0.37 % | 0.48 % | 0.16 % |
+| Dark residual after trim, mean square over 40 samples (`trim.residual2_mv2`) | at most 900 mV2 | 617 mV2 (24.8 mV rms) | | |
+| Dark residual before trim, printed (`trim.untrimmed2_mv2`) | | 84754 mV2 (291 mV rms) | | |
+| Signed mean of the trimmed residual (`trim.residual_mv`) | | +2.2 mV | | |
 | Samples whose final code is 00000 or 11111 (`trim.at_rail`) | | 0 of 40 | | |
-| PRNU of the 10 fF branch over 40 samples (`trim.response10_v`) | at most 2 % | 0.80 % | | |
+| PRNU of the 10 fF branch over 40 samples (`trim.response10_v`) | at most 2 % | 0.84 % | | |
 | Input-referred noise, estimate from .noise (`noise.input_e`) | at most 1500 e- rms | 1593 e- rms, not met | | |
-| Power of the pixel with buffers and comparator (`frames.power_uw`) | at most 300 uW | 219.6 uW | | |
-| Stretch: dark residual at 85 C after a trim at 27 C (`trim.hot_residual2_mv2`) | at most 2500 mV2 | 4242 mV2, not met | | |
+| Power of the pixel with buffers and comparator (`frames.power_uw`) | at most 300 uW | 238.3 uW | | |
+| Stretch: dark residual at 85 C after a trim at 27 C (`trim.hot_residual2_mv2`) | at most 2500 mV2 | 3349 mV2, not met | | |
 | Bias cell, printed apart (`bias.bias_power_uw`, IBIAS included) | | 71.7 uW | 65.2 uW | 77.9 uW |
+
+Negative residuals before trim clip near -0.4 V at OUT10, because the NMOS stack of the 10 fF branch
+leaves saturation below the reset level, so the untrimmed figure understates the spread on that side.
 
 Rows not met and parts not built yet are listed in `signoff/pending`, with their figures.
 
