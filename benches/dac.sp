@@ -5,7 +5,9 @@ trim_dac bit currents, lsb and dnl
 VDD vdd 0 {vdd}
 
 * bias reference as the bias cell builds it
-IREF vdd vbn 8u
+.param ibias=8u
+.csparam iref={ibias}
+IREF vdd vbn {ibias}
 XMREF vbn vbn sref 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 XRREF sref 0 0 rppd w=0.5u l=36u m=1 b=0
 CBN vbn 0 100f
@@ -90,7 +92,8 @@ while code < 32
   end
   let code = code + 1
 end
-let mid_lsb = sink[16] * 1e9 / 40
+* the mid code in units of the nominal lsb, ibias/250
+let mid_lsb = sink[16] * 250 / iref
 print b0_na b1_na b2_na b3_na b4_na half_na
 print lsb_na half_lsb dnl_lsb mid_lsb
 .endc

@@ -53,20 +53,20 @@ wcs) and ff_hot (3.6 V, 85 C, passives bcs). Mismatch rows use 40 fixed-seed sam
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| Function: light signal at OUT10, smaller of frames 2 and 4 less dark frame 1 (`frames.light10_v`) | at least 0.8 V | 1.403 V | 1.250 V | 1.521 V |
-| Conversion gain of the 10 fF branch at its node (`gain.cg10_uv`) | at least 7 uV/e- | 9.10 | 8.49 | 9.70 |
-| The same at OUT10, printed (`gain.cg10_out_uv`) | | 7.66 | 7.10 | 8.18 |
-| Linear output swing at OUT10 (`swing.linear10_v`) | at least 1.0 V | 1.252 V | 1.008 V | 1.417 V |
-| Lag into the frame after a saturating frame (`lag.lag10_pct`) | at most 1 % | 0.37 % | 0.48 % | 0.16 % |
-| Dark residual after trim, mean square over 40 samples (`trim.residual2_mv2`) | at most 900 mV2 | 617 mV2 (24.8 mV rms) | | |
-| Dark residual before trim, printed (`trim.untrimmed2_mv2`) | | 84754 mV2 (291 mV rms) | | |
-| Signed mean of the trimmed residual (`trim.residual_mv`) | | +2.2 mV | | |
+| Function: light signal at OUT10, smaller of frames 2 and 4 less dark frame 1 (`frames.light10_v`) | at least 0.8 V | 1.422 V | 1.272 V | 1.542 V |
+| Conversion gain of the 10 fF branch at its node (`gain.cg10_uv`) | at least 7 uV/e- | 9.16 | 8.54 | 9.81 |
+| The same at OUT10, printed (`gain.cg10_out_uv`) | | 7.68 | 7.12 | 8.22 |
+| Linear output swing at OUT10 (`swing.linear10_v`) | at least 1.0 V | 1.336 V | 1.087 V | 1.518 V |
+| Lag into the frame after a saturating frame (`lag.lag10_pct`) | at most 1 % | 0.43 % | 0.52 % | 0.32 % |
+| Dark residual after trim, mean square over 40 samples (`trim.residual2_mv2`) | at most 900 mV2 | 435 mV2 (20.9 mV rms) | | |
+| Dark residual before trim, printed (`trim.untrimmed2_mv2`) | | 70653 mV2 (266 mV rms) | | |
+| Signed mean of the trimmed residual (`trim.residual_mv`) | | -0.4 mV | | |
 | Samples whose final code is 00000 or 11111 (`trim.at_rail`) | | 0 of 40 | | |
-| PRNU of the 10 fF branch over 40 samples (`trim.response10_v`) | at most 2 % | 0.84 % | | |
-| Input-referred noise, estimate from .noise (`noise.input_e`) | at most 1500 e- rms | 1593 e- rms, not met | | |
-| Power of the pixel with buffers and comparator (`frames.power_uw`) | at most 300 uW | 238.3 uW | | |
-| Stretch: dark residual at 85 C after a trim at 27 C (`trim.hot_residual2_mv2`) | at most 2500 mV2 | 3349 mV2, not met | | |
-| Bias cell, printed apart (`bias.bias_power_uw`, IBIAS included) | | 71.7 uW | 65.2 uW | 77.9 uW |
+| PRNU of the 10 fF branch over 40 samples (`trim.response10_v`) | at most 2 % | 0.88 % | | |
+| Input-referred noise, estimate from .noise (`noise.input_e`) | at most 1500 e- rms | 1493 e- rms | | |
+| Power of the pixel with buffers and comparator (`frames.power_uw`) | at most 300 uW | 210.2 uW | | |
+| Stretch: dark residual at 85 C after a trim at 27 C (`trim.hot_residual2_mv2`) | at most 2500 mV2 | 1698 mV2 (41.2 mV rms) | | |
+| Bias cell, printed apart (`bias.bias_power_uw`, IBIAS included) | | 57.5 uW | 52.4 uW | 62.5 uW |
 
 Negative residuals before trim clip near -0.4 V at OUT10, because the NMOS stack of the 10 fF branch
 leaves saturation below the reset level, so the untrimmed figure understates the spread on that side.
