@@ -97,9 +97,10 @@ Gate node at 59.5 fF instead of 45 fF
    by a large capacitor the node reads 45.4 fF and its pole 0.73 ns at tt. Fixed in the pixel by the VCG
    capacitor below.
 
-PD pole at 0.75 ns at ff_hot against 0.7 ns
-   MCG reaches 225 uS of gm and gmb against the 324 uS of I/UT, and a wider device adds its own gate
-   capacitance. Open; lag at ff_hot is 0.01 %, so the pole budget does not bind there.
+PD pole above budget at ff_hot
+   MCG reaches 225 uS of gm and gmb against the 324 uS of I/UT at 10 uA, and a wider device adds its own
+   gate capacitance. The pole was 0.75 ns at ff_hot at 10 uA, against 0.7 ns, and is 1.01 ns at 8 uA. Open.
+   The lag at ff_hot is 0.32 % at 8 uA, so the pole budget does not bind there.
 
 M2 in triode
    With VBNC at 1.6 V, S2 sat at 0.61 V because M3's Vgs with body effect is about 0.95 V. VBNC was

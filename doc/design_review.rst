@@ -45,8 +45,8 @@ finding, its fix and the bench or row that covers it in this project.
        and the centring were counted.
      - medium
      - The systematic mid-code offset is held within 1 LSB at every corner and the LSB is
-       IBIAS/250 (40 nA), giving 3.2 sigma.
-     - ``trim.at_rail`` (row ``trim_at_rail``) and the worst sample of ``dark_residual``;
+       IBIAS/250 (40 nA in the plan, 32 nA at the 8 uA operating point), giving 3.2 sigma.
+     - ``trim.at_rail`` (row ``trim_at_rail``), the worst sample of ``dark_residual``, and
        ``frames.dark_offset_mv`` (row ``dark_offset``) at every corner.
    * - R5
      - The function row asked for 1.0 V of light signal at ss_cold, which repeats the swing row

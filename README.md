@@ -9,20 +9,33 @@ half-LSB cell, which a successive-approximation search sets over five dark frame
 StrongARM comparator that compares the buffered 10 fF output with the buffered reset level.
 
 ```
-              VDD
-               |
-   mirror_core: M9 (diode) --- M10a ------ M10b (1/4) -- M10c (1/4)     gate GP
-               |                |            |             |
-   input_stage: M7 cascode     branch_10f   branch_50f    branch_100f   M8 cascode, cmim, reset to VRST
-   PD --- MCG common gate       |            |             |
-   |      M3 cascode           N10          N50           N100 -- follower -- OUT100
- photodiode  |                  |            |                  N50 -- follower -- OUT50
- (bench)  M2 injection         M5a -- S6A   M5b           M5c     N10 -- follower -- OUT10 --+
-             |                 M6a   |      M6b           M6c   VRST -- follower -- OUTR --+-- strongarm
-            VSS                      +-- trim_dac <-- level_up x6 <-- CODE[4:0], DONE        |
-                                                                                  level_down
-   IBIAS -- bias: VBN, VBNC, VBPC, VCG, VBF                  trim_sar (1.2 V) <-- DECISION
+                         VDD
+                          |
+  +-----------------------+------ mirror_core, PMOS half ----------------------+
+  |  M9 (diode)          M10a            M10b (1/4)        M10c (1/4)          |  gate GP
+  +----+------------------+----------------+-----------------+-----------------+
+       |                  |                |                 |
+  input_stage         branch_10f       branch_50f        branch_100f
+  M7, MCG, M3            N10              N50               N100        (M8, M5 cascodes, cap_cmim,
+       |                  |                |                 |           reset switch to VRST)
+       PD                S6A <-- trim_dac  |                 |
+       |                  |                |                 |
+  +----+------------------+----------------+-----------------+-----------------+
+  |  M2 (injection)      M6a             M6b (1/4)         M6c (1/4)           |  gate VBN
+  +-----------------------+------ mirror_core, NMOS half ----------------------+
+                          |
+                         VSS
+
+  N10  -- follower -- OUT10 --+
+  VRST -- follower -- OUTR  --+-- strongarm -- level_down -- DECISION (1.2 V)
+  N50  -- follower -- OUT50
+  N100 -- follower -- OUT100
+  CODE[4:0], DONE (1.2 V) -- level_up x6 -- trim_dac
+  IBIAS -- bias -- VBN, VBNC, VBPC, VCG, VBF
 ```
+
+The photodiode at PD is a bench model (a PWL photocurrent beside a 150 fF kit junction), since the kit
+has none.
 
 ## Ports
 
@@ -31,7 +44,7 @@ StrongARM comparator that compares the buffered 10 fF output with the buffered r
 | VDD | supply | 3.3 V (3.0 to 3.6 V) | pixel, followers, comparator, shifters |
 | VDDD | supply | 1.2 V (1.08 to 1.32 V) | trim logic and the low side of the shifters |
 | VSS | supply | 0 V | |
-| IBIAS | input | 8 uA into the IP | bandwidth, noise and power; the trim LSB is IBIAS/250 |
+| IBIAS | input | 8 uA into the IP | bandwidth, noise and power, and the trim LSB (IBIAS/250) |
 | VRST | input | 1.1 V | reset level of every branch and input of the reference follower |
 | PD | input | photodiode cathode | |
 | RST | input | 3.3 V, 3 ns at each frame start | resets the integration nodes |
@@ -77,7 +90,7 @@ Rows not met and parts not built yet are listed in `signoff/pending`, with their
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPICE, Verilator and
 Python 3, and the `signoff` command, which is the project's sign-off. Only a run that ends in
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the pending list.
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 | Command | What it runs |
 | --- | --- |
