@@ -163,7 +163,7 @@ cdecision decision 0 3f
 
 .control
 set num_threads=1
-save v(strobe) v(q) v(inp) v(inn) v(vdd_comparator) i(vcomparator)
+save v(strobe) v(q) v(decision) v(vddd) v(inp) v(inn) v(vdd_comparator) i(vcomparator)
 tran 20p 1910n
 let h = v(vdd_comparator)[0] / 2
 let vd = v(inp) - v(inn)
@@ -182,6 +182,12 @@ meas tran t5 trig v(strobe) val=$&h td=1895n rise=1 targ v(q) val=$&h td=1895n r
 meas tran q5 find v(q) at=1905.9n
 let wrong = (q0 lt h) + (q1 gt h) + (q2 gt h) + (q3 lt h) + (q4 gt h) + (q5 lt h)
 let decision_ns = max(max(max(max(t0, t1), t2), t3), t5) * 1e9
+
+* the same two 10 mV decisions at the level_down output, which the trim logic samples 1 ns after STROBE
+let hd = v(vddd)[0] / 2
+meas tran l0 trig v(strobe) val=$&h td=15n rise=1 targ v(decision) val=$&hd td=15n rise=1
+meas tran l1 trig v(strobe) val=$&h td=25n rise=1 targ v(decision) val=$&hd td=25n fall=1
+let logic_ns = max(l0, l1) * 1e9
 
 * one 10 mV decision a frame at 20 Mfps, both toggling frames averaged
 meas tran frame_charge integ i(vcomparator) from=10n to=30n
@@ -213,6 +219,6 @@ meas tran v_below find vd at=$&t_below
 meas tran q_end find v(q) at=1845.9n
 let found = found * (q_end gt h)
 let offset_mv = found * (v_above + v_below) / 2 * 1e3 + (1 - found) * 999
-print wrong decision_ns offset_mv found power_uw idle_na kick_differential_mv kick_common_mv common_mode_v
+print wrong decision_ns logic_ns offset_mv found power_uw idle_na kick_differential_mv kick_common_mv common_mode_v
 .endc
 .end

@@ -59,7 +59,9 @@ finding, its fix and the bench or row that covers it in this project.
        driven from VDDD, 1.08 V at ss_cold.
      - medium
      - FCLK rises 1 ns after STROBE, and each ``level_up`` has at most 2 ns of delay at ss_cold.
-     - ``level_up`` bench (``level_up.delay_ns``) at every corner.
+     - ``level_up`` bench (``level_up.delay_ns``) at every corner, and the ``comparator`` bench's
+       ``comparator.logic_ns`` (row ``comparator_to_logic``), the other half of the same frame-boundary
+       timing, which is missed at ss_cold.
    * - R7
      - Halving IBIAS for 10 Mfps with a 3 ns reset doubles the pole time constants, and lag
        reaches about 3 %.
