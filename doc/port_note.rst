@@ -61,4 +61,5 @@ Conversion gain
 
 The source pixel reports 6.8 uV/e- on its 10 fF branch, an effective 23 fF node. The specification asks
 for at least 7 uV/e-, so the 10 fF node is budgeted at 21 fF with the follower's input and the wires.
-The ``gain`` bench gives 8.9 uV/e- at tt on the schematic, an effective 18.0 fF.
+The ``gain`` bench in ``signoff run`` gives 9.16 uV/e- at tt and 8.54 uV/e- at ss_cold on the schematic,
+an effective 17.5 fF and 18.8 fF.
