@@ -11,8 +11,8 @@ IREF vdd vbn {ibias}
 XMREF vbn vbn sref 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 XRREF sref 0 0 rppd w=0.5u l=36u m=1 b=0
 CBN vbn 0 100f
-* vbnc 1.6 v stands in for the bias cell
-VBNC vbnc0 0 1.6
+* vbnc 1.73 v, the bias cell at tt and 8 uA
+VBNC vbnc0 0 1.73
 RBNC vbnc0 vbnc 10k
 CBNC vbnc 0 100f
 

@@ -15,11 +15,11 @@ XRREF sref 0 0 rppd w=0.5u l=36u m=1 b=0
 IBF vdd vbf 3.2u
 XMBF vbf vbf 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 CBF vbf 0 100f
-* vbnc 1.6 v and vbpc vdd - 1.25 v stand in for the bias cell
-VBNC vbnc0 0 1.6
+* vbnc 1.73 v and vbpc vdd - 1.41 v, the bias cell at tt and 8 uA
+VBNC vbnc0 0 1.73
 RBNC vbnc0 vbnc 10k
 CBNC vbnc 0 100f
-VBPC vbpc0 vdd -1.25
+VBPC vbpc0 vdd -1.41
 RBPC vbpc0 vbpc 10k
 CBPC vbpc vdd 100f
 

@@ -13,14 +13,14 @@ xm1 vbn vbn s1 0 sg13_hv_nmos w=2u l=4u ng=1
 xr1 s1 0 0 rppd w=0.5u l=36u b=0
 cvbn vbn 0 100f
 
-* cascode and gate biases until the bias cell exists
-vvbpc vbpc_s 0 {vdd-1.25}
+* cascode and gate biases as the bias cell gives them at tt and 8 uA
+vvbpc vbpc_s 0 {vdd-1.41}
 rvbpc vbpc_s vbpc 10k
 cvbpc vbpc 0 100f
-vvcg vcg_s 0 2.0
+vvcg vcg_s 0 2.03
 rvcg vcg_s vcg 10k
 cvcg vcg 0 100f
-vvbnc vbnc_s 0 1.8
+vvbnc vbnc_s 0 1.73
 rvbnc vbnc_s vbnc 10k
 cvbnc vbnc 0 100f
 
