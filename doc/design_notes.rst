@@ -99,7 +99,7 @@ Gate node at 59.5 fF instead of 45 fF
 
 PD pole above budget at ff_hot
    MCG reaches 225 uS of gm and gmb against the 324 uS of I/UT at 10 uA, and a wider device adds its own
-   gate capacitance. The pole was 0.75 ns at ff_hot at 10 uA, against 0.7 ns, and is 1.01 ns at 8 uA. Open.
+   gate capacitance. The pole was 0.75 ns at ff_hot at 10 uA, against 0.7 ns, and is 1.00 ns at 8 uA. Open.
    The lag at ff_hot is 0.32 % at 8 uA, so the pole budget does not bind there.
 
 M2 in triode
