@@ -1,5 +1,7 @@
 CONFIG := signoff/cenmir.toml
 CORNERS := tt ss_cold ff_hot
+comma := ,
+space := $(subst ,, )
 CORNER ?= tt
 SEEDS ?= 40
 BLOCK_BENCHES := mirror input follower dac branch level_up level_down comparator bias
@@ -37,7 +39,7 @@ sim: corner-check all
 	signoff sim $(CONFIG) frames --corner $(CORNER)
 
 corners: all
-	@for bench in frames gain swing lag; do signoff sim $(CONFIG) $$bench --corner tt,ss_cold,ff_hot || exit 1; done
+	@for bench in frames gain swing lag; do signoff sim $(CONFIG) $$bench --corner $(subst $(space),$(comma),$(CORNERS)) || exit 1; done
 
 mc: all
 	signoff sim $(CONFIG) trim --corner tt --samples $(SEEDS)

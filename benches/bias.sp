@@ -2,7 +2,7 @@ bias cell operating point
 .include ../build/netlist/bias.spice
 
 vdd vdd 0 {vdd}
-.param ibias=8u
+.include operating_point.spice
 ibias vdd ibias {ibias}
 xbias vdd 0 ibias vbn vbnc vbpc vcg vbf bias
 

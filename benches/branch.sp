@@ -1,4 +1,5 @@
 branch_10f reset settling, release pedestal and node capacitance
+.include operating_point.spice
 .include ../build/netlist/branch_10f.spice
 .include ../build/netlist/follower.spice
 
@@ -8,10 +9,10 @@ VRST vrst0 0 1.1
 RVRST vrst0 vrst 100
 
 * bias references as the bias cell builds them
-IREF vdd vbn 8u
+IREF vdd vbn {ibias}
 XMREF vbn vbn sref 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 XRREF sref 0 0 rppd w=0.5u l=36u m=1 b=0
-IBF vdd vbf 3.2u
+IBF vdd vbf {0.4*ibias}
 XMBF vbf vbf 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 CBF vbf 0 100f
 * vbnc 1.73 v and vbpc vdd - 1.41 v, the bias cell at tt and 8 uA
@@ -23,7 +24,7 @@ RBPC vbpc0 vbpc 10k
 CBPC vbpc vdd 100f
 
 * mirror copies feeding the branch
-IP vpd 0 8u
+IP vpd 0 {ibias}
 * the copy's gate is buffered, so the kick that the copy's recovery from
 * triode gives a real mirror gate node is not charged to the branch
 XMPD vpd vpd vdd vdd sg13_hv_pmos w=8u l=2u ng=1 m=1

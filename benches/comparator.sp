@@ -1,4 +1,5 @@
 strongarm comparator driven by two followers, decisions at two common modes, an offset staircase and large inputs
+.include operating_point.spice
 .include ../build/netlist/strongarm.spice
 .include ../build/netlist/follower.spice
 .include ../build/netlist/level_down.spice
@@ -8,7 +9,7 @@ vcomparator vdd_comparator 0 {vdd}
 vddd vddd 0 {vddd}
 
 * follower sink gate from a 3.2 uA diode
-ibf vdd vbf 3.2u
+ibf vdd vbf {0.4*ibias}
 xmbf vbf vbf 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 
 * strobe every 10 ns, rising at 6 ns, 1.5 ns wide at half swing

@@ -5,7 +5,7 @@ trim_dac bit currents, lsb and dnl
 VDD vdd 0 {vdd}
 
 * bias reference as the bias cell builds it
-.param ibias=8u
+.include operating_point.spice
 .csparam iref={ibias}
 IREF vdd vbn {ibias}
 XMREF vbn vbn sref 0 sg13_hv_nmos w=2u l=4u ng=1 m=1

@@ -1,4 +1,5 @@
 follower return after a saturated frame, gain, vgs and power
+.include operating_point.spice
 .include ../build/netlist/follower.spice
 .include ../build/netlist/branch_10f.spice
 
@@ -9,10 +10,10 @@ VRST vrst0 0 1.1
 RVRST vrst0 vrst 100
 
 * bias references as the bias cell builds them
-IREF vdd vbn 8u
+IREF vdd vbn {ibias}
 XMREF vbn vbn sref 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 XRREF sref 0 0 rppd w=0.5u l=36u m=1 b=0
-IBF vdd vbf 3.2u
+IBF vdd vbf {0.4*ibias}
 XMBF vbf vbf 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 CBF vbf 0 100f
 * vbnc 1.73 v and vbpc vdd - 1.41 v, the bias cell at tt and 8 uA
@@ -24,7 +25,7 @@ RBPC vbpc0 vbpc 10k
 CBPC vbpc vdd 100f
 
 * mirror copies feeding the branch
-IP vpd 0 8u
+IP vpd 0 {ibias}
 XMPD vpd vpd vdd vdd sg13_hv_pmos w=8u l=2u ng=1 m=1
 XMP10 d vpd vdd vdd sg13_hv_pmos w=8u l=2u ng=1 m=1
 XMN6 s vbn s6 0 sg13_hv_nmos w=2u l=4u ng=1 m=1

@@ -3,7 +3,8 @@ input stage pole at the photodiode node
 .include ../build/netlist/input_stage.spice
 .include photodiode.spice
 
-.param ib=8u
+.include operating_point.spice
+.param ib={ibias}
 
 vdd vdd 0 {vdd}
 

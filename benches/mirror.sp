@@ -3,7 +3,8 @@ mirror gate node, transconductance and current ratios
 .include ../build/netlist/input_stage.spice
 .include photodiode.spice
 
-.param ib=8u
+.include operating_point.spice
+.param ib={ibias}
 
 vdd vdd 0 {vdd}
 

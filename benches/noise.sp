@@ -3,7 +3,8 @@ cenmir noise: the 10 fF path held at mid-range, for .noise
 .include leaves.spice
 
 * the integration nodes are held by sources here, since a node that integrates has no operating point
-.param ibias=8u vreset=1.1 vmid=1.9 vquarter=1.9
+.include operating_point.spice
+.param vreset=1.1 vmid=1.9 vquarter=1.9
 
 vvdd vdd 0 {vdd}
 vvref vref 0 {vdd}

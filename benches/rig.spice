@@ -2,8 +2,9 @@
 
 .include ../spice/cenmir.spice
 .include photodiode.spice
+.include operating_point.spice
 
-.param frame=50n treset=3n tstrobe=48n edge=0.2n vreset=1.1 ibias=8u
+.param frame=50n treset=3n tstrobe=48n edge=0.2n vreset=1.1
 
 * supplies through their wiring
 vvdd vdd_source 0 {vdd}
