@@ -1,24 +1,46 @@
-cenmir lag: a settling dark frame, a dark frame, a saturating frame, then the frame after it
+cenmir lag: after a settling dark frame, a dark frame, a frame that just saturates OUT10, a dark frame, a bright HDR frame, a dark frame
 .include leaves.spice
 .include rig.spice
 .include code_mid.spice
 
-* 2 uA over the second half of frame 3, 47 fC, ending on the frame boundary
-.param isat=2u
-iph pd 0 pwl(0 0 125n 0 126n {isat} 149n {isat} 150n 0)
+* frame 3: 2 uA over its second half (47 fC), ending on the boundary
+* frame 5: the brightest light that OUT100 takes in its linear range, over its second half
+.param isat=2u ibright=30u
+iph pd 0 pwl(0 0 125n 0 126n {isat} 149n {isat} 150n 0 225n 0 226n {ibright} 249n {ibright} 250n 0)
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(out10) v(outr)
-tran 50p 200n 0 0.5n
+save v(out10) v(outr) v(out50) v(out100)
+tran 50p 300n 0 0.5n
 let signal = v(out10) - v(outr)
+let signal50 = v(out50) - v(outr)
+let signal100 = v(out100) - v(outr)
 meas tran settling find signal at=48n
 meas tran dark find signal at=98n
 meas tran saturated find signal at=148n
 meas tran after find signal at=198n
-let lag10_pct = 100 * abs(after - dark) / (saturated - dark)
+meas tran bright find signal at=248n
+meas tran after_bright find signal at=298n
+meas tran dark50 find signal50 at=98n
+meas tran bright50 find signal50 at=248n
+meas tran after50 find signal50 at=298n
+meas tran dark100 find signal100 at=98n
+meas tran bright100 find signal100 at=248n
+meas tran after100 find signal100 at=298n
+
+* lag as a share of the saturated OUT10 swing; the worse of the two cases is the row's figure
 let saturated_v = saturated - dark
+let lag10_sat_pct = 100 * abs(after - dark) / saturated_v
+let lag10_bright_pct = 100 * abs(after_bright - dark) / saturated_v
+let lag10_pct = lag10_sat_pct
+if lag10_bright_pct > lag10_sat_pct
+  let lag10_pct = lag10_bright_pct
+end
+let bright100_v = bright100 - dark100
+let bright50_v = bright50 - dark50
+let lag50_pct = 100 * abs(after50 - dark50) / bright50_v
+let lag100_pct = 100 * abs(after100 - dark100) / bright100_v
 let first_frame_mv = 1000 * (settling - dark)
-print lag10_pct saturated_v first_frame_mv
+print lag10_pct lag10_sat_pct lag10_bright_pct lag50_pct lag100_pct saturated_v bright50_v bright100_v first_frame_mv
 .endc

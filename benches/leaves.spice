@@ -1,6 +1,7 @@
 * leaf cells as netlisted from their schematics
 .include ../build/netlist/mirror_core.spice
 .include ../build/netlist/input_stage.spice
+.include ../build/netlist/reset_clamp.spice
 .include ../build/netlist/branch_10f.spice
 .include ../build/netlist/branch_50f.spice
 .include ../build/netlist/branch_100f.spice

@@ -13,6 +13,8 @@ cibias ibias 0 200f
 xbias vdd 0 ibias vbn vbnc vbpc vcg vbf bias
 xmirror vdd 0 gp d9 d10a d10b d10c vbn s2 s6a s6b s6c mirror_core
 xinput vdd 0 pd gp d9 s2 vcg vbpc vbnc input_stage
+xclamp vdd 0 rst gp pd vcg vbn reset_clamp
+igp_probe 0 gp dc 0 ac 0
 xphotodiode pd 0 photodiode
 iph pd 0 dc 0 ac 1
 
@@ -57,4 +59,16 @@ ac lin 1 10meg 10meg
 let cnode_f = imag(i(vsense)) / (2 * pi * 10e6)
 let follower_gain_f = abs(v(out10))
 print cnode_f follower_gain_f
+
+* pd and gp capacitance at 10 MHz, for the clamp's kT/C at its release
+alter @vhold[acmag] = 0
+alter @iph[acmag] = 1
+ac lin 1 10meg 10meg
+let cpd_f = imag(-1 / v(pd)) / (2 * pi * 10e6)
+print cpd_f
+alter @iph[acmag] = 0
+alter @igp_probe[acmag] = 1
+ac lin 1 10meg 10meg
+let cgp_f = imag(1 / v(gp)) / (2 * pi * 10e6)
+print cgp_f
 .endc

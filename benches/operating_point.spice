@@ -1,2 +1,2 @@
 * bias current into the IP, shared by every bench; the follower sinks copy 0.4 of it
-.param ibias=8u
+.param ibias=6u

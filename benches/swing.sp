@@ -1,4 +1,4 @@
-cenmir swing: a settling dark frame, then twenty frames of rising uniform light through saturation
+cenmir swing: a settling dark frame, then twenty-five frames of rising uniform light through saturation
 .include leaves.spice
 .include rig.spice
 .include code_mid.spice
@@ -23,13 +23,19 @@ iph pd 0 pwl(0 0
 + 849.5n 0.60u 850.5n 0.64u
 + 899.5n 0.64u 900.5n 0.68u
 + 949.5n 0.68u 950.5n 0.72u
-+ 999.5n 0.72u 1000.5n 0.76u)
++ 999.5n 0.72u 1000.5n 0.76u
++ 1049.5n 0.76u 1050.5n 0.80u
++ 1099.5n 0.80u 1100.5n 0.84u
++ 1149.5n 0.84u 1150.5n 0.88u
++ 1199.5n 0.88u 1200.5n 0.92u
++ 1249.5n 0.92u 1250.5n 0.96u
++ 1299.5n 0.96u 1300.5n 1.00u)
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(out10) v(outr)
-tran 50p 1050n 0 0.5n
+tran 50p 1350n 0 0.5n
 let signal = v(out10) - v(outr)
 meas tran frame0 find signal at=98n
 meas tran frame1 find signal at=148n
@@ -51,6 +57,12 @@ meas tran frame16 find signal at=898n
 meas tran frame17 find signal at=948n
 meas tran frame18 find signal at=998n
 meas tran frame19 find signal at=1048n
-let top_v = frame19 - frame0
+meas tran frame20 find signal at=1098n
+meas tran frame21 find signal at=1148n
+meas tran frame22 find signal at=1198n
+meas tran frame23 find signal at=1248n
+meas tran frame24 find signal at=1298n
+meas tran frame25 find signal at=1348n
+let top_v = frame25 - frame0
 print top_v
 .endc

@@ -16,37 +16,37 @@ C {iopin.sym} -400 160 0 0 {name=p9 lab=S2}
 C {iopin.sym} -400 180 0 0 {name=p10 lab=S6A}
 C {iopin.sym} -400 200 0 0 {name=p11 lab=S6B}
 C {iopin.sym} -400 220 0 0 {name=p12 lab=S6C}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MDP1 l=0.9u w=1.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MDP1 l=1.2u w=1.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 T {end dummy, gate off} -60 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M9 l=0.9u w=5.6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M9 l=1.2u w=5.6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=GP}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=D9}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VDD}
-T {gm/id 5.7, area for pair matching} 140 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=M10A l=0.9u w=5.6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {long gate for noise, the reset clamp carries lag} 140 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=M10A l=1.2u w=5.6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=GP}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=D10A}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VDD}
 T {equal to m9, common centroid} 340 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M10B l=0.9u w=1.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M10B l=1.2u w=1.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=GP}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=D10B}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VDD}
 T {quarter of m10a} 540 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=M10C l=0.9u w=1.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=M10C l=1.2u w=1.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=GP}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=D10C}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VDD}
 T {quarter of m10a} 740 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MDP2 l=0.9u w=1.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MDP2 l=1.2u w=1.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=VDD}
@@ -68,12 +68,12 @@ C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R2 w=0.5u l=36u model=rppd body=VSS spice
 C {lab_pin.sym} 0 170 0 0 {name=l33 lab=R2}
 C {lab_pin.sym} 0 230 0 0 {name=l34 lab=VSS}
 T {unit degeneration, 19 kohm} -60 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M6A l=4u w=1.87u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M6A l=4u w=1.83u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l35 lab=S6A}
 C {lab_pin.sym} 180 200 0 0 {name=l36 lab=VBN}
 C {lab_pin.sym} 220 230 0 0 {name=l37 lab=R6A}
 C {lab_pin.sym} 220 200 0 0 {name=l38 lab=VSS}
-T {ibias less 16 lsb} 140 245 0 0 0.2 0.2 {}
+T {ibias less 16 lsb and the clamp release charge} 140 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=R6A w=0.5u l=38.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 170 0 0 {name=l39 lab=R6A}
 C {lab_pin.sym} 400 230 0 0 {name=l40 lab=VSS}

@@ -102,19 +102,23 @@ def noise_electrons(spectrum, printed, kelvin, window=45e-9):
     """Input-referred noise of the 10 fF branch, in electrons rms, and its parts.
 
     spectrum holds rows of (f, output noise in A/rtHz, f, input noise in A/rtHz) at the held node;
-    printed holds cnode_f (F), follower_gain_f and follower_vrms (V) at OUT10."""
+    printed holds cnode_f (F), follower_gain_f and follower_vrms (V) at OUT10, and cpd_f and cgp_f (F),
+    the photodiode and gate nodes that the reset clamp samples."""
     frequencies = [row[0] for row in spectrum]
     output = [row[1] ** 2 for row in spectrum]
     if spectrum[0][3] <= 0:
         raise MeasureError("the input-referred noise is zero at the lowest frequency")
     gain = spectrum[0][1] / spectrum[0][3]
     capacitance, follower_gain = printed["cnode_f"], printed["follower_gain_f"]
-    if capacitance <= 0 or follower_gain <= 0:
-        raise MeasureError("node capacitance and follower gain must be positive")
+    clamped = printed["cpd_f"] + printed["cgp_f"]
+    if capacitance <= 0 or follower_gain <= 0 or printed["cpd_f"] <= 0 or printed["cgp_f"] <= 0:
+        raise MeasureError("node capacitances and follower gain must be positive")
     parts = {
         "mirror_e": window_charge_noise(frequencies, output, window) / ELECTRON / gain,
         "reset_e": reset_noise_electrons(capacitance, kelvin),
         "follower_e": printed["follower_vrms"] / follower_gain * capacitance / ELECTRON,
+        # the kT/C left on pd and gp at the clamp's release returns through the mirror at unity
+        "clamp_e": reset_noise_electrons(clamped, kelvin),
     }
     parts["input_e"] = math.sqrt(sum(value ** 2 for value in parts.values()))
     return parts
@@ -122,7 +126,7 @@ def noise_electrons(spectrum, printed, kelvin, window=45e-9):
 
 def noise_main(folder, celsius):
     spectrum = read_table(f"{folder}/current.txt", 4)
-    printed = read_printed(f"{folder}/run.log", ["cnode_f", "follower_gain_f", "follower_vrms"])
+    printed = read_printed(f"{folder}/run.log", ["cnode_f", "follower_gain_f", "follower_vrms", "cpd_f", "cgp_f"])
     parts = noise_electrons(spectrum, printed, float(celsius) + 273.15)
     print("noise figures are an estimate from .noise, over one 45 ns window")
     for name, value in parts.items():

@@ -228,3 +228,59 @@ d_cosim pins in the wrong order
    vlnggen's vectors are listed from the top bit in the d_cosim instance, so the first test drove the clock
    into the decision bit. The instance lists decision, trim, reset and clock, then DONE and CODE[4] down to
    CODE[0].
+
+Reset clamp and noise
+---------------------
+
+Lag of 6 % after a bright HDR frame
+   With 30 uA on the second half of a frame, ending on the frame boundary, OUT10 read 6.0 % of its
+   saturated swing in the next dark frame at tt (``lag`` bench, first build), against 0.43 % after the
+   2 uA frame that the first lag bench used. Runs with ideal switches clamping GP and PD to their dark
+   levels during RST located the memory: GP alone gave 0.54 %, PD alone 1.70 %, both 1.30 %, and both with
+   ideal 100 pF on VBPC and VBNC 0.06 %. A local ``reset_clamp`` cell and 0.5 pF of MOS capacitance on each
+   cascode line fixed it (see the architecture changes). The bright case stays in the ``lag`` bench, whose
+   figure is the worse of the two cases.
+
+Clamp replica as slow as the gate node
+   A GP replica at M9's own length (1.2u) and about 6.5 IBIAS left 0.85 % at tt and 2.3 % at ff_hot. Its
+   own pole, set by its gate capacitance and transconductance, cannot be faster than M9's, so no width
+   helps. A replica of 0.45u length at the same current density per unit W/L reached 0.07 % at tt and
+   0.46 % at ff_hot, and one of 0.6u length 0.69 % at ff_hot. The price is a level that differs from M9's
+   by a few tens of millivolts with the corner, which spreads the mid-code dark offset (below). The 0.6u
+   replica is kept, because it spreads the offset by 168 mV over the corners against 227 mV at 0.45u, and
+   a 0.8u one left 0.95 % at ff_hot.
+
+Clamp sinks kicked VBN
+   The first replica sinks were copies of the degenerated current unit (12u/4u with rppd), whose drain
+   jumped 2.8 V when RST switched them on. VBN rose 0.19 V during the reset and recovered over 20 ns, and
+   OUT10 moved 270 mV in the first 7 ns of each frame. The sinks are now single 2u/1.3u and 1u/1.3u
+   devices, and VBN moves about 20 mV.
+
+One replica path for both nodes
+   Driving the GP replica from the PD replica's drain, so that the PD replica sees the same drain voltage
+   as MCG, halved the clamp current but slowed both nodes: 0.86 % at tt and 2.38 % at ff_hot. Two separate
+   replica paths are kept.
+
+Noise margin
+   The noise estimate was 1493 e- rms at 8 uA. M9, M10a and the quarter devices at 1.8u long gave 1314 e-,
+   but a clamp replica cannot keep up with that gate node (3.8 % lag at tt with a 1.8u replica). Doubling
+   the rppd degeneration of M2 and M6a gave 1461 e- and costs 180 um2 of resistor. The mirror went to 1.2u
+   and IBIAS to 6 uA, which gives 1303 e- from the mirror and 1321 e- with the clamp's kT/C on PD (201 fF)
+   and GP (64 fF) added (``noise`` bench at tt).
+
+VCG capacitor sized by the lag and swing runs
+   With the clamp, the 3 pF capacitor on VCG gave 0.07, 0.20 and 0.46 % lag at tt, ss_cold and ff_hot.
+   1 pF gave 0.38, 0.34 and 0.52 %, 0.5 pF 0.96 % at tt, and none 15 %. With 1 pF, though, the ``swing``
+   bench at ff_hot read 0.16 V: each light step added more than the one before, from 76 to 88 mV over the
+   first fourteen frames, because the PD replica couples the reset onto VCG in proportion to the light.
+   An ideal 100 pF on VCG gave 1.70 V, one on VBN did not help, and 2 pF gave 1.69 V. The capacitor is
+   2 pF (54u/8u), 432 um2.
+
+Swing bench did not reach saturation at ff_hot
+   Twenty steps of 40 nA brought OUT10 only to 1.5 V at ff_hot, short of the top of its span, so the
+   endpoint line never reached the top of the range there. The bench now takes twenty-five steps, to 1 uA.
+
+Mid-code dark offset spread over the corners
+   The short GP replica leaves the dark level at OUT10 about 170 mV lower at ff_hot than at ss_cold. M6a
+   went from 1.87u to 1.83u to bring the corners either side of zero (``frames`` bench figures in the
+   README), against the 1 LSB budget, which is not met at ss_cold and ff_hot.

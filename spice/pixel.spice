@@ -3,9 +3,10 @@
 .subckt pixel VDD VDDD VSS PD VRST RST STROBE VBN VBNC VBPC VCG VBF
 + CODE0 CODE1 CODE2 CODE3 CODE4 DONE OUT10 OUT50 OUT100 OUTR DECISION
 
-* mirror and input stage
+* mirror, input stage and reset clamp
 xmirror VDD VSS GP D9 D10A D10B D10C VBN S2 S6A S6B S6C mirror_core
 xinput VDD VSS PD GP D9 S2 VCG VBPC VBNC input_stage
+xclamp VDD VSS RST GP PD VCG VBN reset_clamp
 
 * integration branches
 xbranch10 VDD VSS D10A S6A N10 VBPC VBNC VRST RST branch_10f

@@ -92,13 +92,22 @@ class NoiseSum(unittest.TestCase):
         frequencies = [10 ** (3 + k / 200) for k in range(2001)]
         # output noise twice the input-referred, so the mirror part is halved back
         spectrum = [(f, 2 * 6.3e-13, f, 6.3e-13) for f in frequencies]
-        printed = {"cnode_f": 20e-15, "follower_gain_f": 0.8, "follower_vrms": 0.8e-3}
+        printed = {"cnode_f": 20e-15, "follower_gain_f": 0.8, "follower_vrms": 0.8e-3, "cpd_f": 150e-15, "cgp_f": 50e-15}
         parts = measure.noise_electrons(spectrum, printed, 300)
         mirror = math.sqrt(6.3e-13 ** 2 * 45e-9 / 2) / measure.ELECTRON
         self.assertAlmostEqual(parts["mirror_e"], mirror, delta=0.02 * mirror)
         self.assertAlmostEqual(parts["follower_e"], 1e-3 * 20e-15 / measure.ELECTRON, delta=0.1)
-        total = math.sqrt(parts["mirror_e"] ** 2 + parts["reset_e"] ** 2 + parts["follower_e"] ** 2)
+        # kT/C of 200 fF at 300 K is 180 e-
+        self.assertAlmostEqual(parts["clamp_e"], 180.0, delta=1.0)
+        total = math.sqrt(parts["mirror_e"] ** 2 + parts["reset_e"] ** 2 + parts["follower_e"] ** 2 + parts["clamp_e"] ** 2)
         self.assertAlmostEqual(parts["input_e"], total, places=6)
+
+    def test_missing_clamp_capacitance(self):
+        frequencies = [1e3, 1e6, 1e9]
+        spectrum = [(f, 1e-12, f, 1e-12) for f in frequencies]
+        printed = {"cnode_f": 20e-15, "follower_gain_f": 0.8, "follower_vrms": 0.8e-3, "cpd_f": 0.0, "cgp_f": 50e-15}
+        with self.assertRaises(measure.MeasureError):
+            measure.noise_electrons(spectrum, printed, 300)
 
 
 class Inputs(unittest.TestCase):

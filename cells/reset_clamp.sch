@@ -1,0 +1,85 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -400 0 0 {name=p0 lab=VDD}
+C {iopin.sym} -400 -380 0 0 {name=p1 lab=VSS}
+C {ipin.sym} -400 -360 0 0 {name=p2 lab=RST}
+C {iopin.sym} -400 -340 0 0 {name=p3 lab=GP}
+C {iopin.sym} -400 -320 0 0 {name=p4 lab=PD}
+C {ipin.sym} -400 -300 0 0 {name=p5 lab=VCG}
+C {ipin.sym} -400 -280 0 0 {name=p6 lab=VBN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MI1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RST}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=RSTB}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
+T {rst inverter for the gate switch} -60 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MI2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=RSTB}
+C {lab_pin.sym} 180 0 0 0 {name=l6 lab=RST}
+C {lab_pin.sym} 220 30 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VSS}
+T {pull-down} 140 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MGR l=0.6u w=16.8u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=VDD}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=GR}
+C {lab_pin.sym} 420 30 0 0 {name=l11 lab=GR}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VDD}
+T {gate replica at the dark density per w/l, short l for speed} 340 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MGS l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=GR}
+C {lab_pin.sym} 580 0 0 0 {name=l14 lab=RSTB}
+C {lab_pin.sym} 620 30 0 0 {name=l15 lab=GP}
+C {lab_pin.sym} 620 0 0 0 {name=l16 lab=VDD}
+T {gate switch, about 1 kohm} 540 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MGK l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=GR}
+C {lab_pin.sym} 780 0 0 0 {name=l18 lab=RST}
+C {lab_pin.sym} 820 30 0 0 {name=l19 lab=GK}
+C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VSS}
+T {replica on during rst only} 740 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MGI l=1.3u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=GK}
+C {lab_pin.sym} 980 0 0 0 {name=l22 lab=VBN}
+C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=VSS}
+T {about 6 ibias, small gate to spare vbn} 940 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MPR l=0.45u w=72u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l25 lab=VDD}
+C {lab_pin.sym} -20 200 0 0 {name=l26 lab=VCG}
+C {lab_pin.sym} 20 230 0 0 {name=l27 lab=PR}
+C {lab_pin.sym} 20 200 0 0 {name=l28 lab=VSS}
+T {three mcg at the dark density} -60 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MPS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 170 0 0 {name=l29 lab=PD}
+C {lab_pin.sym} 180 200 0 0 {name=l30 lab=RST}
+C {lab_pin.sym} 220 230 0 0 {name=l31 lab=PR}
+C {lab_pin.sym} 220 200 0 0 {name=l32 lab=VSS}
+T {photodiode switch, about 1 kohm} 140 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=MPK l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 170 0 0 {name=l33 lab=PR}
+C {lab_pin.sym} 380 200 0 0 {name=l34 lab=RST}
+C {lab_pin.sym} 420 230 0 0 {name=l35 lab=PK}
+C {lab_pin.sym} 420 200 0 0 {name=l36 lab=VSS}
+T {replica on during rst only} 340 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MPI l=1.3u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 170 0 0 {name=l37 lab=PK}
+C {lab_pin.sym} 580 200 0 0 {name=l38 lab=VBN}
+C {lab_pin.sym} 620 230 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 620 200 0 0 {name=l40 lab=VSS}
+T {about 3 ibias} 540 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=CW1 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 800 170 0 0 {name=l41 lab=GR}
+C {lab_pin.sym} 800 230 0 0 {name=l42 lab=VSS}
+T {5 um} 740 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1000 170 0 0 {name=l43 lab=PR}
+C {lab_pin.sym} 1000 230 0 0 {name=l44 lab=VSS}
+T {10 um} 940 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1200 170 0 0 {name=l45 lab=RSTB}
+C {lab_pin.sym} 1200 230 0 0 {name=l46 lab=VSS}
+T {10 um} 1140 245 0 0 0.2 0.2 {}
