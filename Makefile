@@ -9,8 +9,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 COSIM := build/cosim/trim_sar_cosim.so
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS := build/layout/mirror_core.gds
 
-.PHONY: all netlists cosim sim corners mc blocks test unit signoff corner-check
+.PHONY: all netlists cosim sim corners mc blocks test unit signoff corner-check layout drc lvs pex picture
 all: netlists cosim
 
 netlists: $(NETLISTS)
@@ -56,3 +59,38 @@ signoff: all
 test: all unit signoff
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
+
+# drawn mirror core
+layout: $(CORE_GDS)
+$(CORE_GDS): layout/mirror_core.py cenmir/netlist.py build/netlist/mirror_core.spice
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/mirror_core.py -rd netlist=build/netlist/mirror_core.spice -rd output=$@
+
+# the block is not a finished tile, so the density rules are left to the level above
+drc: $(CORE_GDS)
+	rm -rf build/drc && mkdir -p build/drc
+	python3 $(KLAYOUT_TECH)/tech/drc/run_drc.py --path $< --topcell mirror_core --run_dir build/drc \
+	  --mp 1 --density_thr 1 --no_density > build/drc/run.log 2>&1 || true
+	@grep -h "Number of DRC errors" build/drc/*.log || { echo "drc: no error count in build/drc" >&2; exit 1; }
+	@grep -q "Number of DRC errors for maximum rule set: 0$$" build/drc/*.log || { echo "drc: violations, see build/drc" >&2; exit 1; }
+
+# run_lvs.py exits 0 on a mismatch, so its outcome line is read instead
+lvs: $(CORE_GDS) build/netlist/mirror_core.spice
+	rm -rf build/lvs && mkdir -p build/lvs
+	python3 -m cenmir.netlist build/netlist/mirror_core.spice > build/lvs/mirror_core.source.spice
+	python3 $(KLAYOUT_TECH)/tech/lvs/run_lvs.py --layout $(CORE_GDS) --netlist build/lvs/mirror_core.source.spice \
+	  --topcell mirror_core --run_dir build/lvs > build/lvs/run.log 2>&1 || true
+	@grep -q "Outcome .*PASS (netlists match)" build/lvs/run.log || { echo "lvs: no match, see build/lvs/run.log" >&2; exit 1; }
+	@echo "lvs: netlists match"
+
+pex: $(CORE_GDS)
+	rm -rf build/pex && mkdir -p build/pex
+	cd build/pex && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl ../layout/mirror_core.gds mirror_core flat.spice > extract.log 2>&1
+	sed 's/mirror_core_flat/mirror_core/' build/pex/flat.spice > build/pex/mirror_core.spice
+	@awk '/^C/ { value = $$4; scale = 1; if (value ~ /f$$/) scale = 1; else if (value ~ /p$$/) scale = 1000; \
+	  sub(/[fp]$$/, "", value); cap[$$2] += value * scale; cap[$$3] += value * scale; count++ } \
+	  END { if (!count) { print "pex: no capacitance extracted" > "/dev/stderr"; exit 1 } \
+	  for (net in cap) if (net !~ /^a_/ && net !~ /^(w_|m1_)/) printf "%-6s %7.2f fF\n", net, cap[net] }' build/pex/mirror_core.spice | sort
+
+picture: $(CORE_GDS)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py -rd gds=$< -rd output=doc/mirror_core_layout.png

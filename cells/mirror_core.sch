@@ -58,22 +58,22 @@ C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=VSS}
 T {end dummy, gate off} 1140 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=M2 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=M2 l=4u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l29 lab=S2}
 C {lab_pin.sym} 1380 0 0 0 {name=l30 lab=VBN}
 C {lab_pin.sym} 1420 30 0 0 {name=l31 lab=R2}
 C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=VSS}
-T {one current unit, ibias} 1340 45 0 0 0.2 0.2 {}
+T {one current unit, ibias, two fingers for the centroid} 1340 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R2 w=0.5u l=36u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l33 lab=R2}
 C {lab_pin.sym} 0 230 0 0 {name=l34 lab=VSS}
 T {unit degeneration, 19 kohm} -60 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M6A l=4u w=1.87u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M6A l=4u w=1.87u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l35 lab=S6A}
 C {lab_pin.sym} 180 200 0 0 {name=l36 lab=VBN}
 C {lab_pin.sym} 220 230 0 0 {name=l37 lab=R6A}
 C {lab_pin.sym} 220 200 0 0 {name=l38 lab=VSS}
-T {ibias less 16 lsb} 140 245 0 0 0.2 0.2 {}
+T {ibias less 16 lsb, two fingers for the centroid} 140 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=R6A w=0.5u l=38.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 170 0 0 {name=l39 lab=R6A}
 C {lab_pin.sym} 400 230 0 0 {name=l40 lab=VSS}
@@ -104,55 +104,3 @@ C {lab_pin.sym} 1380 200 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 1420 230 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1420 200 0 0 {name=l56 lab=VSS}
 T {end dummy, gate off} 1340 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=CW1 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 0 370 0 0 {name=l57 lab=GP}
-C {lab_pin.sym} 0 430 0 0 {name=l58 lab=VSS}
-T {gate bus, 15 um} -60 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 400 0 0 {name=CW2 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 200 370 0 0 {name=l59 lab=D9}
-C {lab_pin.sym} 200 430 0 0 {name=l60 lab=VSS}
-T {5 um} 140 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 400 0 0 {name=CW3 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 400 370 0 0 {name=l61 lab=D10A}
-C {lab_pin.sym} 400 430 0 0 {name=l62 lab=VSS}
-T {5 um} 340 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=CW4 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 600 370 0 0 {name=l63 lab=D10B}
-C {lab_pin.sym} 600 430 0 0 {name=l64 lab=VSS}
-T {5 um} 540 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=CW5 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 800 370 0 0 {name=l65 lab=D10C}
-C {lab_pin.sym} 800 430 0 0 {name=l66 lab=VSS}
-T {5 um} 740 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 400 0 0 {name=CW6 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1000 370 0 0 {name=l67 lab=S2}
-C {lab_pin.sym} 1000 430 0 0 {name=l68 lab=VSS}
-T {5 um} 940 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=CW7 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1200 370 0 0 {name=l69 lab=S6A}
-C {lab_pin.sym} 1200 430 0 0 {name=l70 lab=VSS}
-T {5 um} 1140 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 400 0 0 {name=CW8 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1400 370 0 0 {name=l71 lab=S6B}
-C {lab_pin.sym} 1400 430 0 0 {name=l72 lab=VSS}
-T {5 um} 1340 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CW9 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 0 570 0 0 {name=l73 lab=S6C}
-C {lab_pin.sym} 0 630 0 0 {name=l74 lab=VSS}
-T {5 um} -60 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 600 0 0 {name=CW10 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 200 570 0 0 {name=l75 lab=R2}
-C {lab_pin.sym} 200 630 0 0 {name=l76 lab=VSS}
-T {5 um} 140 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 600 0 0 {name=CW11 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 400 570 0 0 {name=l77 lab=R6A}
-C {lab_pin.sym} 400 630 0 0 {name=l78 lab=VSS}
-T {5 um} 340 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 600 0 0 {name=CW12 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 600 570 0 0 {name=l79 lab=R6B}
-C {lab_pin.sym} 600 630 0 0 {name=l80 lab=VSS}
-T {5 um} 540 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 600 0 0 {name=CW13 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 800 570 0 0 {name=l81 lab=R6C}
-C {lab_pin.sym} 800 630 0 0 {name=l82 lab=VSS}
-T {5 um} 740 645 0 0 0.2 0.2 {}

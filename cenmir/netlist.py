@@ -1,0 +1,128 @@
+"""Device sizes of one subcircuit, read from an xschem netlist, for the layout scripts."""
+
+import re
+from pathlib import Path
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def number(text):
+    """A SPICE value such as 5.6u, 38.5U or 2e-6, in SI units."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise NetlistError(f"not a SPICE value: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def logical_lines(text):
+    """Lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line with nothing to continue")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def devices(path, subckt):
+    """Instances of subckt as {name: {"model", "nets", "w", "l", "ng", "b"}}, sizes in metres.
+
+    Only X instances of the kit's sg13_hv MOS and rppd are read; any other instance raises
+    NetlistError, except cparasitic wire loads, which a drawn cell no longer has."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NetlistError(f"{path}: {error.strerror}") from None
+    found = {}
+    inside = seen = False
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == subckt
+            seen = seen or inside
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        name = words[0]
+        if not name.upper().startswith("X"):
+            raise NetlistError(f"{path}: {name}: only X instances are drawn")
+        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        positional = [word for word in words[1:] if "=" not in word]
+        model = positional[-1] if positional else ""
+        if model == "cparasitic":
+            continue
+        if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            if len(positional) != 5:
+                raise NetlistError(f"{path}: {name}: a MOS needs four nets")
+        elif model == "rppd":
+            if len(positional) != 4:
+                raise NetlistError(f"{path}: {name}: an rppd needs three nets")
+        else:
+            raise NetlistError(f"{path}: {name}: model {model!r} is not drawn by this script")
+        if number(params.get("m", "1")) != 1:
+            raise NetlistError(f"{path}: {name}: m must be 1, repeat the instance instead")
+        try:
+            device = {
+                "model": model,
+                "nets": positional[:-1],
+                "w": number(params["w"]),
+                "l": number(params["l"]),
+                "ng": int(number(params.get("ng", "1"))),
+                "b": int(number(params.get("b", "0"))),
+            }
+        except KeyError as error:
+            raise NetlistError(f"{path}: {name}: no {error.args[0]}") from None
+        if device["w"] <= 0 or device["l"] <= 0 or device["ng"] < 1:
+            raise NetlistError(f"{path}: {name}: size out of range")
+        found[name[1:].upper()] = device
+    if not seen:
+        raise NetlistError(f"{path}: no subcircuit {subckt}")
+    if not found:
+        raise NetlistError(f"{path}: {subckt} has no devices")
+    return found
+
+
+def klayout_source(text):
+    """The netlist as the kit's KLayout LVS deck reads it: kit devices as M and R elements
+    instead of X calls, and shorted dummies left out, because the deck's MOS extractor drops
+    a device whose source and drain are one net and the layout can't show them."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        positional = [word for word in words if "=" not in word]
+        if words and words[0][:1].upper() == "X" and len(positional) > 1:
+            model = positional[-1]
+            if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+                if len(set(positional[1:5])) == 1:
+                    continue
+                line = line.lstrip()[1:]
+            elif model == "rppd":
+                line = line.lstrip()[1:]
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    import sys
+
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: python3 -m cenmir.netlist NETLIST > LVS_SOURCE")
+    try:
+        sys.stdout.write(klayout_source(Path(sys.argv[1]).read_text()))
+    except OSError as error:
+        raise SystemExit(f"{sys.argv[1]}: {error.strerror}")
+
