@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/layout/mirror_core.gds
 
 .PHONY: all netlists cosim sim corners mc blocks test unit signoff corner-check layout drc lvs pex picture
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 

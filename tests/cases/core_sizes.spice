@@ -1,0 +1,12 @@
+** a mirror core cut down to one device of each kind, with a wire load and a continuation line
+.subckt other A B
+XM1 A A B B sg13_hv_nmos w=9u l=9u ng=1 m=1
+.ends
+.subckt core VDD VSS GP D9 VBN S2
+XMDP1 VDD VDD VDD VDD sg13_hv_pmos w=1.4u l=0.9u ng=1 m=1
+XM9 D9 GP VDD VDD sg13_hv_pmos w=5.6u l=0.9u
++ ng=2 m=1
+XM2 S2 VBN R2 VSS sg13_hv_nmos w=1.87U l=4u ng=2 m=1
+XR2 R2 VSS VSS rppd w=0.5u l=38.5u m=1 b=0
+XCW1 GP VSS cparasitic C=1.5f
+.ends

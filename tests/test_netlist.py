@@ -1,0 +1,62 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from cenmir import netlist
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_sizes_of_each_device():
+    found = netlist.devices(CASES / "core_sizes.spice", "core")
+    assert sorted(found) == ["M2", "M9", "MDP1", "R2"]
+    assert found["M9"]["w"] == pytest.approx(5.6e-6)
+    assert found["M9"]["l"] == pytest.approx(0.9e-6)
+    assert found["M9"]["ng"] == 2
+    assert found["M9"]["nets"] == ["D9", "GP", "VDD", "VDD"]
+    assert found["M2"]["w"] == pytest.approx(1.87e-6)
+    assert found["M2"]["l"] == pytest.approx(4e-6)
+    assert found["R2"]["l"] == pytest.approx(38.5e-6)
+    assert found["R2"]["b"] == 0
+
+
+def test_values():
+    assert netlist.number("38.5u") == pytest.approx(38.5e-6)
+    assert netlist.number("2e-6") == pytest.approx(2e-6)
+    assert netlist.number("1.5Meg") == pytest.approx(1.5e6)
+    assert netlist.number("10m") == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("core_garbled.spice", "not a SPICE value"),
+    ("core_multiplied.spice", "m must be 1"),
+    ("missing.spice", "No such file"),
+])
+def test_bad_netlists_fail(case, words):
+    with pytest.raises(netlist.NetlistError, match=words):
+        netlist.devices(CASES / case, "core")
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(netlist.NetlistError, match="no subcircuit nokit"):
+        netlist.devices(CASES / "core_sizes.spice", "nokit")
+
+
+def test_klayout_source_drops_shorted_dummies_only():
+    text = netlist.klayout_source((CASES / "core_sizes.spice").read_text())
+    assert "MDP1" not in text
+    assert "\nM9 D9 GP VDD VDD sg13_hv_pmos" in text
+    assert "\nR2 R2 VSS VSS rppd" in text
+    assert "\nXCW1 GP VSS cparasitic" in text
+    assert "\nM1 A A B B sg13_hv_nmos" in text
+
+
+def test_command_fails_on_a_missing_file():
+    done = subprocess.run([sys.executable, "-m", "cenmir.netlist", str(CASES / "missing.spice")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "No such file" in done.stderr
+
