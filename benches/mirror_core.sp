@@ -41,6 +41,10 @@ vn10 n10 0 1.1
 vn50 n50 0 1.6
 vn100 n100 0 1.6
 
+* small-signal probe at gp, pd held so that the gate node alone sets the pole
+igp 0 gp dc 0 ac 1
+chold pd 0 1
+
 xdut vdd 0 gp d9 d10a d10b d10c vbn s2 s6a s6b s6c mirror_core
 
 .control
@@ -56,5 +60,14 @@ let dark_offset_na = abs((i10a - i(vm6a) - 16 * @iib[dc] / 250) * 1e9)
 let vgp = v(gp)
 let vpd = v(pd)
 print i9 ratio10a_pct ratio6a_pct dark_offset_na vgp vpd
+
+* gate pole from the impedance at gp, its capacitance as tau times the low-frequency conductance
+ac dec 100 1meg 100g
+let zgp = abs(v(gp))
+let zgp0 = zgp[0]
+meas ac f3db_gate when zgp = {zgp0 / sqrt(2)}
+let tau_gate_ns = 1e9 / (2 * pi * f3db_gate)
+let cgate_ff = 1e15 * tau_gate_ns * 1e-9 / zgp0
+print tau_gate_ns cgate_ff
 .endc
 .end

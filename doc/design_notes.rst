@@ -228,3 +228,63 @@ d_cosim pins in the wrong order
    vlnggen's vectors are listed from the top bit in the d_cosim instance, so the first test drove the clock
    into the decision bit. The instance lists decision, trim, reset and clock, then DONE and CODE[4] down to
    CODE[0].
+
+Drawn mirror core
+-----------------
+
+``layout/mirror_core.py`` draws mirror_core with the kit's PCells, one finger a PCell, and takes every
+W, L and finger count from ``build/netlist/mirror_core.spice``, so a change of the schematic redraws the
+core without a change to the script. The PMOS row holds the M9 and M10A fingers in ABBA order with M10B
+and M10C beside them and a dummy at each end. The NMOS row does the same for M2 and M6A with M6B and M6C.
+Drains leave on Metal1 to Metal2 tracks, the gates meet on a Metal1 bus, and each degeneration resistor is
+a chain of equal straight rppd segments of at most 40 um (R6B and R6C four of 36 um) joined on Metal1, so
+no bent resistor is drawn. A copy of the netlist with the PMOS at L = 1.8 um redrew DRC-clean and
+matched in the kit's LVS deck.
+
+The figures below are from ``make layout drc lvs pex`` and from ``signoff run signoff/mirror_core.toml``
+on the extracted layout.
+
+======================================  ==========================================================
+Check                                   Result
+======================================  ==========================================================
+KLayout DRC, one thread, no density     0 errors
+KLayout LVS (kit deck)                  netlists match, dummies left out of the source (see below)
+signoff LVS                             16 devices and 12 ports match
+Cell area                               46.2 um x 32.8 um, 1518 um2
+Wiring capacitance, signoff pex         84.9 fF in all
+======================================  ==========================================================
+
+Magic's capacitance per labelled net (``make pex``, coupling counted on both nets) is GP 4.1 fF,
+VBN 10.7 fF, D9 2.0 fF, D10A 1.8 fF, D10B 0.5 fF, D10C 0.8 fF, S2 2.4 fF, S6A 1.8 fF, S6B 0.3 fF and
+S6C 0.4 fF.
+
+The ``core`` bench reads the gate pole at GP with the input path's cascode copies as loads. On the
+extracted core it gives 0.99 ns and 55.4 fF at tt and 1.06 ns and 54.0 fF at ff_hot, against 1.07 ns and
+59.7 fF, and 1.14 ns and 58.5 fF, on the schematic. The schematic is lower here because the kit's MOS
+model adds its own overlap and fringe estimate while ``pre_layout`` is 1, and the extracted netlist
+clears it and carries Magic's capacitance instead. The conversion gain on the extracted core
+(``signoff sim signoff/cenmir.toml gain``) is 9.11, 8.50 and 9.76 uV/e- at tt, ss_cold and ff_hot,
+against 9.15, 8.54 and 9.80 on the schematic.
+
+Kit LVS deck read an empty schematic
+   The deck's reader turns only M and R elements into kit devices, and the X calls of the xschem netlist
+   gave a reference with no circuit, so every run failed with nothing to compare. ``python3 -m
+   cenmir.netlist`` writes the deck's source with the kit devices as M and R elements.
+
+Dummies missing from the layout's netlist
+   The deck's MOS extractor drops a device whose source and drain are one net, so the four end dummies
+   never appear on the layout side and the reference's dummies stayed unmatched. The deck's source leaves
+   out the shorted dummies. signoff's LVS still compares them, and a dummy whose gate floats is no longer
+   shorted, so both decks catch the planted floating-gate fault.
+
+LVS outcome read from the log
+   ``run_lvs.py`` exits 0 when the netlists do not match. ``make lvs`` reads its outcome line instead.
+
+One finger for M2 and M6A
+   M2 and M6A had one finger each, which allows no common centroid. The schematic now gives each two
+   fingers of the same total width, and the layout places them in ABBA order like M9 and M10A.
+
+pSD notch and thick-oxide edge
+   The first DRC run found 7 pSD.b notches of 0.14 um between the PMOS PCells' own pSD and 2 TGO.a
+   errors where the substrate tap between the rows ended on the thick-oxide edge. One pSD now covers the
+   whole PMOS row, and the thick oxide reaches 0.3 um past both ends of the tap.
