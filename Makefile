@@ -54,7 +54,7 @@ unit:
 	python3 -m pytest -q tests
 
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIG) signoff/mirror_core.toml; do signoff run $$config || status=1; done; exit $$status
 
 test: all unit signoff
 	@echo "pending items (signoff/pending):"

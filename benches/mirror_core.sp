@@ -20,13 +20,17 @@ xm1 vbn vbn s1 0 sg13_hv_nmos w=2u l=4u ng=1
 xr1 s1 0 0 rppd w=0.5u l=36u b=0
 cvbn vbn 0 100f
 
-* cascode biases as the bias cell gives them at 8 uA, through its output resistance
+* cascode biases as the bias cell gives them at 8 uA, through its output resistance, and VCG with
+* the pixel's own decoupling (XMCAP in input_stage, about 3 pF)
 vvbpc vbpc_s 0 {vdd-1.41}
 rvbpc vbpc_s vbpc 10k
+cvbpc vbpc 0 100f
 vvbnc vbnc_s 0 1.73
 rvbnc vbnc_s vbnc 10k
+cvbnc vbnc 0 100f
 vvcg vcg_s 0 2.03
 rvcg vcg_s vcg 10k
+cvcg vcg 0 3p
 
 * loads: copies of the branch cascodes, the 10 fF node at the reset level as in a dark frame
 xm8a n10 vbpc d10a_c vdd sg13_hv_pmos w=8u l=0.5u ng=2

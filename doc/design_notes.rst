@@ -258,11 +258,12 @@ Magic's capacitance per labelled net (``make pex``, coupling counted on both net
 VBN 10.7 fF, D9 2.0 fF, D10A 1.8 fF, D10B 0.5 fF, D10C 0.8 fF, S2 2.4 fF, S6A 1.8 fF, S6B 0.3 fF and
 S6C 0.4 fF.
 
-The ``core`` bench reads the gate pole at GP with the input path's cascode copies as loads. On the
-extracted core it gives 0.99 ns and 55.4 fF at tt and 1.06 ns and 54.0 fF at ff_hot, against 1.07 ns and
-59.7 fF, and 1.14 ns and 58.5 fF, on the schematic. The schematic is lower here because the kit's MOS
-model adds its own overlap and fringe estimate while ``pre_layout`` is 1, and the extracted netlist
-clears it and carries Magic's capacitance instead. The conversion gain on the extracted core
+The ``core`` bench reads the gate pole at GP with copies of the input path's devices as loads. On the
+extracted core it gives 0.68 ns and 38.4 fF at tt and 0.77 ns and 39.4 fF at ff_hot, against 0.77 ns and
+43.1 fF, and 0.86 ns and 44.2 fF, on the schematic. The schematic is higher because the kit's MOS model
+adds its own overlap and fringe estimate while ``pre_layout`` is 1, and the extracted netlist clears it
+and carries Magic's capacitance instead. The pixel's ``mirror`` bench agrees at ff_hot (39.5 fF
+extracted, 44.3 fF schematic), so the gate node now meets its 45 fF budget on the extracted core. The conversion gain on the extracted core
 (``signoff sim signoff/cenmir.toml gain``) is 9.11, 8.50 and 9.76 uV/e- at tt, ss_cold and ff_hot,
 against 9.15, 8.54 and 9.80 on the schematic.
 
@@ -288,3 +289,8 @@ pSD notch and thick-oxide edge
    The first DRC run found 7 pSD.b notches of 0.14 um between the PMOS PCells' own pSD and 2 TGO.a
    errors where the substrate tap between the rows ended on the thick-oxide edge. One pSD now covers the
    whole PMOS row, and the thick oxide reaches 0.3 um past both ends of the tap.
+
+Gate node 10 fF high in the core bench
+   The first ``core`` bench held VCG through 10 kohm and 100 fF, so MCG's gate moved with GP and the gate
+   node read 49.4 fF at ff_hot against 39.5 fF in the ``mirror`` bench. VCG now has the pixel's own
+   decoupling (about 3 pF), and both benches agree.
