@@ -1,5 +1,6 @@
 strongarm comparator driven by two followers, decisions at two common modes, an offset staircase and large inputs
 .include operating_point.spice
+.include timing.spice
 .include ../build/netlist/strongarm.spice
 .include ../build/netlist/follower.spice
 .include ../build/netlist/level_down.spice
@@ -12,8 +13,8 @@ vddd vddd 0 {vddd}
 ibf vdd vbf {0.4*ibias}
 xmbf vbf vbf 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 
-* strobe every 10 ns, rising at 6 ns, 1.5 ns wide at half swing
-vstrobe strobe_drive 0 pulse(0 {vdd} 6n 200p 200p 1.3n 10n)
+* strobe every 10 ns, rising at 6 ns, with the frame's strobe edges
+vstrobe strobe_drive 0 pulse(0 {vdd} 6n {edge} {edge} 1.3n 10n)
 rstrobe strobe_drive strobe 500
 
 * follower gates at the reset level 1.1 V, INP - INN 12 mV (about 10 mV after the followers)
@@ -164,7 +165,7 @@ cdecision decision 0 3f
 
 .control
 set num_threads=1
-save v(strobe) v(q) v(decision) v(vddd) v(inp) v(inn) v(vdd_comparator) i(vcomparator)
+save v(strobe) v(strobe_drive) v(q) v(decision) v(vddd) v(inp) v(inn) v(vdd_comparator) i(vcomparator)
 tran 20p 1910n
 let h = v(vdd_comparator)[0] / 2
 let vd = v(inp) - v(inn)
@@ -189,6 +190,17 @@ let hd = v(vddd)[0] / 2
 meas tran l0 trig v(strobe) val=$&h td=15n rise=1 targ v(decision) val=$&hd td=15n rise=1
 meas tran l1 trig v(strobe) val=$&h td=25n rise=1 targ v(decision) val=$&hd td=25n fall=1
 let logic_ns = max(l0, l1) * 1e9
+
+* decision path against the frame timing, from the strobe driver to FCLK at VDDD/2
+meas tran p0 trig v(strobe_drive) val=$&h td=15n rise=1 targ v(decision) val=$&hd td=15n rise=1
+meas tran p1 trig v(strobe_drive) val=$&h td=25n rise=1 targ v(decision) val=$&hd td=25n fall=1
+let window = (tfclk + fclk_edge / 2) - (tstrobe + edge / 2)
+let logic_slack_ns = (window - max(p0, p1) - tsetup - tmargin) * 1e9
+let lo = 0.2 * v(vddd)[0]
+let hi = 0.8 * v(vddd)[0]
+meas tran s0 trig v(decision) val=$&lo td=15n rise=1 targ v(decision) val=$&hi td=15n rise=1
+meas tran s1 trig v(decision) val=$&hi td=25n fall=1 targ v(decision) val=$&lo td=25n fall=1
+let logic_slew_ps = max(s0, s1) * 1e12
 
 * one 10 mV decision a frame at 20 Mfps, both toggling frames averaged
 meas tran frame_charge integ i(vcomparator) from=10n to=30n
@@ -220,6 +232,6 @@ meas tran v_below find vd at=$&t_below
 meas tran q_end find v(q) at=1845.9n
 let found = found * (q_end gt h)
 let offset_mv = found * (v_above + v_below) / 2 * 1e3 + (1 - found) * 999
-print wrong decision_ns logic_ns offset_mv found power_uw idle_na kick_differential_mv kick_common_mv common_mode_v
+print wrong decision_ns logic_ns logic_slack_ns logic_slew_ps offset_mv found power_uw idle_na kick_differential_mv kick_common_mv common_mode_v
 .endc
 .end

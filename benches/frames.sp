@@ -16,12 +16,18 @@ tran 50p 300n 0 0.5n
 
 * out10 less outr at each strobe
 let signal = v(out10) - v(outr)
-meas tran frame1 find signal at=48n
-meas tran frame2 find signal at=98n
-meas tran frame3 find signal at=148n
-meas tran frame4 find signal at=198n
-meas tran frame5 find signal at=248n
-meas tran frame6 find signal at=298n
+let when = tstrobe
+meas tran frame1 find signal at=$&when
+let when = tstrobe + 1 * frame
+meas tran frame2 find signal at=$&when
+let when = tstrobe + 2 * frame
+meas tran frame3 find signal at=$&when
+let when = tstrobe + 3 * frame
+meas tran frame4 find signal at=$&when
+let when = tstrobe + 4 * frame
+meas tran frame5 find signal at=$&when
+let when = tstrobe + 5 * frame
+meas tran frame6 find signal at=$&when
 let light2 = frame2 - frame1
 let light4 = frame4 - frame1
 let light10_v = light2

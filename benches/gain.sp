@@ -13,11 +13,15 @@ iph pd 0 pwl(0 0 110n 0 110.5n {icharge} {110n+tcharge} {icharge} {110.5n+tcharg
 set num_threads=1
 save v(xdut.xpixel.n10) v(out10) v(outr)
 tran 50p 150n 0 0.5n
-meas tran node_dark find v(xdut.xpixel.n10) at=98n
-meas tran node_light find v(xdut.xpixel.n10) at=148n
+let when = tstrobe + 1 * frame
+meas tran node_dark find v(xdut.xpixel.n10) at=$&when
+let when = tstrobe + 2 * frame
+meas tran node_light find v(xdut.xpixel.n10) at=$&when
 let signal = v(out10) - v(outr)
-meas tran out_dark find signal at=98n
-meas tran out_light find signal at=148n
+let when = tstrobe + 1 * frame
+meas tran out_dark find signal at=$&when
+let when = tstrobe + 2 * frame
+meas tran out_light find signal at=$&when
 let cg10_uv = 1e6 * (node_light - node_dark) / electrons
 let cg10_out_uv = 1e6 * (out_light - out_dark) / electrons
 let cnode_ff = 1e15 * 1.602177e-19 / (1e-6 * cg10_uv)

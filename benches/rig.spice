@@ -1,10 +1,11 @@
-* frame timing, supplies and loads around one cenmir, shared by the pixel benches
+* supplies, frame clocks and loads around one cenmir, shared by the pixel benches
 
 .include ../spice/cenmir.spice
 .include photodiode.spice
 .include operating_point.spice
+.include timing.spice
 
-.param frame=50n treset=3n tstrobe=48n edge=0.2n vreset=1.1
+.param vreset=1.1
 
 * supplies through their wiring
 vvdd vdd_source 0 {vdd}

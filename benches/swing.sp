@@ -31,26 +31,46 @@ set num_threads=1
 save v(out10) v(outr)
 tran 50p 1050n 0 0.5n
 let signal = v(out10) - v(outr)
-meas tran frame0 find signal at=98n
-meas tran frame1 find signal at=148n
-meas tran frame2 find signal at=198n
-meas tran frame3 find signal at=248n
-meas tran frame4 find signal at=298n
-meas tran frame5 find signal at=348n
-meas tran frame6 find signal at=398n
-meas tran frame7 find signal at=448n
-meas tran frame8 find signal at=498n
-meas tran frame9 find signal at=548n
-meas tran frame10 find signal at=598n
-meas tran frame11 find signal at=648n
-meas tran frame12 find signal at=698n
-meas tran frame13 find signal at=748n
-meas tran frame14 find signal at=798n
-meas tran frame15 find signal at=848n
-meas tran frame16 find signal at=898n
-meas tran frame17 find signal at=948n
-meas tran frame18 find signal at=998n
-meas tran frame19 find signal at=1048n
+let when = tstrobe + 1 * frame
+meas tran frame0 find signal at=$&when
+let when = tstrobe + 2 * frame
+meas tran frame1 find signal at=$&when
+let when = tstrobe + 3 * frame
+meas tran frame2 find signal at=$&when
+let when = tstrobe + 4 * frame
+meas tran frame3 find signal at=$&when
+let when = tstrobe + 5 * frame
+meas tran frame4 find signal at=$&when
+let when = tstrobe + 6 * frame
+meas tran frame5 find signal at=$&when
+let when = tstrobe + 7 * frame
+meas tran frame6 find signal at=$&when
+let when = tstrobe + 8 * frame
+meas tran frame7 find signal at=$&when
+let when = tstrobe + 9 * frame
+meas tran frame8 find signal at=$&when
+let when = tstrobe + 10 * frame
+meas tran frame9 find signal at=$&when
+let when = tstrobe + 11 * frame
+meas tran frame10 find signal at=$&when
+let when = tstrobe + 12 * frame
+meas tran frame11 find signal at=$&when
+let when = tstrobe + 13 * frame
+meas tran frame12 find signal at=$&when
+let when = tstrobe + 14 * frame
+meas tran frame13 find signal at=$&when
+let when = tstrobe + 15 * frame
+meas tran frame14 find signal at=$&when
+let when = tstrobe + 16 * frame
+meas tran frame15 find signal at=$&when
+let when = tstrobe + 17 * frame
+meas tran frame16 find signal at=$&when
+let when = tstrobe + 18 * frame
+meas tran frame17 find signal at=$&when
+let when = tstrobe + 19 * frame
+meas tran frame18 find signal at=$&when
+let when = tstrobe + 20 * frame
+meas tran frame19 find signal at=$&when
 let top_v = frame19 - frame0
 print top_v
 .endc

@@ -2,13 +2,14 @@
 """Trim bench: the SAR search through d_cosim, then dark and light frames, then a rerun at 85 C."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FRAME = 50e-9
+sys.path.insert(0, str(ROOT))
+
+from cenmir import ngspice, search, timing
+
 TRIM_FRAMES = 8
 HOT_FRAMES = 2
 HOT_CELSIUS = 85
@@ -24,15 +25,7 @@ DECK = """cenmir trim search at {corner}
 .param light={light}
 
 * the trim logic, through d_cosim
-.model sar d_cosim simulation="{cosim}"
-.model to_logic adc_bridge in_low={low} in_high={high} rise_delay=50p fall_delay=50p
-.model to_pixel dac_bridge out_low=0 out_high={vddd} t_rise=100p t_fall=100p
-vfclk fclk 0 pulse(0 {vddd} 49n 100p 100p 2n 50n)
-vrstn rstn 0 pwl(0 {vddd} 0.5n {vddd} 0.6n 0 10n 0 10.1n {vddd})
-vtrim trim 0 pwl(0 0 20n 0 20.1n {vddd})
-abridge_in [decision trim rstn fclk] [logic_decision logic_trim logic_rstn logic_fclk] to_logic
-alogic [logic_decision logic_trim logic_rstn logic_fclk] [logic_done logic4 logic3 logic2 logic1 logic0] sar
-abridge_out [logic_done logic4 logic3 logic2 logic1 logic0] [sar_done sar4 sar3 sar2 sar1 sar0] to_pixel
+{logic}
 
 * standard-cell outputs drive the shifters; in the hot rerun the code found at 27 C is held
 bcode0 code0_source 0 v = hold > 0.5 ? held0 * {vddd} : v(sar0)
@@ -97,28 +90,8 @@ print hot
 NAMES = ["untrimmed", "trimmed", "lit", "final0", "final1", "final2", "final3", "final4", "finaldone", "hot"]
 
 
-def simulate(folder, deck_text):
-    deck = folder / "trim.sp"
-    deck.write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "trim.log").write_text(log)
-    problems = [line for line in log.splitlines()
-                if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|failed!", line)]
-    if done.returncode != 0 or problems:
-        raise RuntimeError(f"ngspice failed (exit {done.returncode}): {problems[:3]}; see {folder}/trim.log")
-    values = {}
-    for name in NAMES:
-        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
-        if not found:
-            raise RuntimeError(f"{name} was not measured; see {folder}/trim.log")
-        values[name] = float(found[-1])
-    return values
-
-
 def figures(values, vddd):
-    bits = [values[f"final{k}"] > vddd / 2 for k in range(5)]
-    code = sum(bit << k for k, bit in enumerate(bits))
+    code = search.code([values[f"final{k}"] for k in range(5)], vddd)
     residual_mv = 1000 * values["trimmed"]
     untrimmed_mv = 1000 * values["untrimmed"]
     hot_mv = 1000 * values["hot"]
@@ -131,6 +104,7 @@ def figures(values, vddd):
         "hot_residual2_mv2": hot_mv ** 2,
         "hot_residual_mv": hot_mv,
         "code": code,
+        "spread_share": (code + 0.5 - search.MID_CODE) / search.MID_CODE,
         "at_rail": int(code in (0, 31)),
         "done": int(values["finaldone"] > vddd / 2),
     }
@@ -139,22 +113,24 @@ def figures(values, vddd):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    frames = lambda count, at: f"{(count - 1) * FRAME + at:.4g}"
-    light_start = (TRIM_FRAMES - 1) * FRAME + 10e-9
+    clock = timing.read()
+    frame, strobe = clock["frame"], clock["tstrobe"]
+    at_strobe = lambda count: f"{(count - 1) * frame + strobe:.4g}"
+    light_start = (TRIM_FRAMES - 1) * frame + 10e-9
     text = DECK.format(
         corner=os.environ.get("SIGNOFF_CORNER", "tt"), header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        root=ROOT, cosim=ROOT / "build/cosim/trim_sar_cosim.so", vddd=vddd, low=0.3 * vddd, high=0.7 * vddd, half=vddd / 2,
+        root=ROOT, logic=search.logic(vddd), vddd=vddd, half=vddd / 2,
         light=LIGHT, light_on=f"{light_start:.4g}", light_on_edge=f"{light_start + 1e-9:.4g}",
         light_off=f"{light_start + 30e-9:.4g}", light_off_edge=f"{light_start + 31e-9:.4g}",
-        stop=f"{TRIM_FRAMES * FRAME:.4g}", untrimmed_at=frames(2, 48e-9), trimmed_at=frames(TRIM_FRAMES - 1, 48e-9),
-        lit_at=frames(TRIM_FRAMES, 48e-9), hot=HOT_CELSIUS, hot_stop=f"{HOT_FRAMES * FRAME:.4g}", hot_at=frames(HOT_FRAMES, 48e-9))
-    for name, value in figures(simulate(folder, text), vddd).items():
+        stop=f"{TRIM_FRAMES * frame:.4g}", untrimmed_at=at_strobe(2), trimmed_at=at_strobe(TRIM_FRAMES - 1),
+        lit_at=at_strobe(TRIM_FRAMES), hot=HOT_CELSIUS, hot_stop=f"{HOT_FRAMES * frame:.4g}", hot_at=at_strobe(HOT_FRAMES))
+    for name, value in figures(ngspice.run(folder, "trim", text, NAMES), vddd).items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, KeyError, ValueError) as error:
+    except (ngspice.SimulationError, timing.TimingError, search.SearchError, KeyError, ValueError) as error:
         print(f"Error: {error}", file=sys.stderr)
         sys.exit(1)
