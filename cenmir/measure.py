@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from cenmir import timing
+
 ELECTRON = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
 
@@ -123,8 +125,10 @@ def noise_electrons(spectrum, printed, kelvin, window=45e-9):
 def noise_main(folder, celsius):
     spectrum = read_table(f"{folder}/current.txt", 4)
     printed = read_printed(f"{folder}/run.log", ["cnode_f", "follower_gain_f", "follower_vrms"])
-    parts = noise_electrons(spectrum, printed, float(celsius) + 273.15)
-    print("noise figures are an estimate from .noise, over one 45 ns window")
+    clock = timing.read()
+    window = clock["tstrobe"] - clock["treset"]
+    parts = noise_electrons(spectrum, printed, float(celsius) + 273.15, window)
+    print(f"noise figures are an estimate from .noise, over one {window * 1e9:.3g} ns window")
     for name, value in parts.items():
         print(f"{name} = {value:.6g}")
 
@@ -139,6 +143,6 @@ def swing_main(log, count):
 if __name__ == "__main__":
     try:
         {"swing": swing_main, "noise": noise_main}[sys.argv[1]](*sys.argv[2:])
-    except (MeasureError, KeyError, IndexError, TypeError) as error:
+    except (MeasureError, timing.TimingError, KeyError, IndexError, TypeError) as error:
         print(f"Error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -228,3 +228,52 @@ d_cosim pins in the wrong order
    vlnggen's vectors are listed from the top bit in the d_cosim instance, so the first test drove the clock
    into the decision bit. The instance lists decision, trim, reset and clock, then DONE and CODE[4] down to
    CODE[0].
+
+Frame timing and the trim at every corner
+-----------------------------------------
+
+The frame timing is kept in ``benches/timing.spice``, which the rig, the comparator bench and both trim
+scripts read. STROBE rises at 47.0 ns and FCLK at 49.0 ns in each 50 ns frame, so the integration runs
+from the end of the 3 ns reset to 47 ns (44 ns).
+
+Decision reached the logic after FCLK at ss_cold
+   With STROBE at 48 ns and FCLK at 49 ns, a falling 10 mV decision crossed VDDD/2 at the level_down
+   output 1.25 ns after STROBE at ss_cold, because the level_down's thick-oxide PMOS, run from VDDD,
+   conducts only once Q is within about 0.3 V of ground. The slack is counted from the strobe driver at
+   VDD/2 to FCLK at VDDD/2, less the flop's setup and 0.2 ns of margin. With the plan's STROBE at
+   47.3 ns the ``comparator`` bench read -0.025 ns at ss_cold, so STROBE moved to 47.0 ns. The bench
+   then reads 0.275 ns of slack at ss_cold, 0.63 ns at tt and 0.76 ns at ff_hot, and the
+   ``trim_corner`` bench reads 0.31, 0.64 and 0.81 ns in the pixel. The level_down output itself is
+   unchanged (1.25 ns at ss_cold), and so is the comparator's power.
+
+Setup of the trim flop depends on the decision's edge
+   The kit's slow standard-cell library (1.08 V) gives the reset flop a setup of 0.19 ns for a sharp
+   data edge and 0.39 ns for a 0.52 ns edge. The level_down output's 20 to 80 % edge is 91 ps at
+   ss_cold (``comparator`` bench, ``logic_slew_ps``), so the setup is taken as 0.22 ns.
+
+Code changed 1.1 ns after FCLK in the trim benches
+   d_cosim delays its outputs by 1 ns unless its ``delay`` is given, so the code reached the shifters
+   later than any flop would drive it, and the trim bench's decision bridge added its own 50 ps. The
+   trim logic now has a 10 ps d_cosim delay, a 0.34 ns clock-to-Q buffer on each output (the slow
+   library into one level_up input) and a buffer of the setup time on DECISION, so a decision that
+   misses the setup is taken a frame late in the bench as it would be in silicon.
+
+Measure named after a node hid the node
+   The first ``trim_corner`` run measured DONE into a vector named ``done``, and the ``wrdata`` that
+   followed wrote that constant in place of the node ``v(done)``. Measures now have names of their own.
+
+Late search passes a bar of 1 LSB when the null is near a trial code
+   A search that takes each decision a frame late ends at code 24 for any null between 16 and 24. With
+   the planted 5 LSB of dark current at PD the nulls measured by the ``trim_corner`` bench are 21.7 at
+   tt, 21.5 at ss_cold and 22.2 at ff_hot, and the code row (19 to 23) holds for nulls from 19 to 24,
+   so the pixel's systematic dark offset may move by about 2 LSB either way before the row needs a new
+   plant. The late search was run once, with the deliberate test bug ``tests/faults/late_decision.patch``
+   (a register on DECISION in ``trim_sar``) applied to a copy. It ended at code 24 at every corner with
+   residuals of 2.9 LSB at tt, 3.1 LSB at ss_cold and 2.4 LSB at ff_hot, so ``trim_corner_code`` and
+   ``trim_corner_residual`` both failed, while ``decision_path`` and ``code_path`` passed because the
+   analog paths were unchanged.
+
+LSB read from clipped trial frames
+   The first ``trim_corner`` took the LSB from the two trial frames with codes furthest apart. In the
+   late search those were 16 and 28, and the output at code 28 clips, so the LSB read 52.5 mV instead
+   of 61.8 mV at tt. The LSB is now taken from the first two trials (16 and 8 or 24).

@@ -1,0 +1,131 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from cenmir import ngspice, search, timing
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("trim_corner", ROOT / "benches" / "trim_corner.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_numbers():
+    assert timing.number("47n") == pytest.approx(47e-9)
+    assert timing.number("0.2n") == pytest.approx(2e-10)
+    assert timing.number("3meg") == pytest.approx(3e6)
+    assert timing.number("1.5") == 1.5
+    with pytest.raises(timing.TimingError):
+        timing.number("4x7n")
+
+
+def test_project_timing_in_order():
+    clock = timing.read()
+    assert clock["treset"] < clock["tstrobe"] < clock["tfclk"] < clock["frame"]
+    assert clock["frame"] == pytest.approx(50e-9)
+
+
+def test_garbled_missing_and_late_includes_fail():
+    with pytest.raises(timing.TimingError):
+        timing.read(CASES / "timing_garbled.spice")
+    with pytest.raises(timing.TimingError):
+        timing.read(CASES / "no_such_timing.spice")
+    with pytest.raises(timing.TimingError, match="order"):
+        timing.read(CASES / "timing_late_fclk.spice")
+
+
+def test_crossings_interpolate_and_sign():
+    times = [0.0, 1.0, 2.0, 3.0]
+    edges = timing.crossings(times, [0.0, 1.0, 1.0, 0.0], 0.25)
+    assert edges[0] == (pytest.approx(0.25), 1)
+    assert edges[1] == (pytest.approx(2.75), -1)
+    assert timing.last_crossing(edges, 0.0, 3.0) == pytest.approx(2.75)
+    assert timing.last_crossing(edges, 1.0, 2.0) is None
+
+
+def test_code_and_lsb():
+    assert search.code([1.2, 0.0, 0.0, 0.0, 1.2], 1.2) == 17
+    assert search.code([0.0, 0.0, 0.0, 0.0, 1.2], 1.2) == 16
+    with pytest.raises(search.SearchError):
+        search.code([1.2, 0.0], 1.2)
+    # 0.3 V at code 16 and -0.18 V at code 24 is 60 mV a code, in either order
+    assert search.lsb_volts([0.3, -0.18], [16, 24]) == pytest.approx(0.06)
+    assert search.lsb_volts([-0.18, 0.3], [24, 16]) == pytest.approx(0.06)
+    with pytest.raises(search.SearchError):
+        search.lsb_volts([0.3, 0.3], [16, 16])
+    with pytest.raises(search.SearchError):
+        search.lsb_volts([-0.18, 0.3], [16, 24])
+
+
+def test_printed_values():
+    log = "residual = 1.5e-02\nresidual = 2.0e-02\ncode = 21\n"
+    assert ngspice.values(log, ["residual", "code"]) == {"residual": 0.02, "code": 21.0}
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.values(log, ["done"])
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.values("done = nan-ish\n", ["done"])
+
+
+def waves(decision_edges, fclk_edges, stop=350e-9, step=10e-12, vddd=1.2):
+    """Sampled FCLK and decision from lists of step times, with linear 20 ps edges."""
+    times = [k * step for k in range(int(stop / step) + 1)]
+
+    def level(edges, time):
+        value = 0.0
+        for at, high in edges:
+            share = min(max((time - at) / 20e-12, 0.0), 1.0)
+            if share > 0:
+                value = value + (vddd * high - value) * share
+        return value
+
+    fclk = []
+    for time in times:
+        phase = (time - 49e-9) % 50e-9
+        fclk.append(vddd if time >= 49e-9 and phase < 2e-9 else 0.0)
+    decision = [level(decision_edges, time) for time in times]
+    return [times, fclk, decision]
+
+
+def test_decision_slack_takes_the_worst_frame():
+    module = bench()
+    clock = timing.read()
+    expected = 49e-9 - 47e-9 - 1.5e-9 - clock["tsetup"] - clock["tmargin"]
+    # the slower edge 1.5 ns after its strobe, first in frame 2 and then in frame 3
+    for rise, fall in ((98.5e-9, 148.0e-9), (98.0e-9, 148.5e-9)):
+        slack, timed = module.decision_slack(waves([(rise, 1), (fall, 0)], []), clock, 1.2)
+        assert timed == 2
+        assert slack == pytest.approx(expected, abs=20e-12)
+
+
+def test_decision_after_fclk_gives_negative_slack():
+    module = bench()
+    clock = timing.read()
+    columns = waves([(97e-9 + 2.5e-9, 1)], [])
+    slack, _ = module.decision_slack(columns, clock, 1.2)
+    assert slack < -0.9e-9
+
+
+def test_held_decision_cannot_be_timed():
+    module = bench()
+    with pytest.raises(search.SearchError):
+        module.decision_slack(waves([], []), timing.read(), 1.2)
+
+
+def test_code_slack_against_the_reset():
+    module = bench()
+    clock = timing.read()
+    base = waves([], [])
+    times = base[0]
+    for switched, expected in ((100.5e-9, 0.85e-9), (101.8e-9, -0.45e-9)):
+        bit = [3.3 if time > switched else 0.0 for time in times]
+        idle = [0.0] * len(times)
+        columns = base + [idle] * 6 + [bit] + [idle] * 5
+        assert module.code_slack(columns, clock, 3.3, 1.2) == pytest.approx(expected, abs=20e-12)
+    with pytest.raises(search.SearchError):
+        module.code_slack(base + [idle] * 12, clock, 3.3, 1.2)
