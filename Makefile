@@ -39,7 +39,7 @@ sim: corner-check all
 	signoff sim $(CONFIG) frames --corner $(CORNER)
 
 corners: all
-	@for bench in frames gain swing lag; do signoff sim $(CONFIG) $$bench --corner $(subst $(space),$(comma),$(CORNERS)) || exit 1; done
+	@for bench in frames gain swing lag trim_corner; do signoff sim $(CONFIG) $$bench --corner $(subst $(space),$(comma),$(CORNERS)) || exit 1; done
 
 mc: all
 	signoff sim $(CONFIG) trim --corner tt --samples $(SEEDS)

@@ -236,6 +236,16 @@ The frame timing is kept in ``benches/timing.spice``, which the rig, the compara
 scripts read. STROBE rises at 47.0 ns and FCLK at 49.0 ns in each 50 ns frame, so the integration runs
 from the end of the 3 ns reset to 47 ns (44 ns).
 
+Integration window 1 ns shorter
+   Moving STROBE from 48 to 47 ns ends the integration 1 ns earlier, and the frames, gain and swing
+   benches read OUT10 at the new strobe. At tt, ss_cold and ff_hot (schematic) the ``frames`` bench
+   reads a light signal of 1.370, 1.233 and 1.475 V against 1.422, 1.272 and 1.542 V before, since the
+   light of frames 2 and 4 now runs 2 ns past the strobe. The ``swing`` bench reads 1.310, 1.064 and
+   1.488 V against 1.336, 1.087 and 1.518 V, because each frame's step of light gives a smaller step.
+   The conversion gain is 9.14, 8.53 and 9.79 uV/e-, as before, since its charge ends before the
+   strobe, and the power at tt is 212.8 uW. The noise estimate now integrates over 44 ns, and the
+   ``noise`` bench was not rerun.
+
 Decision reached the logic after FCLK at ss_cold
    With STROBE at 48 ns and FCLK at 49 ns, a falling 10 mV decision crossed VDDD/2 at the level_down
    output 1.25 ns after STROBE at ss_cold, because the level_down's thick-oxide PMOS, run from VDDD,
@@ -269,9 +279,10 @@ Late search passes a bar of 1 LSB when the null is near a trial code
    so the pixel's systematic dark offset may move by about 2 LSB either way before the row needs a new
    plant. The late search was run once, with the deliberate test bug ``tests/faults/late_decision.patch``
    (a register on DECISION in ``trim_sar``) applied to a copy. It ended at code 24 at every corner with
-   residuals of 2.9 LSB at tt, 3.1 LSB at ss_cold and 2.4 LSB at ff_hot, so ``trim_corner_code`` and
+   residuals of 2.5 LSB at tt, 2.6 LSB at ss_cold and 2.1 LSB at ff_hot, so ``trim_corner_code`` and
    ``trim_corner_residual`` both failed, while ``decision_path`` and ``code_path`` passed because the
-   analog paths were unchanged.
+   analog paths were unchanged. The late residuals read less than the 3.5 LSB that the codes imply,
+   because OUT10 compresses below the reset level.
 
 LSB read from clipped trial frames
    The first ``trim_corner`` took the LSB from the two trial frames with codes furthest apart. In the
