@@ -8,8 +8,8 @@
 
 * trim flop and code path
 * Clock to Q and setup are the kit's slow standard-cell library at 1.08 V, for one level_up input and
-* for the decision's 90 ps edge at ss_cold. The DAC settling is the plan's estimate for a bit switched
-* into S6A, since no bench measures it yet.
+* for the decision's 90 ps edge at ss_cold. The DAC settling of a bit switched into S6A is an estimate,
+* since no bench measures it yet.
 .param tclock_q=0.34n tsetup=0.22n tmargin=0.2n tdac=0.65n
 
 .csparam frame={frame}
