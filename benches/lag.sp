@@ -16,18 +16,30 @@ tran 50p 300n 0 0.5n
 let signal = v(out10) - v(outr)
 let signal50 = v(out50) - v(outr)
 let signal100 = v(out100) - v(outr)
-meas tran settling find signal at=48n
-meas tran dark find signal at=98n
-meas tran saturated find signal at=148n
-meas tran after find signal at=198n
-meas tran bright find signal at=248n
-meas tran after_bright find signal at=298n
-meas tran dark50 find signal50 at=98n
-meas tran bright50 find signal50 at=248n
-meas tran after50 find signal50 at=298n
-meas tran dark100 find signal100 at=98n
-meas tran bright100 find signal100 at=248n
-meas tran after100 find signal100 at=298n
+let when = tstrobe + 0 * frame
+meas tran settling find signal at=$&when
+let when = tstrobe + 1 * frame
+meas tran dark find signal at=$&when
+let when = tstrobe + 2 * frame
+meas tran saturated find signal at=$&when
+let when = tstrobe + 3 * frame
+meas tran after find signal at=$&when
+let when = tstrobe + 4 * frame
+meas tran bright find signal at=$&when
+let when = tstrobe + 5 * frame
+meas tran after_bright find signal at=$&when
+let when = tstrobe + 1 * frame
+meas tran dark50 find signal50 at=$&when
+let when = tstrobe + 4 * frame
+meas tran bright50 find signal50 at=$&when
+let when = tstrobe + 5 * frame
+meas tran after50 find signal50 at=$&when
+let when = tstrobe + 1 * frame
+meas tran dark100 find signal100 at=$&when
+let when = tstrobe + 4 * frame
+meas tran bright100 find signal100 at=$&when
+let when = tstrobe + 5 * frame
+meas tran after100 find signal100 at=$&when
 
 * lag as a share of the saturated OUT10 swing; the worse of the two cases is the row's figure
 let saturated_v = saturated - dark

@@ -30,8 +30,6 @@ cdarkr darkoutr 0 100f
 
 * the bright pixel takes 30 uA over the second half of frame 3; the rig's pixel stays dark
 .param ibright=30u
-.csparam strobe_at={tstrobe}
-.csparam frame_length={frame}
 iph pd 0 0
 iphbright pdbright 0 pwl(0 0 125n 0 126n {ibright} 149n {ibright} 150n 0)
 
@@ -42,9 +40,9 @@ save v(darkout10) v(darkoutr) v(brightout10) v(brightoutr)
 tran 50p 200n 0 0.5n
 let dark = v(darkout10) - v(darkoutr)
 let bright = v(brightout10) - v(brightoutr)
-let at_dark = frame_length + strobe_at
-let at_bright = 2 * frame_length + strobe_at
-let at_after = 3 * frame_length + strobe_at
+let at_dark = frame + tstrobe
+let at_bright = 2 * frame + tstrobe
+let at_after = 3 * frame + tstrobe
 meas tran quiet find dark at=$&at_dark
 meas tran during find dark at=$&at_bright
 meas tran after find dark at=$&at_after
