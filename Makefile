@@ -13,7 +13,9 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/layout/mirror_core.gds
 
-.PHONY: all netlists cosim sim corners mc blocks test unit signoff corner-check layout drc lvs pex picture
+CROSSINGS := ff_hot_low,sf_hot_low,ss_cold_high,ss_cold_bcs,ff_hot_wcs
+
+.PHONY: crossings all netlists cosim sim corners mc blocks test unit signoff corner-check layout drc lvs pex picture
 all: netlists cosim layout
 
 netlists: $(NETLISTS)
@@ -49,6 +51,13 @@ mc: all
 
 blocks: corner-check netlists
 	@for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+# every row is printed, a missed one too, so the summary records the failures
+crossings: all
+	@mkdir -p build/crossings
+	@for bench in frames gain swing lag hdr $(BLOCK_BENCHES); do \
+	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings/$$bench | grep '^row '; \
+	done | tee build/crossings/summary.txt
 
 unit:
 	python3 -m pytest -q tests

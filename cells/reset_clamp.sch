@@ -23,7 +23,7 @@ C {lab_pin.sym} 180 0 0 0 {name=l6 lab=RST}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VSS}
 T {pull-down} 140 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MGR l=0.6u w=16.8u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MGR l=0.6u w=11.2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=GR}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=GR}

@@ -31,7 +31,7 @@ high. It contains two replica branches that carry current only during RST:
      - about 3 IBIAS, from a small sink on VBN
      - NMOS, gate on RST
 
-The replicas draw no current outside the reset, so the clamp costs about 4 uW on average. The levels
+The replicas draw no current outside the reset, so the clamp costs about 10 uW on average. The levels
 track the corner because each replica is a copy of the device that sets its node, biased from the same
 IBIAS. A replica's mismatch against its own pixel only moves that pixel's dark level, which the trim
 removes. The GP replica has a short gate so that its own pole is far faster than the gate node's. Its

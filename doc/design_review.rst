@@ -68,3 +68,116 @@ finding, its fix and the bench or row that covers it in this project.
      - medium
      - A lower IBIAS is used only with a reset longer in proportion.
      - Not covered yet. The lag bench at 10 Mfps comes with the frame-rate modes.
+   * - R8
+     - Light on the second half of a frame that uses the 50 and 100 fF branches (12 to 30 uA),
+       ending on the frame boundary, left charge on PD and GP that returned after the reset: OUT10
+       lagged 3.2 to 6 % into the next dark frame against 1 %. The lag bench used only 2 uA.
+     - high
+     - A ``reset_clamp`` cell holds GP and PD at local replicas of their dark levels during RST, and
+       each pixel carries 0.5 pF on VBPC and VBNC (see the architecture changes).
+     - The ``lag`` bench's 30 uA case, whose worse figure is the ``lag`` row's, at every corner, with
+       OUT50 and OUT100 lag printed.
+   * - R9
+     - At ss_cold the decision reached the logic 1.25 ns after STROBE, after FCLK, so the search
+       used the previous frame's decision while every row passed at tt.
+     - high
+     - STROBE at 47.0 ns and FCLK at 49.0 ns, from one timing include that every bench reads.
+     - ``trim_corner`` rows at every corner. The ``late_decision`` test bug ends at code 24 there.
+   * - R10
+     - OUT50 and OUT100 were never measured, so a branch that failed to reset or ran out of headroom
+       in bright light passed every row.
+     - medium
+     - An ``hdr`` bench with frames that bring OUT50 and OUT100 near the top of their spans.
+     - ``hdr_out50`` and ``hdr_out100`` rows (at least 0.8 V) at every corner, ``hdr_ratio100``
+       printed.
+   * - R11
+     - The noise estimate was 1493 e- against 1500.
+     - medium
+     - M9, M10a and the quarter devices 1.2u long and IBIAS 6 uA, once the clamp took over lag. The
+       clamp's kT/C on PD and GP is added to the estimate.
+     - ``input_noise`` row at tt, 1350 e- aimed for.
+   * - R12
+     - About 3700 um2 of device area, 70 % of it the trim DAC.
+     - medium
+     - Smaller DAC units and a VCG capacitor sized by measurement (2 pF from 3 pF).
+     - ``pixel_area`` stretch row (1500 um2).
+   * - R13
+     - A clamp to lines shared by a column passes a bright pixel's charge to a dark neighbour, about
+       25 times the lag limit with 32 bright pixels.
+     - high
+     - The clamp references are local to each pixel, so the charge returns into the pixel's own
+       replica and supply.
+     - ``neighbor`` bench (a bright and a dark pixel on the same bias lines), stretch rows at every
+       corner.
+   * - R14
+     - A later FCLK leaves no timing window at ss_cold.
+     - medium
+     - STROBE moves earlier. 47.3 ns left -0.025 ns of slack at ss_cold, so 47.0 ns is used.
+     - ``trim_corner`` decision and code slack rows, and the comparator bench's slack row.
+   * - R15
+     - A DAC reference shared by a column drives undegenerated slaves and loses ground tracking.
+     - medium
+     - The reference stays in the pixel, driven from VBN and returned to the pixel's VSS.
+     - ``dark_residual`` and ``pixel_area`` rows.
+   * - R16
+     - A planted dark current near the mid code does not catch a late search.
+     - medium
+     - 5 LSB of dark current at PD, so the null sits near 21 and a late search ends at 24.
+     - ``trim_corner_code`` (19 to 23) and ``trim_corner_residual`` (at most 1 LSB).
+   * - R17
+     - 33 slave units of 1u/40u are 88 % of a 1500 um2 budget.
+     - medium
+     - Slave units at 0.5u/20u with the reference scaled.
+     - ``pixel_area`` row and the DAC's DNL over mismatch samples.
+   * - R18
+     - A saturated N10 kicks VBPC by about 90 mV through M8 at the reset, and VBNC too, and the lines
+       recover over tens of nanoseconds.
+     - high
+     - 0.5 pF of MOS capacitance from VBPC to VDD and from VBNC to VSS in every pixel.
+     - ``lag`` bench's bright case and the ``neighbor`` bench.
+   * - C1
+     - The short GP replica sits 47 to 78 mV from M9's level over the corners, and the PD replica's
+       drain on VDD puts PD about 23 mV high, so the clamp spreads the mid-code dark offset over
+       -3.4 to +1.7 LSB against the 1 LSB budget, and the trim range falls to about 2.7 sigma at
+       the worst corner.
+     - medium
+     - The GP replica went from 0.45u to 0.6u long, and M6a is resized to put the corners either
+       side of zero. The 1 LSB budget is still not met at ss_cold and ff_hot, and the trim range in
+       sigma is printed.
+     - ``dark_offset`` at every corner, ``trim_range_cover`` over the 40 samples, and the
+       ``crossings`` run.
+   * - C2
+     - With the offset moved by the clamp, the planted 5 LSB dark current can put a corner's null
+       near 24, where a late search is no longer caught.
+     - low
+     - The dark current is set in LSB (5 IBIAS/250), and the nulls are measured at each corner
+       (21.5 to 22.2 before the merge with the clamp).
+     - ``trim_corner_null`` printed at every corner beside the code row.
+   * - C3
+     - GP settling at ss_cold after a 30 uA frame is marginal when M9 is pushed into triode, and the
+       change gave no lag figure after the fix.
+     - medium
+     - None beyond the measured figures. The lag bench's bright case runs at every corner and at the
+       crossings.
+     - ``lag`` row at every corner, and the ``crossings`` run.
+   * - C4
+     - If the follower's 90 uA reset sink scaled with IBIAS, it would be 54 uA and too slow.
+     - medium
+     - The RST sink is a switch gated by RST and does not scale with IBIAS.
+     - ``follower`` bench (``follower.return_mv``).
+   * - C5
+     - The clamp draws about 9 IBIAS during RST, 10.7 uW on average, not the 4 uW first stated.
+     - low
+     - The architecture changes state the figure.
+     - ``power`` row.
+   * - C6
+     - The added capacitors and clamp devices were not counted against the area budget.
+     - low
+     - The area bench sums every device of the pixel.
+     - ``pixel_area`` row.
+
+The findings C1 to C6 come from the review of the reset clamp, which was given with the
+specification and the changed plan to a reviewer who had no part in it. Its reproduction decks were
+not kept in the project. The reviewer also found sound the start of the clamp from its idle state,
+the directions of both clamps, the switches' gate drive at 3.0 V, the return of a bright pixel's
+charge through its own supply, and the absence of any loop that needs a stability row.
