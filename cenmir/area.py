@@ -1,0 +1,198 @@
+"""Device area of the pixel, summed from its SPICE netlists through the pixel's own hierarchy."""
+
+import re
+import sys
+from collections import Counter
+from pathlib import Path
+
+MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
+CAPACITORS = {"cap_cmim", "cap_rfcmim"}
+RESISTORS = {"rppd", "rhigh", "rsil"}
+WIRE_LOADS = {"cparasitic"}
+KINDS = ("gate", "mos_cap", "mim_cap", "resistor")
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class AreaError(ValueError):
+    pass
+
+
+def number(text):
+    """A SPICE number such as 2.53u, 4meg or 1e-6, in SI units."""
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise AreaError(f"not a number: {text}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def logical_lines(text):
+    """Lines with continuations joined and comments dropped, lower case, each with its first line number."""
+    lines = []
+    for index, raw in enumerate(text.splitlines(), 1):
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise AreaError(f"line {index}: continuation with nothing to continue")
+            lines[-1][1] += " " + line.lstrip()[1:]
+            continue
+        lines.append([index, line.strip().lower()])
+    return lines
+
+
+def parse(text):
+    """Subcircuits of a netlist as {name: [(instance, nodes, model, parameters), ...]}."""
+    cells = {}
+    current = None
+    for index, line in logical_lines(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            if len(words) < 2 or current is not None:
+                raise AreaError(f"line {index}: unexpected .subckt")
+            current = words[1]
+            cells[current] = []
+        elif words[0] == ".ends":
+            if current is None:
+                raise AreaError(f"line {index}: .ends outside a subcircuit")
+            current = None
+        elif words[0].startswith("."):
+            continue
+        elif current is None:
+            continue
+        elif words[0].startswith("x"):
+            positional = [word for word in words[1:] if "=" not in word]
+            assigned = [word for word in words[1:] if "=" in word]
+            if not positional or any(word.count("=") != 1 for word in assigned):
+                raise AreaError(f"line {index}: can't read instance {words[0]}")
+            parameters = {}
+            for word in assigned:
+                key, value = word.split("=")
+                parameters[key] = value
+            cells[current].append((words[0], positional[:-1], positional[-1], parameters))
+        else:
+            raise AreaError(f"line {index}: {words[0]} is no kit device, so its area is unknown")
+    if current is not None:
+        raise AreaError(f"subcircuit {current} has no .ends")
+    return cells
+
+
+def device_area(nodes, model, parameters):
+    """(kind, square micrometres) of one kit device, or None for a wire-load estimate."""
+    def value(key):
+        if key not in parameters:
+            raise AreaError(f"{model} has no {key}")
+        return number(parameters[key])
+
+    count = number(parameters.get("m", "1"))
+    if model in WIRE_LOADS:
+        return None
+    if model in MOS:
+        if len(nodes) != 4:
+            raise AreaError(f"{model} with {len(nodes)} nodes")
+        drain, gate, source, _ = nodes
+        kind = "mos_cap" if drain == source and gate != drain else "gate"
+        return kind, value("w") * value("l") * count * 1e12
+    if model in CAPACITORS:
+        return "mim_cap", value("w") * value("l") * count * 1e12
+    if model in RESISTORS:
+        # each bend adds one more segment of length l
+        bends = number(parameters.get("b", "0"))
+        return "resistor", value("w") * value("l") * (bends + 1) * count * 1e12
+    raise AreaError(f"unknown device or cell {model}")
+
+
+def cell_area(name, cells, stack=()):
+    """Area of one cell by kind, with its subcells expanded."""
+    if name not in cells:
+        raise AreaError(f"cell {name} is not in the netlists")
+    if name in stack:
+        raise AreaError(f"cell {name} instantiates itself")
+    total = Counter({kind: 0.0 for kind in KINDS})
+    for instance, nodes, model, parameters in cells[name]:
+        if model in cells:
+            if "m" in parameters and number(parameters["m"]) != 1:
+                raise AreaError(f"{instance} in {name} has m= on a subcircuit")
+            total.update(cell_area(model, cells, stack + (name,)))
+            continue
+        found = device_area(nodes, model, parameters)
+        if found:
+            kind, area = found
+            total[kind] += area
+    return total
+
+
+def breakdown(top, cells):
+    """Area of each subcell of top, times its instance count, and of top's own devices."""
+    if top not in cells:
+        raise AreaError(f"cell {top} is not in the netlists")
+    counts = Counter(model for _, _, model, _ in cells[top] if model in cells)
+    parts = {}
+    for model, count in counts.items():
+        area = cell_area(model, cells)
+        parts[model] = (count, Counter({kind: count * value for kind, value in area.items()}))
+    own = {top: [entry for entry in cells[top] if entry[2] not in cells]}
+    own_area = cell_area(top, own)
+    if sum(own_area.values()) > 0:
+        parts[f"{top}_own"] = (1, own_area)
+    return parts
+
+
+def read_cells(paths):
+    cells = {}
+    for path in paths:
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise AreaError(f"{path}: {error.strerror}") from None
+        found = parse(text)
+        if not found:
+            raise AreaError(f"{path}: no subcircuit")
+        for name in found:
+            if name in cells:
+                raise AreaError(f"{path}: cell {name} defined twice")
+        cells.update(found)
+    return cells
+
+
+def report(cells, top, apart):
+    """Lines of 'name = number' for the top cell, its parts and the cells printed apart."""
+    parts = breakdown(top, cells)
+    total = Counter({kind: 0.0 for kind in KINDS})
+    lines = []
+    for name, (count, area) in sorted(parts.items()):
+        total.update(area)
+        lines.append(f"{name}_count = {count}")
+        lines.append(f"{name}_um2 = {sum(area.values()):.6g}")
+    for kind in KINDS:
+        lines.append(f"{top}_{kind}_um2 = {total[kind]:.6g}")
+    lines.append(f"{top}_um2 = {sum(total.values()):.6g}")
+    for name in apart:
+        lines.append(f"{name}_apart_um2 = {sum(cell_area(name, cells).values()):.6g}")
+    return lines
+
+
+def main(arguments):
+    if len(arguments) < 3 or "--top" not in arguments:
+        raise AreaError("usage: area NETLIST... --top CELL [--apart CELL...]")
+    position = arguments.index("--top")
+    paths = arguments[:position]
+    rest = arguments[position + 1:]
+    if not paths or not rest:
+        raise AreaError("usage: area NETLIST... --top CELL [--apart CELL...]")
+    top, apart = rest[0].lower(), []
+    if len(rest) > 1:
+        if rest[1] != "--apart" or len(rest) < 3:
+            raise AreaError("usage: area NETLIST... --top CELL [--apart CELL...]")
+        apart = [name.lower() for name in rest[2:]]
+    for line in report(read_cells(paths), top, apart):
+        print(line)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except AreaError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        sys.exit(1)
