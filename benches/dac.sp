@@ -1,5 +1,6 @@
-trim_dac bit currents, lsb and dnl
+trim_dac bit currents, lsb, dnl and code-step settling
 .include ../build/netlist/trim_dac.spice
+.include ../build/netlist/level_up.spice
 
 * supplies
 VDD vdd 0 {vdd}
@@ -19,37 +20,49 @@ CBNC vbnc 0 100f
 * s held at its operating voltage, its current is the dac output
 VS s 0 0.8
 
-* bit drivers: a 0 or 1 control scaled to the supply, through 1 kohm
-VC0 c0 0 0
-VC1 c1 0 0
-VC2 c2 0 0
-VC3 c3 0 0
-VC4 c4 0 0
-VCH ch 0 0
-EB0 b0d 0 vdd 0 1
-EB1 b1d 0 vdd 0 1
-EB2 b2d 0 vdd 0 1
-EB3 b3d 0 vdd 0 1
-EB4 b4d 0 vdd 0 1
-EBH bhd 0 vdd 0 1
-BB0 b0r 0 v=v(b0d)*v(c0)
-BB1 b1r 0 v=v(b1d)*v(c1)
-BB2 b2r 0 v=v(b2d)*v(c2)
-BB3 b3r 0 v=v(b3d)*v(c3)
-BB4 b4r 0 v=v(b4d)*v(c4)
-BBH bhr 0 v=v(bhd)*v(ch)
-RB0 b0r b0 1k
-RB1 b1r b1 1k
-RB2 b2r b2 1k
-RB3 b3r b3 1k
-RB4 b4r b4 1k
-RBH bhr bh 1k
+* code from standard-cell outputs through 1 kohm and the pixel's level_up cells; the dc sweep
+* alters the dc values, the transient steps the code at each frame's fclk as the pixel does
+VVDDD vddd 0 {vddd}
+.param frame=50n treset=3n tstrobe=47.3n tcode=49.3n edge=0.1n
+.csparam period={frame} reset_end={treset} strobe_at={tstrobe}
+.param t1={tcode} t2={tcode+frame} t3={tcode+2*frame} t4={tcode+3*frame} t5={tcode+4*frame}
+.param t6={tcode+5*frame} t7={tcode+6*frame} t8={tcode+7*frame} t9={tcode+8*frame}
+VC0 c0 0 dc 0 pwl(0 0 {t1} 0 {t1+edge} 1 {t2} 1 {t2+edge} 0 {t5} 0 {t5+edge} 1 {t6} 1 {t6+edge} 0 {t8} 0 {t8+edge} 1 {t9} 1 {t9+edge} 0)
+VC1 c1 0 dc 0 pwl(0 0 {t1} 0 {t1+edge} 1 {t2} 1 {t2+edge} 0 {t5} 0 {t5+edge} 1 {t6} 1 {t6+edge} 0 {t8} 0 {t8+edge} 1)
+VC2 c2 0 dc 0 pwl(0 0 {t1} 0 {t1+edge} 1 {t2} 1 {t2+edge} 0 {t5} 0 {t5+edge} 1 {t6} 1 {t6+edge} 0 {t8} 0 {t8+edge} 1)
+VC3 c3 0 dc 0 pwl(0 0 {t1} 0 {t1+edge} 1 {t2} 1 {t2+edge} 0 {t4} 0 {t4+edge} 1 {t6} 1 {t6+edge} 0 {t8} 0 {t8+edge} 1)
+VC4 c4 0 dc 0 pwl(0 0 {t1} 0 {t1+edge} 1 {t2} 1 {t2+edge} 0 {t3} 0 {t3+edge} 1 {t4} 1 {t4+edge} 0 {t6} 0 {t6+edge} 1)
+VCH ch 0 dc 0 pwl(0 0 {t7} 0 {t7+edge} 1)
+BA0 a0r 0 v=v(vddd)*v(c0)
+BA1 a1r 0 v=v(vddd)*v(c1)
+BA2 a2r 0 v=v(vddd)*v(c2)
+BA3 a3r 0 v=v(vddd)*v(c3)
+BA4 a4r 0 v=v(vddd)*v(c4)
+BAH ahr 0 v=v(vddd)*v(ch)
+RA0 a0r a0 1k
+RA1 a1r a1 1k
+RA2 a2r a2 1k
+RA3 a3r a3 1k
+RA4 a4r a4 1k
+RAH ahr ah 1k
+XU0 vdd vddd 0 a0 b0 level_up
+XU1 vdd vddd 0 a1 b1 level_up
+XU2 vdd vddd 0 a2 b2 level_up
+XU3 vdd vddd 0 a3 b3 level_up
+XU4 vdd vddd 0 a4 b4 level_up
+XUH vdd vddd 0 ah bh level_up
+CB0 b0 0 1f
+CB1 b1 0 1f
+CB2 b2 0 1f
+CB3 b3 0 1f
+CB4 b4 0 1f
+CBH bh 0 1f
 
 XD vdd 0 s vbn vbnc b0 b1 b2 b3 b4 bh trim_dac
 
 .control
 set num_threads=1
-let current = vector(33)
+let current = vector(36)
 let code = 0
 while code < 32
   alter VC0 dc = code % 2
@@ -71,6 +84,24 @@ alter VC4 dc = 0
 alter VCH dc = 1
 op
 let current[32] = i(VS)
+destroy
+
+alter VC4 dc = 1
+op
+let current[33] = i(VS)
+destroy
+
+alter VC0 dc = 1
+alter VC1 dc = 1
+alter VC2 dc = 1
+alter VC3 dc = 1
+op
+let current[34] = i(VS)
+destroy
+
+alter VC0 dc = 0
+op
+let current[35] = i(VS)
 destroy
 
 * the dac sinks from s, so i(VS) is negative
@@ -96,5 +127,39 @@ end
 let mid_lsb = sink[16] * 250 / iref
 print b0_na b1_na b2_na b3_na b4_na half_na
 print lsb_na half_lsb dnl_lsb mid_lsb
+
+* code steps, one a frame: 11111, 00000, 10000, 01000, 01111, 10000, then with the half cell
+* 10000, 11111 and 11110
+let expected = vector(9)
+let expected[0] = sink[31]
+let expected[1] = sink[0]
+let expected[2] = sink[16]
+let expected[3] = sink[8]
+let expected[4] = sink[15]
+let expected[5] = sink[16]
+let expected[6] = sink[33]
+let expected[7] = sink[34]
+let expected[8] = sink[35]
+let lsb = lsb_na * 1e-9
+let stop_at = 9 * period + strobe_at
+tran 20p $&stop_at 0 50p
+let step = vector(9)
+let window = vector(9)
+let k = 1
+while k < 10
+  let settle_at = k * period + reset_end - 1e-9
+  let start_at = k * period + reset_end
+  let end_at = k * period + strobe_at
+  let settled = 1
+  let charge = 1
+  meas tran settled find i(VS) at=$&settle_at
+  meas tran charge integ i(VS) from=$&start_at to=$&end_at
+  let step[k - 1] = abs(-settled - expected[k - 1]) / lsb
+  let window[k - 1] = abs(-charge / (end_at - start_at) - expected[k - 1]) / lsb
+  let k = k + 1
+end
+let step_lsb = vecmax(step)
+let window_lsb = vecmax(window)
+print step_lsb window_lsb
 .endc
 .end

@@ -109,202 +109,233 @@ C {lab_pin.sym} 500 370 0 0 {name=l62 lab=B0_B}
 C {lab_pin.sym} 460 400 0 0 {name=l63 lab=B0}
 C {lab_pin.sym} 500 430 0 0 {name=l64 lab=VSS}
 C {lab_pin.sym} 500 400 0 0 {name=l65 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 720 400 0 0 {name=CW0 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 720 370 0 0 {name=l66 lab=X0}
-C {lab_pin.sym} 720 430 0 0 {name=l67 lab=VSS}
-T {steering node} 760 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 400 0 0 {name=CWB0 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 960 370 0 0 {name=l68 lab=B0_B}
-C {lab_pin.sym} 960 430 0 0 {name=l69 lab=VSS}
-T {inverter output} 1000 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=M15 l=20u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 0 {name=l70 lab=X1}
-C {lab_pin.sym} 1180 400 0 0 {name=l71 lab=VB}
-C {lab_pin.sym} 1220 430 0 0 {name=l72 lab=VSS}
-C {lab_pin.sym} 1220 400 0 0 {name=l73 lab=VSS}
-T {2 lsb units} 1240 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 400 0 0 {name=M16 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 370 0 0 {name=l74 lab=S}
-C {lab_pin.sym} 1420 400 0 0 {name=l75 lab=B1}
-C {lab_pin.sym} 1460 430 0 0 {name=l76 lab=X1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 400 0 0 {name=M15 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 370 0 0 {name=l66 lab=D}
+C {lab_pin.sym} 700 400 0 0 {name=l67 lab=B0}
+C {lab_pin.sym} 740 430 0 0 {name=l68 lab=D}
+C {lab_pin.sym} 740 400 0 0 {name=l69 lab=VSS}
+T {dummy on d, cancels the dump switch's kick} 760 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 960 400 0 0 {name=CW0 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 960 370 0 0 {name=l70 lab=X0}
+C {lab_pin.sym} 960 430 0 0 {name=l71 lab=VSS}
+T {steering node} 1000 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=CWB0 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1200 370 0 0 {name=l72 lab=B0_B}
+C {lab_pin.sym} 1200 430 0 0 {name=l73 lab=VSS}
+T {inverter output} 1240 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 400 0 0 {name=M16 l=20u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 370 0 0 {name=l74 lab=X1}
+C {lab_pin.sym} 1420 400 0 0 {name=l75 lab=VB}
+C {lab_pin.sym} 1460 430 0 0 {name=l76 lab=VSS}
 C {lab_pin.sym} 1460 400 0 0 {name=l77 lab=VSS}
+T {2 lsb units} 1480 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 400 0 0 {name=M17 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 370 0 0 {name=l78 lab=D}
-C {lab_pin.sym} 1660 400 0 0 {name=l79 lab=B1_B}
+C {lab_pin.sym} 1700 370 0 0 {name=l78 lab=S}
+C {lab_pin.sym} 1660 400 0 0 {name=l79 lab=B1}
 C {lab_pin.sym} 1700 430 0 0 {name=l80 lab=X1}
 C {lab_pin.sym} 1700 400 0 0 {name=l81 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=M18 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l82 lab=VDD}
-C {lab_pin.sym} -20 600 0 0 {name=l83 lab=B1}
-C {lab_pin.sym} 20 630 0 0 {name=l84 lab=B1_B}
-C {lab_pin.sym} 20 600 0 0 {name=l85 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 600 0 0 {name=M19 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 570 0 0 {name=l86 lab=B1_B}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=M18 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l82 lab=D}
+C {lab_pin.sym} -20 600 0 0 {name=l83 lab=B1_B}
+C {lab_pin.sym} 20 630 0 0 {name=l84 lab=X1}
+C {lab_pin.sym} 20 600 0 0 {name=l85 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 600 0 0 {name=M19 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 570 0 0 {name=l86 lab=VDD}
 C {lab_pin.sym} 220 600 0 0 {name=l87 lab=B1}
-C {lab_pin.sym} 260 630 0 0 {name=l88 lab=VSS}
-C {lab_pin.sym} 260 600 0 0 {name=l89 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 480 600 0 0 {name=CW1 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 480 570 0 0 {name=l90 lab=X1}
-C {lab_pin.sym} 480 630 0 0 {name=l91 lab=VSS}
-T {steering node} 520 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 600 0 0 {name=CWB1 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 720 570 0 0 {name=l92 lab=B1_B}
-C {lab_pin.sym} 720 630 0 0 {name=l93 lab=VSS}
-T {inverter output} 760 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 600 0 0 {name=M20 l=20u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 570 0 0 {name=l94 lab=X2}
-C {lab_pin.sym} 940 600 0 0 {name=l95 lab=VB}
-C {lab_pin.sym} 980 630 0 0 {name=l96 lab=VSS}
-C {lab_pin.sym} 980 600 0 0 {name=l97 lab=VSS}
-T {4 lsb units} 1000 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=M21 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l98 lab=S}
-C {lab_pin.sym} 1180 600 0 0 {name=l99 lab=B2}
-C {lab_pin.sym} 1220 630 0 0 {name=l100 lab=X2}
-C {lab_pin.sym} 1220 600 0 0 {name=l101 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 600 0 0 {name=M22 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 570 0 0 {name=l102 lab=D}
-C {lab_pin.sym} 1420 600 0 0 {name=l103 lab=B2_B}
-C {lab_pin.sym} 1460 630 0 0 {name=l104 lab=X2}
+C {lab_pin.sym} 260 630 0 0 {name=l88 lab=B1_B}
+C {lab_pin.sym} 260 600 0 0 {name=l89 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 600 0 0 {name=M20 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 570 0 0 {name=l90 lab=B1_B}
+C {lab_pin.sym} 460 600 0 0 {name=l91 lab=B1}
+C {lab_pin.sym} 500 630 0 0 {name=l92 lab=VSS}
+C {lab_pin.sym} 500 600 0 0 {name=l93 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 600 0 0 {name=M21 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 570 0 0 {name=l94 lab=D}
+C {lab_pin.sym} 700 600 0 0 {name=l95 lab=B1}
+C {lab_pin.sym} 740 630 0 0 {name=l96 lab=D}
+C {lab_pin.sym} 740 600 0 0 {name=l97 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 600 0 0 {name=CW1 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 960 570 0 0 {name=l98 lab=X1}
+C {lab_pin.sym} 960 630 0 0 {name=l99 lab=VSS}
+T {steering node} 1000 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=CWB1 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1200 570 0 0 {name=l100 lab=B1_B}
+C {lab_pin.sym} 1200 630 0 0 {name=l101 lab=VSS}
+T {inverter output} 1240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 600 0 0 {name=M22 l=20u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 570 0 0 {name=l102 lab=X2}
+C {lab_pin.sym} 1420 600 0 0 {name=l103 lab=VB}
+C {lab_pin.sym} 1460 630 0 0 {name=l104 lab=VSS}
 C {lab_pin.sym} 1460 600 0 0 {name=l105 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 600 0 0 {name=M23 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 570 0 0 {name=l106 lab=VDD}
+T {4 lsb units} 1480 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 600 0 0 {name=M23 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 570 0 0 {name=l106 lab=S}
 C {lab_pin.sym} 1660 600 0 0 {name=l107 lab=B2}
-C {lab_pin.sym} 1700 630 0 0 {name=l108 lab=B2_B}
-C {lab_pin.sym} 1700 600 0 0 {name=l109 lab=VDD}
+C {lab_pin.sym} 1700 630 0 0 {name=l108 lab=X2}
+C {lab_pin.sym} 1700 600 0 0 {name=l109 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=M24 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l110 lab=B2_B}
-C {lab_pin.sym} -20 800 0 0 {name=l111 lab=B2}
-C {lab_pin.sym} 20 830 0 0 {name=l112 lab=VSS}
+C {lab_pin.sym} 20 770 0 0 {name=l110 lab=D}
+C {lab_pin.sym} -20 800 0 0 {name=l111 lab=B2_B}
+C {lab_pin.sym} 20 830 0 0 {name=l112 lab=X2}
 C {lab_pin.sym} 20 800 0 0 {name=l113 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 240 800 0 0 {name=CW2 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 240 770 0 0 {name=l114 lab=X2}
-C {lab_pin.sym} 240 830 0 0 {name=l115 lab=VSS}
-T {steering node} 280 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 480 800 0 0 {name=CWB2 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 480 770 0 0 {name=l116 lab=B2_B}
-C {lab_pin.sym} 480 830 0 0 {name=l117 lab=VSS}
-T {inverter output} 520 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=M25 l=20u w=4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 770 0 0 {name=l118 lab=X3}
-C {lab_pin.sym} 700 800 0 0 {name=l119 lab=VB}
-C {lab_pin.sym} 740 830 0 0 {name=l120 lab=VSS}
-C {lab_pin.sym} 740 800 0 0 {name=l121 lab=VSS}
-T {8 lsb units} 760 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 800 0 0 {name=M26 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 770 0 0 {name=l122 lab=S}
-C {lab_pin.sym} 940 800 0 0 {name=l123 lab=B3}
-C {lab_pin.sym} 980 830 0 0 {name=l124 lab=X3}
-C {lab_pin.sym} 980 800 0 0 {name=l125 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 800 0 0 {name=M27 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 0 {name=l126 lab=D}
-C {lab_pin.sym} 1180 800 0 0 {name=l127 lab=B3_B}
-C {lab_pin.sym} 1220 830 0 0 {name=l128 lab=X3}
-C {lab_pin.sym} 1220 800 0 0 {name=l129 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 800 0 0 {name=M28 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 770 0 0 {name=l130 lab=VDD}
-C {lab_pin.sym} 1420 800 0 0 {name=l131 lab=B3}
-C {lab_pin.sym} 1460 830 0 0 {name=l132 lab=B3_B}
-C {lab_pin.sym} 1460 800 0 0 {name=l133 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 800 0 0 {name=M25 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 770 0 0 {name=l114 lab=VDD}
+C {lab_pin.sym} 220 800 0 0 {name=l115 lab=B2}
+C {lab_pin.sym} 260 830 0 0 {name=l116 lab=B2_B}
+C {lab_pin.sym} 260 800 0 0 {name=l117 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 800 0 0 {name=M26 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 770 0 0 {name=l118 lab=B2_B}
+C {lab_pin.sym} 460 800 0 0 {name=l119 lab=B2}
+C {lab_pin.sym} 500 830 0 0 {name=l120 lab=VSS}
+C {lab_pin.sym} 500 800 0 0 {name=l121 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=M27 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 770 0 0 {name=l122 lab=D}
+C {lab_pin.sym} 700 800 0 0 {name=l123 lab=B2}
+C {lab_pin.sym} 740 830 0 0 {name=l124 lab=D}
+C {lab_pin.sym} 740 800 0 0 {name=l125 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 800 0 0 {name=CW2 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 960 770 0 0 {name=l126 lab=X2}
+C {lab_pin.sym} 960 830 0 0 {name=l127 lab=VSS}
+T {steering node} 1000 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 800 0 0 {name=CWB2 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1200 770 0 0 {name=l128 lab=B2_B}
+C {lab_pin.sym} 1200 830 0 0 {name=l129 lab=VSS}
+T {inverter output} 1240 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 800 0 0 {name=M28 l=20u w=4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 770 0 0 {name=l130 lab=X3}
+C {lab_pin.sym} 1420 800 0 0 {name=l131 lab=VB}
+C {lab_pin.sym} 1460 830 0 0 {name=l132 lab=VSS}
+C {lab_pin.sym} 1460 800 0 0 {name=l133 lab=VSS}
+T {8 lsb units} 1480 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 0 {name=M29 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 770 0 0 {name=l134 lab=B3_B}
+C {lab_pin.sym} 1700 770 0 0 {name=l134 lab=S}
 C {lab_pin.sym} 1660 800 0 0 {name=l135 lab=B3}
-C {lab_pin.sym} 1700 830 0 0 {name=l136 lab=VSS}
+C {lab_pin.sym} 1700 830 0 0 {name=l136 lab=X3}
 C {lab_pin.sym} 1700 800 0 0 {name=l137 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=CW3 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 0 970 0 0 {name=l138 lab=X3}
-C {lab_pin.sym} 0 1030 0 0 {name=l139 lab=VSS}
-T {steering node} 40 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 240 1000 0 0 {name=CWB3 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 240 970 0 0 {name=l140 lab=B3_B}
-C {lab_pin.sym} 240 1030 0 0 {name=l141 lab=VSS}
-T {inverter output} 280 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 1000 0 0 {name=M30 l=20u w=8u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 970 0 0 {name=l142 lab=X4}
-C {lab_pin.sym} 460 1000 0 0 {name=l143 lab=VB}
-C {lab_pin.sym} 500 1030 0 0 {name=l144 lab=VSS}
-C {lab_pin.sym} 500 1000 0 0 {name=l145 lab=VSS}
-T {16 lsb units} 520 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1000 0 0 {name=M31 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 970 0 0 {name=l146 lab=S}
-C {lab_pin.sym} 700 1000 0 0 {name=l147 lab=B4}
-C {lab_pin.sym} 740 1030 0 0 {name=l148 lab=X4}
-C {lab_pin.sym} 740 1000 0 0 {name=l149 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 1000 0 0 {name=M32 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 970 0 0 {name=l150 lab=D}
-C {lab_pin.sym} 940 1000 0 0 {name=l151 lab=B4_B}
-C {lab_pin.sym} 980 1030 0 0 {name=l152 lab=X4}
-C {lab_pin.sym} 980 1000 0 0 {name=l153 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=M33 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 0 {name=l154 lab=VDD}
-C {lab_pin.sym} 1180 1000 0 0 {name=l155 lab=B4}
-C {lab_pin.sym} 1220 1030 0 0 {name=l156 lab=B4_B}
-C {lab_pin.sym} 1220 1000 0 0 {name=l157 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1000 0 0 {name=M34 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 970 0 0 {name=l158 lab=B4_B}
-C {lab_pin.sym} 1420 1000 0 0 {name=l159 lab=B4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=M30 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l138 lab=D}
+C {lab_pin.sym} -20 1000 0 0 {name=l139 lab=B3_B}
+C {lab_pin.sym} 20 1030 0 0 {name=l140 lab=X3}
+C {lab_pin.sym} 20 1000 0 0 {name=l141 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 1000 0 0 {name=M31 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 970 0 0 {name=l142 lab=VDD}
+C {lab_pin.sym} 220 1000 0 0 {name=l143 lab=B3}
+C {lab_pin.sym} 260 1030 0 0 {name=l144 lab=B3_B}
+C {lab_pin.sym} 260 1000 0 0 {name=l145 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 1000 0 0 {name=M32 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 970 0 0 {name=l146 lab=B3_B}
+C {lab_pin.sym} 460 1000 0 0 {name=l147 lab=B3}
+C {lab_pin.sym} 500 1030 0 0 {name=l148 lab=VSS}
+C {lab_pin.sym} 500 1000 0 0 {name=l149 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1000 0 0 {name=M33 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 970 0 0 {name=l150 lab=D}
+C {lab_pin.sym} 700 1000 0 0 {name=l151 lab=B3}
+C {lab_pin.sym} 740 1030 0 0 {name=l152 lab=D}
+C {lab_pin.sym} 740 1000 0 0 {name=l153 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 1000 0 0 {name=CW3 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 960 970 0 0 {name=l154 lab=X3}
+C {lab_pin.sym} 960 1030 0 0 {name=l155 lab=VSS}
+T {steering node} 1000 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 1000 0 0 {name=CWB3 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1200 970 0 0 {name=l156 lab=B3_B}
+C {lab_pin.sym} 1200 1030 0 0 {name=l157 lab=VSS}
+T {inverter output} 1240 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1000 0 0 {name=M34 l=20u w=8u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 970 0 0 {name=l158 lab=X4}
+C {lab_pin.sym} 1420 1000 0 0 {name=l159 lab=VB}
 C {lab_pin.sym} 1460 1030 0 0 {name=l160 lab=VSS}
 C {lab_pin.sym} 1460 1000 0 0 {name=l161 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1680 1000 0 0 {name=CW4 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1680 970 0 0 {name=l162 lab=X4}
-C {lab_pin.sym} 1680 1030 0 0 {name=l163 lab=VSS}
-T {steering node} 1720 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CWB4 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l164 lab=B4_B}
-C {lab_pin.sym} 0 1230 0 0 {name=l165 lab=VSS}
-T {inverter output} 40 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 1200 0 0 {name=M35 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 1170 0 0 {name=l166 lab=XH}
-C {lab_pin.sym} 220 1200 0 0 {name=l167 lab=VB}
-C {lab_pin.sym} 260 1230 0 0 {name=l168 lab=XM}
-C {lab_pin.sym} 260 1200 0 0 {name=l169 lab=VSS}
-T {two units in series, half lsb} 280 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 1200 0 0 {name=M36 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 1170 0 0 {name=l170 lab=XM}
-C {lab_pin.sym} 460 1200 0 0 {name=l171 lab=VB}
-C {lab_pin.sym} 500 1230 0 0 {name=l172 lab=VSS}
-C {lab_pin.sym} 500 1200 0 0 {name=l173 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1200 0 0 {name=M37 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 1170 0 0 {name=l174 lab=S}
-C {lab_pin.sym} 700 1200 0 0 {name=l175 lab=HALF}
-C {lab_pin.sym} 740 1230 0 0 {name=l176 lab=XH}
-C {lab_pin.sym} 740 1200 0 0 {name=l177 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 1200 0 0 {name=M38 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1170 0 0 {name=l178 lab=D}
-C {lab_pin.sym} 940 1200 0 0 {name=l179 lab=HALF_B}
-C {lab_pin.sym} 980 1230 0 0 {name=l180 lab=XH}
-C {lab_pin.sym} 980 1200 0 0 {name=l181 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=M39 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l182 lab=VDD}
-C {lab_pin.sym} 1180 1200 0 0 {name=l183 lab=HALF}
-C {lab_pin.sym} 1220 1230 0 0 {name=l184 lab=HALF_B}
-C {lab_pin.sym} 1220 1200 0 0 {name=l185 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1200 0 0 {name=M40 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 1170 0 0 {name=l186 lab=HALF_B}
-C {lab_pin.sym} 1420 1200 0 0 {name=l187 lab=HALF}
-C {lab_pin.sym} 1460 1230 0 0 {name=l188 lab=VSS}
+T {16 lsb units} 1480 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1000 0 0 {name=M35 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 970 0 0 {name=l162 lab=S}
+C {lab_pin.sym} 1660 1000 0 0 {name=l163 lab=B4}
+C {lab_pin.sym} 1700 1030 0 0 {name=l164 lab=X4}
+C {lab_pin.sym} 1700 1000 0 0 {name=l165 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=M36 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l166 lab=D}
+C {lab_pin.sym} -20 1200 0 0 {name=l167 lab=B4_B}
+C {lab_pin.sym} 20 1230 0 0 {name=l168 lab=X4}
+C {lab_pin.sym} 20 1200 0 0 {name=l169 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 1200 0 0 {name=M37 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 1170 0 0 {name=l170 lab=VDD}
+C {lab_pin.sym} 220 1200 0 0 {name=l171 lab=B4}
+C {lab_pin.sym} 260 1230 0 0 {name=l172 lab=B4_B}
+C {lab_pin.sym} 260 1200 0 0 {name=l173 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 1200 0 0 {name=M38 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1170 0 0 {name=l174 lab=B4_B}
+C {lab_pin.sym} 460 1200 0 0 {name=l175 lab=B4}
+C {lab_pin.sym} 500 1230 0 0 {name=l176 lab=VSS}
+C {lab_pin.sym} 500 1200 0 0 {name=l177 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1200 0 0 {name=M39 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1170 0 0 {name=l178 lab=D}
+C {lab_pin.sym} 700 1200 0 0 {name=l179 lab=B4}
+C {lab_pin.sym} 740 1230 0 0 {name=l180 lab=D}
+C {lab_pin.sym} 740 1200 0 0 {name=l181 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 960 1200 0 0 {name=CW4 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 960 1170 0 0 {name=l182 lab=X4}
+C {lab_pin.sym} 960 1230 0 0 {name=l183 lab=VSS}
+T {steering node} 1000 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=CWB4 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1200 1170 0 0 {name=l184 lab=B4_B}
+C {lab_pin.sym} 1200 1230 0 0 {name=l185 lab=VSS}
+T {inverter output} 1240 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1200 0 0 {name=M40 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1170 0 0 {name=l186 lab=XH}
+C {lab_pin.sym} 1420 1200 0 0 {name=l187 lab=VB}
+C {lab_pin.sym} 1460 1230 0 0 {name=l188 lab=XM}
 C {lab_pin.sym} 1460 1200 0 0 {name=l189 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1680 1200 0 0 {name=CWH model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1680 1170 0 0 {name=l190 lab=XH}
-C {lab_pin.sym} 1680 1230 0 0 {name=l191 lab=VSS}
-T {steering node} 1720 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=CWHB model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 0 1370 0 0 {name=l192 lab=HALF_B}
-C {lab_pin.sym} 0 1430 0 0 {name=l193 lab=VSS}
-T {inverter output} 40 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 240 1400 0 0 {name=CWM model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 240 1370 0 0 {name=l194 lab=XM}
-C {lab_pin.sym} 240 1430 0 0 {name=l195 lab=VSS}
-T {series node} 280 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 480 1400 0 0 {name=CWP model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 480 1370 0 0 {name=l196 lab=P}
-C {lab_pin.sym} 480 1430 0 0 {name=l197 lab=VSS}
-T {mirror node} 520 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 1400 0 0 {name=CWV model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 720 1370 0 0 {name=l198 lab=VB}
-C {lab_pin.sym} 720 1430 0 0 {name=l199 lab=VSS}
-T {15 um along the sinks} 760 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 1400 0 0 {name=CWD model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 960 1370 0 0 {name=l200 lab=D}
-C {lab_pin.sym} 960 1430 0 0 {name=l201 lab=VSS}
-T {dump node, 10 um} 1000 1440 0 0 0.2 0.2 {}
+T {two units in series, half lsb} 1480 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1200 0 0 {name=M41 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1170 0 0 {name=l190 lab=XM}
+C {lab_pin.sym} 1660 1200 0 0 {name=l191 lab=VB}
+C {lab_pin.sym} 1700 1230 0 0 {name=l192 lab=VSS}
+C {lab_pin.sym} 1700 1200 0 0 {name=l193 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1400 0 0 {name=M42 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 0 {name=l194 lab=S}
+C {lab_pin.sym} -20 1400 0 0 {name=l195 lab=HALF}
+C {lab_pin.sym} 20 1430 0 0 {name=l196 lab=XH}
+C {lab_pin.sym} 20 1400 0 0 {name=l197 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 1400 0 0 {name=M43 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 1370 0 0 {name=l198 lab=D}
+C {lab_pin.sym} 220 1400 0 0 {name=l199 lab=HALF_B}
+C {lab_pin.sym} 260 1430 0 0 {name=l200 lab=XH}
+C {lab_pin.sym} 260 1400 0 0 {name=l201 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 1400 0 0 {name=M44 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 1370 0 0 {name=l202 lab=VDD}
+C {lab_pin.sym} 460 1400 0 0 {name=l203 lab=HALF}
+C {lab_pin.sym} 500 1430 0 0 {name=l204 lab=HALF_B}
+C {lab_pin.sym} 500 1400 0 0 {name=l205 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1400 0 0 {name=M45 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1370 0 0 {name=l206 lab=HALF_B}
+C {lab_pin.sym} 700 1400 0 0 {name=l207 lab=HALF}
+C {lab_pin.sym} 740 1430 0 0 {name=l208 lab=VSS}
+C {lab_pin.sym} 740 1400 0 0 {name=l209 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1400 0 0 {name=M46 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1370 0 0 {name=l210 lab=D}
+C {lab_pin.sym} 940 1400 0 0 {name=l211 lab=HALF}
+C {lab_pin.sym} 980 1430 0 0 {name=l212 lab=D}
+C {lab_pin.sym} 980 1400 0 0 {name=l213 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1200 1400 0 0 {name=CWH model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1200 1370 0 0 {name=l214 lab=XH}
+C {lab_pin.sym} 1200 1430 0 0 {name=l215 lab=VSS}
+T {steering node} 1240 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1440 1400 0 0 {name=CWHB model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1440 1370 0 0 {name=l216 lab=HALF_B}
+C {lab_pin.sym} 1440 1430 0 0 {name=l217 lab=VSS}
+T {inverter output} 1480 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1680 1400 0 0 {name=CWM model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1680 1370 0 0 {name=l218 lab=XM}
+C {lab_pin.sym} 1680 1430 0 0 {name=l219 lab=VSS}
+T {series node} 1720 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=CWP model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 1570 0 0 {name=l220 lab=P}
+C {lab_pin.sym} 0 1630 0 0 {name=l221 lab=VSS}
+T {mirror node} 40 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 240 1600 0 0 {name=CWV model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 240 1570 0 0 {name=l222 lab=VB}
+C {lab_pin.sym} 240 1630 0 0 {name=l223 lab=VSS}
+T {15 um along the sinks} 280 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 480 1600 0 0 {name=CWD model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 480 1570 0 0 {name=l224 lab=D}
+C {lab_pin.sym} 480 1630 0 0 {name=l225 lab=VSS}
+T {dump node, 10 um} 520 1640 0 0 0.2 0.2 {}

@@ -228,3 +228,49 @@ d_cosim pins in the wrong order
    vlnggen's vectors are listed from the top bit in the d_cosim instance, so the first test drove the clock
    into the decision bit. The instance lists decision, trim, reset and clock, then DONE and CODE[4] down to
    CODE[0].
+
+Trim DAC and pixel area
+-----------------------
+
+The trim DAC was cut from 2625 um2 to 591 um2 of device area. The slaves are 0.5u/20u units, which keep
+the W/L of the 1u/40u units at a quarter of the area. The reference keeps its copy of the injection unit
+but uses five units in series (IBIAS/5) instead of ten, and a 5:1 PMOS mirror feeds IBIAS/25 into a diode
+of ten slave units, so one LSB is still IBIAS/250. Each idle bit steers its current into a dump node D,
+which an NMOS with its gate on VBNC (0.5u/1.5u) holds near the level of S, instead of into VDD.
+
+Device area above budget
+   The ``area`` bench (``signoff sim signoff/cenmir.toml area``, schematic netlists) read 3721 um2 for the
+   pixel before the change, 2625 um2 of it in the trim DAC. With the smaller DAC the pixel reads 1687 um2
+   against the 1500 um2 stretch row. The VCG capacitor in ``input_stage`` (80u/8u, 640 um2) is the largest
+   remaining part and is left for the lag work, which sizes it by measurement. Without it the pixel would
+   read 1047 um2. The column's bias cell (146 um2) is printed apart.
+
+Code steps disturbed the DAC current for many frames
+   A code step that moves a sink's drain between S (0.8 V) and the VDD dump (about 2.3 V) couples onto the
+   DAC gate node through each sink's gate-drain capacitance, and that node recovers slowly. The ``dac``
+   bench now steps the code once a frame at FCLK through the pixel's level_up cells and compares the
+   current with its settled value. On the 1u/40u DAC, the same sequence read errors up to 8.5 LSB 1 ns
+   before the reset ended and up to 1.0 LSB averaged over the integration window (tt, ngspice on the
+   schematic outside signoff, with the first five steps of the sequence). The dump node D keeps the idle
+   drains within about 0.15 V of S, which brought the figures to 0.29 and 0.066 LSB at tt.
+
+Dump node kicked by the dump switches
+   With D held only by a source follower, a step that turns several dump switches on kicked D up by about
+   0.43 V through their gates, and D then recovered only at the dump current (0.75 LSB left 1 ns before
+   the reset ended, tt, after 01111 to 10000). A dummy of the dump switch's size, shorted on D and driven
+   from the bit, cancels most of that kick. Dummies of 0.3u and 0.35u moved the error between steps
+   rather than removing it.
+
+Residual settling after a code step
+   The sink current still relaxes over about 2 ns after its drain moves by a few tens of millivolts, with
+   the gate node nearly still, through the kit's junction and bulk network of the long sink devices. The
+   remaining error is 0.3 to 0.4 LSB 1 ns before the reset ends and 0.02 to 0.11 LSB over the window, so
+   the window row misses its 0.1 LSB bar at ss_cold. A constant keeper of about 8 LSB on D made both
+   figures worse (0.82 and 0.13 LSB at tt) and was not kept.
+
+DAC steps kick VBNC
+   Fed from the bias cell instead of ideal references, with S held by a replica of M5a, the same bench read
+   up to 1.3 LSB 1 ns before the reset ended and 0.09 to 0.12 LSB over the window, because the dump
+   cascode's gate couples the D step onto VBNC (18 mV at ss_cold). Open. That version of the bench also
+   lost its operating point in some mismatch samples at tt and ff_hot, so the bench keeps its ideal
+   references.
