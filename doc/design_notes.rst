@@ -265,12 +265,12 @@ Residual settling after a code step
    The sink current still relaxes over about 2 ns after its drain moves by a few tens of millivolts, with
    the gate node nearly still, through the kit's junction and bulk network of the long sink devices. The
    remaining error is 0.3 to 0.4 LSB 1 ns before the reset ends and 0.02 to 0.11 LSB over the window, so
-   the window row misses its 0.1 LSB bar at ss_cold. A constant keeper of about 8 LSB on D made both
-   figures worse (0.82 and 0.13 LSB at tt) and was not kept.
+   the window row misses its 0.1 LSB bar at ss_cold.
 
 DAC steps kick VBNC
    Fed from the bias cell instead of ideal references, with S held by a replica of M5a, the same bench read
    up to 1.3 LSB 1 ns before the reset ended and 0.09 to 0.12 LSB over the window, because the dump
-   cascode's gate couples the D step onto VBNC (18 mV at ss_cold). Open. That version of the bench also
-   lost its operating point in some mismatch samples at tt and ff_hot, so the bench keeps its ideal
-   references.
+   cascode's gate couples the D step onto VBNC (18 mV at ss_cold). A constant keeper of about 8 LSB on D
+   moved the tt figures from 1.00 and 0.114 LSB to 0.82 and 0.126 LSB there, and was not kept. Open. That
+   version of the bench also lost its operating point in some mismatch samples at tt and ff_hot, so the
+   bench keeps its ideal references.
