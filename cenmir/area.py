@@ -42,8 +42,9 @@ def logical_lines(text):
     return lines
 
 
-def parse(text):
-    """Subcircuits of a netlist as {name: [(instance, nodes, model, parameters), ...]}."""
+def parse(text, extracted=()):
+    """Subcircuits of a netlist as {name: [(instance, nodes, model, parameters), ...]}; cells named in
+    extracted come from a layout and may hold bare capacitors and resistors."""
     cells = {}
     current = None
     for index, line in logical_lines(text):
@@ -71,6 +72,9 @@ def parse(text):
                 key, value = word.split("=")
                 parameters[key] = value
             cells[current].append((words[0], positional[:-1], positional[-1], parameters))
+        elif current in extracted and words[0][0] in "cr" and len(words) == 4:
+            # wiring capacitance and floating-net ties of an extracted layout take no device area
+            continue
         else:
             raise AreaError(f"line {index}: {words[0]} is no kit device, so its area is unknown")
     if current is not None:
@@ -139,14 +143,14 @@ def breakdown(top, cells):
     return parts
 
 
-def read_cells(paths):
+def read_cells(paths, extracted=()):
     cells = {}
     for path in paths:
         try:
             text = Path(path).read_text()
         except OSError as error:
             raise AreaError(f"{path}: {error.strerror}") from None
-        found = parse(text)
+        found = parse(text, extracted)
         if not found:
             raise AreaError(f"{path}: no subcircuit")
         for name in found:
@@ -174,19 +178,22 @@ def report(cells, top, apart):
 
 
 def main(arguments):
-    if len(arguments) < 3 or "--top" not in arguments:
-        raise AreaError("usage: area NETLIST... --top CELL [--apart CELL...]")
+    usage = "usage: area NETLIST... --top CELL [--apart CELL...] [--extracted CELL...]"
+    if "--top" not in arguments:
+        raise AreaError(usage)
     position = arguments.index("--top")
     paths = arguments[:position]
-    rest = arguments[position + 1:]
-    if not paths or not rest:
-        raise AreaError("usage: area NETLIST... --top CELL [--apart CELL...]")
-    top, apart = rest[0].lower(), []
-    if len(rest) > 1:
-        if rest[1] != "--apart" or len(rest) < 3:
-            raise AreaError("usage: area NETLIST... --top CELL [--apart CELL...]")
-        apart = [name.lower() for name in rest[2:]]
-    for line in report(read_cells(paths), top, apart):
+    options = {"--top": [], "--apart": [], "--extracted": []}
+    key = None
+    for word in arguments[position:]:
+        if word in options:
+            key = word
+        else:
+            options[key].append(word.lower())
+    if not paths or len(options["--top"]) != 1:
+        raise AreaError(usage)
+    cells = read_cells(paths, set(options["--extracted"]))
+    for line in report(cells, options["--top"][0], options["--apart"]):
         print(line)
 
 

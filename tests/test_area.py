@@ -53,6 +53,13 @@ class KnownAnswer(unittest.TestCase):
         self.assertAlmostEqual(float(values["column_apart_um2"]), 2.0)
         self.assertNotIn("column_um2", values)
 
+    def test_extracted_wiring_takes_no_area(self):
+        text = ".subckt one A B\nXM1 A B A A sg13_hv_pmos w=1u l=2u ng=1\nCw0 A B 3.8e-16\nRfloat0 B 0 1e15\n.ends\n"
+        cells = area.parse(text, {"one"})
+        self.assertAlmostEqual(sum(area.cell_area("one", cells).values()), 2.0)
+        with self.assertRaises(area.AreaError):
+            area.parse(text)
+
     def test_multiplier_on_a_device(self):
         cells = area.parse(".subckt one A\nXM1 A A A A sg13_hv_pmos w=1u l=2u ng=1 m=3\n.ends\n")
         self.assertAlmostEqual(area.cell_area("one", cells)["gate"], 6.0)
