@@ -4,7 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
-PROBLEM = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|failed!")
+PROBLEM = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|failed!|Cannot open shared library")
 
 
 class SimulationError(RuntimeError):

@@ -129,3 +129,9 @@ def test_code_slack_against_the_reset():
         assert module.code_slack(columns, clock, 3.3, 1.2) == pytest.approx(expected, abs=20e-12)
     with pytest.raises(search.SearchError):
         module.code_slack(base + [idle] * 12, clock, 3.3, 1.2)
+
+
+def test_missing_logic_model_fails():
+    line = "Cannot open shared library /x/trim_sar_cosim.so: cannot open shared object file"
+    assert ngspice.PROBLEM.search(line)
+    assert not ngspice.PROBLEM.search("Reducing trtol to 1 for xspice 'A' devices")
