@@ -1,6 +1,7 @@
 trim_dac bit currents, lsb, dnl and code-step settling
 .include ../build/netlist/trim_dac.spice
 .include ../build/netlist/level_up.spice
+.include ../build/netlist/bias.spice
 
 * supplies
 VDD vdd 0 {vdd}
@@ -12,13 +13,15 @@ IREF vdd vbn {ibias}
 XMREF vbn vbn sref 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 XRREF sref 0 0 rppd w=0.5u l=36u m=1 b=0
 CBN vbn 0 100f
-* vbnc 1.73 v, the bias cell at tt and 8 uA
-VBNC vbnc0 0 1.73
-RBNC vbnc0 vbnc 10k
-CBNC vbnc 0 100f
+* cascode bias from a bias cell of the bench's own, fed the same IBIAS
+iibiasc vdd ibiasc {ibias}
+xbiasc vdd 0 ibiasc vbnc_unit vbnc vbpcc vcgc vbfc bias
+* the 0.5 pf that input_stage places on vbnc in every pixel
+xcvbnc 0 vbnc 0 0 sg13_hv_nmos w=10u l=10u ng=1
 
-* s held at its operating voltage, its current is the dac output
-VS s 0 0.8
+* s follows vbnc less the branch cascode's gate-source voltage, as S6A does in the pixel
+ES s_follow 0 vbnc 0 1
+VS s s_follow -0.79
 
 * code from standard-cell outputs through 1 kohm and the pixel's level_up cells; the dc sweep
 * alters the dc values, the transient steps the code at each frame's fclk as the pixel does

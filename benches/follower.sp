@@ -2,6 +2,7 @@ follower return after a saturated frame, gain, vgs and power
 .include operating_point.spice
 .include ../build/netlist/follower.spice
 .include ../build/netlist/branch_10f.spice
+.include ../build/netlist/bias.spice
 
 * supplies
 VDD vdd 0 {vdd}
@@ -16,13 +17,9 @@ XRREF sref 0 0 rppd w=0.5u l=36u m=1 b=0
 IBF vdd vbf {0.4*ibias}
 XMBF vbf vbf 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 CBF vbf 0 100f
-* vbnc 1.73 v and vbpc vdd - 1.41 v, the bias cell at tt and 8 uA
-VBNC vbnc0 0 1.73
-RBNC vbnc0 vbnc 10k
-CBNC vbnc 0 100f
-VBPC vbpc0 vdd -1.41
-RBPC vbpc0 vbpc 10k
-CBPC vbpc vdd 100f
+* cascode and gate biases from a bias cell of the bench's own, fed the same IBIAS
+iibiasc vdd ibiasc {ibias}
+xbiasc vdd 0 ibiasc vbnc_unit vbnc vbpc vcgc vbfc bias
 
 * mirror copies feeding the branch
 IP vpd 0 {ibias}

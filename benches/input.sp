@@ -1,6 +1,7 @@
 input stage pole at the photodiode node
 .include ../build/netlist/mirror_core.spice
 .include ../build/netlist/input_stage.spice
+.include ../build/netlist/bias.spice
 .include photodiode.spice
 
 .include operating_point.spice
@@ -14,16 +15,9 @@ xm1 vbn vbn s1 0 sg13_hv_nmos w=2u l=4u ng=1
 xr1 s1 0 0 rppd w=0.5u l=36u b=0
 cvbn vbn 0 100f
 
-* cascode and gate biases as the bias cell gives them at tt and 8 uA
-vvbpc vbpc_s 0 {vdd-1.41}
-rvbpc vbpc_s vbpc 10k
-cvbpc vbpc 0 100f
-vvcg vcg_s 0 2.03
-rvcg vcg_s vcg 10k
-cvcg vcg 0 100f
-vvbnc vbnc_s 0 1.73
-rvbnc vbnc_s vbnc 10k
-cvbnc vbnc 0 100f
+* cascode and gate biases from a bias cell of the bench's own, fed the same IBIAS
+iibiasc vdd ibiasc {ibias}
+xbiasc vdd 0 ibiasc vbnc_unit vbnc vbpc vcg vbfc bias
 
 xmirror vdd 0 gp d9m d10a d10b d10c vbn s2m s6a s6b s6c mirror_core
 xinput vdd 0 pd gp d9i s2i vcg vbpc vbnc input_stage

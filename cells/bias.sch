@@ -54,12 +54,12 @@ C {lab_pin.sym} 240 160 0 0 {name=l31 lab=VBNC}
 C {lab_pin.sym} 280 190 0 0 {name=l32 lab=X1}
 C {lab_pin.sym} 280 160 0 0 {name=l33 lab=VSS}
 T {cascode replica, body effect included} 300 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 160 0 0 {name=MB l=1u w=0.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 160 0 0 {name=MB l=1u w=2.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 130 0 0 {name=l34 lab=X1}
 C {lab_pin.sym} 500 160 0 0 {name=l35 lab=X1}
 C {lab_pin.sym} 540 190 0 0 {name=l36 lab=VSS}
 C {lab_pin.sym} 540 160 0 0 {name=l37 lab=VSS}
-T {sink drain level, 0.78 to 0.89 v} 560 200 0 0 0.2 0.2 {}
+T {wide, so vbnc leaves m5 saturated near vrst at sf hot} 560 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 160 0 0 {name=MP3 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 130 0 0 {name=l38 lab=VDD}
 C {lab_pin.sym} 760 160 0 0 {name=l39 lab=VBPC}

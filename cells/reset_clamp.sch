@@ -23,7 +23,7 @@ C {lab_pin.sym} 180 0 0 0 {name=l6 lab=RST}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=VSS}
 T {pull-down} 140 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MGR l=0.6u w=11.2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MGR l=0.6u w=22.4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=GR}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=GR}
@@ -41,12 +41,12 @@ C {lab_pin.sym} 780 0 0 0 {name=l18 lab=RST}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=GK}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VSS}
 T {replica on during rst only} 740 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MGI l=1.3u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MGI l=1.3u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=GK}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=VBN}
 C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=VSS}
-T {about 6 ibias, small gate to spare vbn} 940 45 0 0 0.2 0.2 {}
+T {about 12 ibias, small gate to spare vbn} 940 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MPR l=0.45u w=72u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=VCG}

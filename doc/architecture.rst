@@ -2,7 +2,8 @@ Architecture changes after the first build
 ==========================================
 
 This note records the changes to the CENMIR plan that the bright-light lag and the noise margin forced,
-and the figures that chose them. Figures are from ``signoff sim`` runs on the schematic.
+and the figures that chose them. Figures are from ``signoff sim`` runs on the schematic with the extracted
+mirror_core, unless a line says otherwise. The runs that chose each size are in the design notes.
 
 Reset clamp
 -----------
@@ -12,8 +13,8 @@ GP hold charge that returns through M9 and M10a once the reset has ended. With 3
 second half of a frame, ending on the frame boundary, OUT10 of the first build lagged 6.0 % of its
 saturated swing into the next dark frame at tt, against the specification's 1 %.
 
-A ``reset_clamp`` cell in each pixel now holds GP and PD at replicas of their dark levels while RST is
-high. It contains two replica branches that carry current only during RST:
+A ``reset_clamp`` cell in each pixel holds GP and PD at replicas of their dark levels while RST is high.
+It contains two replica branches that carry current only during RST.
 
 .. list-table::
    :header-rows: 1
@@ -23,40 +24,48 @@ high. It contains two replica branches that carry current only during RST:
      - Current during RST
      - Switch
    * - GP
-     - diode-connected PMOS at the dark current density of M9 per unit W/L, 16.8u/0.6u
-     - about 6 IBIAS, from a small sink on VBN
-     - PMOS, gate from a local RST inverter
+     - diode-connected PMOS at M9's dark current density per unit W/L, 22.4u/0.6u
+     - about 12 IBIAS, from a 4u/1.3u sink on VBN
+     - PMOS 2u/0.4u, gate from a local RST inverter
    * - PD
-     - NMOS follower with its gate on VCG, three times MCG at the same length
-     - about 3 IBIAS, from a small sink on VBN
-     - NMOS, gate on RST
+     - NMOS follower with its gate on VCG, three times MCG (72u/0.45u)
+     - about 3 IBIAS, from a 1u/1.3u sink on VBN
+     - NMOS 2u/0.45u, gate on RST
 
-The replicas draw no current outside the reset, so the clamp costs about 10 uW on average. The levels
-track the corner because each replica is a copy of the device that sets its node, biased from the same
-IBIAS. A replica's mismatch against its own pixel only moves that pixel's dark level, which the trim
-removes. The GP replica has a short gate so that its own pole is far faster than the gate node's. Its
-level differs from M9's by a few tens of millivolts depending on the corner, which spreads the systematic
-mid-code dark offset over the corners by about 170 mV at OUT10.
+The replicas draw about 15 IBIAS (90 uA) during the 3 ns reset and nothing outside it, about 18 uW on
+average. The levels track the corner because each replica is a copy of the device that sets its node,
+biased from the same IBIAS. A replica's mismatch against its own pixel only moves that pixel's dark level,
+which the trim removes.
 
-The clamp has a cost in steady light. Every reset returns GP and PD to their dark levels, so the charge
-that moves them to their lit levels is taken from each frame's signal, and the large PD replica couples
-the reset onto VCG in proportion to the light. With 1 pF on VCG the response grew by 15 % from the first
-light step to mid-range at ff_hot and the linear swing failed, so VCG keeps 2 pF in each pixel.
+The GP replica is shorter than M9 (0.6u against 1.2u) so that its own pole is far faster than the gate
+node's, since no width makes a replica of M9's length faster than M9. Its level then differs from M9's by
+a few tens of millivolts with the corner and the temperature. The release of that difference is part of
+every frame's dark level, so it spreads the systematic mid-code dark offset over the corners and moves
+the dark level between 27 and 85 C. The replica is denser than a plain copy, so its level sits a little
+below GP's and the release kicks N10 up rather than down. A downward kick took N10 below the range where
+the 10 fF branch's NMOS cascode stays saturated.
 
 Every reference of the clamp is local to the pixel, so a bright pixel returns its charge into its own
-replica and supply, not into a line shared by a column. The replica sinks are small devices (2u/1.3u and
-1u/1.3u) because a large gate on VBN was kicked by 0.19 V when the sinks switched on.
+replica and supply, not into a line shared by a column. The replica sinks are small devices, because a
+large gate on VBN was kicked by 0.19 V when the sinks switched on.
+
+The clamp has a cost in steady light. Every reset returns GP and PD to their dark levels, so the charge
+that moves them to their lit levels is taken from each frame's signal, and the PD replica couples the
+reset onto VCG in proportion to the light. VCG therefore keeps 2 pF in each pixel.
 
 No block is a feedback amplifier or a self-biased circuit after this change. The replicas are diodes and
-followers biased from IBIAS.
+followers biased from IBIAS, so no stability or start-up row applies.
 
 Cascode bias lines
 ------------------
 
 A saturated N10 rises to about 3.2 V and the reset then pulls it down by about 2 V, which kicks VBPC
 through M8 and VBNC through M5. Each pixel carries 0.5 pF of MOS capacitance from VBPC to VDD and from VBNC
-to VSS in ``input_stage``. In an array every pixel brings its own capacitor, so the line voltage step
-per bright pixel does not grow with the number of pixels on the line.
+to VSS in ``input_stage``. In an array every pixel brings its own capacitor, so the line voltage step per
+bright pixel does not grow with the number of pixels on the line.
+
+VBNC is about 0.15 V lower than in the first build (a wider bottom diode in the bias cell), so that M5
+stays saturated with N10 near VRST at slow NMOS, fast PMOS, 85 C and 3.0 V.
 
 Noise and operating point
 -------------------------

@@ -276,6 +276,27 @@ VCG capacitor sized by the lag and swing runs
    An ideal 100 pF on VCG gave 1.70 V, one on VBN did not help, and 2 pF gave 1.69 V. The capacitor is
    2 pF (54u/8u), 432 um2.
 
+Clamp release pulled N10 below the cascode's range
+   After the merge with the drawn core and the earlier strobe, the ``swing`` bench at ff_hot read 0.15 V
+   again. The GP replica's level sat above GP's, so at the release M10a carried less than its dark current
+   and N10 fell from 1.0 to 0.83 V within 7 ns, where M5 of the 10 fF branch is in triode. The first light
+   steps then read 74 mV against 86 mV later. A denser replica (11.2u in place of 16.8u at 0.6u) puts its
+   level below GP's, so the release kicks N10 up, and M6a went to 1.88u to bring the dark level back. The
+   swing then read 1.38, 1.07 and 1.72 V at tt, ss_cold and ff_hot.
+
+Lag and swing at the hot, low-supply crossings
+   The ``crossings`` run found lag of 1.19 % at ff_hot_low and 1.49 % at sf_hot_low, and a linear swing of
+   0.30 V at sf_hot_low. Twice the GP replica (22.4u, about 12 IBIAS) brought lag to 0.64 and 0.89 %. The
+   swing at sf_hot_low failed because slow NMOS put VBNC high enough that M5 left saturation with N10 near
+   VRST. A bottom diode of 2.8u in place of 0.7u in the bias cell lowers VBNC by about 0.15 V, and the
+   swing read 1.19 V there with the ss_cold swing unchanged.
+
+Block benches biased at the first build's tt values
+   The ``mirror``, ``input``, ``follower``, ``branch`` and ``dac`` benches took VBPC, VCG and VBNC from
+   fixed sources at the bias cell's tt values for 8 uA, so they followed neither the corner nor IBIAS. Each
+   now has a bias cell of its own, fed the same IBIAS. With the real VBNC the ``dac`` bench's code-step rows
+   read 1.0 LSB at the end of the reset at ss_cold, which the fixed source had hidden.
+
 Swing bench did not reach saturation at ff_hot
    Twenty steps of 40 nA brought OUT10 only to 1.5 V at ff_hot, short of the top of its span, so the
    endpoint line never reached the top of the range there. The bench now takes twenty-five steps, to 1 uA.

@@ -28,18 +28,25 @@ Frame rate, bias current and reset
 ----------------------------------
 
 The source pixel ran at 10 Mfps with 1.2 uA of bias current and a 6 ns reset, and at 100 Mfps with
-12 uA and a 600 ps reset. CENMIR runs at 20 Mfps with IBIAS at 8 uA and a 3 ns reset. The thick-oxide
-mirror poles are slower at a given current, but once the gate of the common-gate device is decoupled the
-lag depends little on IBIAS, and the noise sets it. The operating point was chosen from the sweep in the
-design notes.
+12 uA and a 600 ps reset. CENMIR runs at 20 Mfps with IBIAS at 6 uA and a 3 ns reset. The thick-oxide
+mirror poles are slower at a given current, and after a frame bright enough to use the HDR branches the
+charge held on the photodiode and the mirror gate outlasts a 3 ns reset at any current that the noise
+allows. A reset clamp therefore erases that charge in each frame (see the architecture changes), and the
+noise alone sets IBIAS.
 
 Added circuits
 --------------
 
 Common-gate input device
    MCG isolates the 150 fF junction from the mirror's gate node. In the source pixel the photodiode sits
-   on the diode side of the mirror. The gate of MCG is decoupled by a 3 pF gate capacitor in each pixel, because the reset kick on the
-   gate node otherwise reaches the photodiode through MCG's gate-drain capacitance.
+   on the diode side of the mirror. The gate of MCG is decoupled by a 2 pF gate capacitor in each pixel,
+   because the reset kick on the gate node otherwise reaches the photodiode through MCG's gate-drain
+   capacitance.
+
+Reset clamp
+   While RST is high, local replicas hold the mirror gate and the photodiode node at their dark levels, so
+   a bright frame leaves no charge for the next one. The source pixel, at 600 ps and 6 ns resets with thin
+   oxide, did not need it.
 
 Quarter-ratio low-gain branches
    The 50 and 100 fF branches copy at a quarter of the 10 fF branch's ratio, where the source pixel
