@@ -41,12 +41,12 @@ C {lab_pin.sym} 780 0 0 0 {name=l18 lab=RST}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=GK}
 C {lab_pin.sym} 820 0 0 0 {name=l20 lab=VSS}
 T {replica on during rst only} 740 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MGI l=1.3u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MGI l=1u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=GK}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=VBN}
-C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=GKR}
 C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=VSS}
-T {about 12 ibias, small gate to spare vbn} 940 45 0 0 0.2 0.2 {}
+T {12 units at unit density, small gate to spare vbn} 940 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MPR l=0.45u w=72u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=VCG}
@@ -65,12 +65,12 @@ C {lab_pin.sym} 380 200 0 0 {name=l34 lab=RST}
 C {lab_pin.sym} 420 230 0 0 {name=l35 lab=PK}
 C {lab_pin.sym} 420 200 0 0 {name=l36 lab=VSS}
 T {replica on during rst only} 340 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MPI l=1.3u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MPI l=1u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l37 lab=PK}
 C {lab_pin.sym} 580 200 0 0 {name=l38 lab=VBN}
-C {lab_pin.sym} 620 230 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 620 230 0 0 {name=l39 lab=PKR}
 C {lab_pin.sym} 620 200 0 0 {name=l40 lab=VSS}
-T {about 3 ibias} 540 245 0 0 0.2 0.2 {}
+T {3 units at unit density} 540 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=CW1 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l41 lab=GR}
 C {lab_pin.sym} 800 230 0 0 {name=l42 lab=VSS}
@@ -83,3 +83,11 @@ C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=CW3 model=cparasitic C=1f spicepr
 C {lab_pin.sym} 1200 170 0 0 {name=l45 lab=RSTB}
 C {lab_pin.sym} 1200 230 0 0 {name=l46 lab=VSS}
 T {10 um} 1140 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RGI w=0.5u l=3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 170 0 0 {name=l90 lab=GKR}
+C {lab_pin.sym} 1400 230 0 0 {name=l91 lab=VSS}
+T {unit degeneration over 12, tracks ibias in temperature} 1340 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=RPI w=0.5u l=12u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 170 0 0 {name=l92 lab=PKR}
+C {lab_pin.sym} 1600 230 0 0 {name=l93 lab=VSS}
+T {unit degeneration over 3} 1540 245 0 0 0.2 0.2 {}
