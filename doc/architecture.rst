@@ -25,11 +25,11 @@ It contains two replica branches that carry current only during RST.
      - Switch
    * - GP
      - diode-connected PMOS at M9's dark current density per unit W/L, 22.4u/0.6u
-     - about 12 IBIAS, from a 4u/1.3u sink on VBN
+     - 12 IBIAS, from a copy of 12 current units (6u/1u on 3 um of rppd)
      - PMOS 2u/0.4u, gate from a local RST inverter
    * - PD
      - NMOS follower with its gate on VCG, three times MCG (72u/0.45u)
-     - about 3 IBIAS, from a 1u/1.3u sink on VBN
+     - 3 IBIAS, from a copy of 3 current units (1.5u/1u on 12 um of rppd)
      - NMOS 2u/0.45u, gate on RST
 
 The replicas draw about 15 IBIAS (90 uA) during the 3 ns reset and nothing outside it, about 18 uW on
@@ -39,15 +39,16 @@ which the trim removes.
 
 The GP replica is shorter than M9 (0.6u against 1.2u) so that its own pole is far faster than the gate
 node's, since no width makes a replica of M9's length faster than M9. Its level then differs from M9's by
-a few tens of millivolts with the corner and the temperature. The release of that difference is part of
-every frame's dark level, so it spreads the systematic mid-code dark offset over the corners and moves
-the dark level between 27 and 85 C. The replica is denser than a plain copy, so its level sits a little
+a few tens of millivolts, and the release of that difference is part of every frame's dark level. M6a
+sinks that share of the current too, and the mid-code dark offset stays within about 30 mV of zero over
+the corners. The replica is denser than a plain copy, so its level sits a little
 below GP's and the release kicks N10 up rather than down. A downward kick took N10 below the range where
 the 10 fF branch's NMOS cascode stays saturated.
 
 Every reference of the clamp is local to the pixel, so a bright pixel returns its charge into its own
-replica and supply, not into a line shared by a column. The replica sinks are small devices, because a
-large gate on VBN was kicked by 0.19 V when the sinks switched on.
+replica and supply, not into a line shared by a column. The replica sinks are degenerated like the
+current unit, so their currents track IBIAS over temperature, but with short gates, because a large gate
+on VBN was kicked by 0.19 V when the sinks switched on.
 
 The clamp has a cost in steady light. Every reset returns GP and PD to their dark levels, so the charge
 that moves them to their lit levels is taken from each frame's signal, and the PD replica couples the

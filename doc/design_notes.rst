@@ -297,14 +297,24 @@ Block benches biased at the first build's tt values
    now has a bias cell of its own, fed the same IBIAS. With the real VBNC the ``dac`` bench's code-step rows
    read 1.0 LSB at the end of the reset at ss_cold, which the fixed source had hidden.
 
+Clamp levels drifted with temperature
+   With the replica sinks as plain 2u/1.3u and 1u/1.3u devices on VBN, the dark level at tt fell 89 mV from
+   27 to 85 C (``frames`` bench at ``--at temp=27,85``), against a rise of 26 mV with the clamp held off,
+   and the stretch row of the dark residual at 85 C read 9341 mV2 over 40 samples. An undegenerated sink
+   on VBN carries about 20 % less at 85 C than at 0 C, so both replicas ran below their pixel's current
+   density when hot. Each sink is now a copy of the degenerated current unit at its own density (6u/1u
+   with 3 um of rppd for 12 units, 1.5u/1u with 12 um for 3), still a small gate on VBN. The drift fell to
+   13 mV, the mid-code offset spread over the corners from 149 to 38 mV, and the hot residual to
+   626 mV2 over 10 samples. M6a went to 1.90u to centre the offset again.
+
 Swing bench did not reach saturation at ff_hot
    Twenty steps of 40 nA brought OUT10 only to 1.5 V at ff_hot, short of the top of its span, so the
    endpoint line never reached the top of the range there. The bench now takes twenty-five steps, to 1 uA.
 
 Mid-code dark offset spread over the corners
-   The short GP replica leaves the dark level at OUT10 about 170 mV lower at ff_hot than at ss_cold. M6a
-   went from 1.87u to 1.83u to bring the corners either side of zero (``frames`` bench figures in the
-   README), against the 1 LSB budget, which is not met at ss_cold and ff_hot.
+   The short GP replica first left the dark level at OUT10 about 170 mV lower at ff_hot than at ss_cold,
+   against the 1 LSB budget. Most of that spread came from the replica sinks (see the drift entry above).
+   With degenerated sinks the offset reads between -12 and +27 mV over the three corners.
 
 Drawn mirror core
 -----------------

@@ -141,24 +141,24 @@ finding, its fix and the bench or row that covers it in this project.
        -3.4 to +1.7 LSB against the 1 LSB budget, and the trim range falls to about 2.7 sigma at
        the worst corner.
      - medium
-     - The GP replica went from 0.45u to 0.6u long, and M6a is resized to put the corners either
-       side of zero. The 1 LSB budget is still not met at ss_cold and ff_hot, and the trim range in
-       sigma is printed.
+     - The GP replica went from 0.45u to 0.6u long, its sinks are copies of the degenerated current
+       unit so that they track IBIAS over temperature, and M6a sinks the release share too. The
+       offset reads -12 to +27 mV over the corners, within 1 LSB, and the trim range is printed.
      - ``dark_offset`` at every corner, ``trim_range_cover`` over the 40 samples, and the
        ``crossings`` run.
    * - C2
      - With the offset moved by the clamp, the planted 5 LSB dark current can put a corner's null
        near 24, where a late search is no longer caught.
      - low
-     - The dark current is set in LSB (5 IBIAS/250), and the nulls are measured at each corner
-       (21.5 to 22.2 before the merge with the clamp).
+     - The dark current is set in LSB (5 IBIAS/250), and the nulls are measured at each corner, 20.4
+       to 21.1 with the clamp.
      - ``trim_corner_null`` printed at every corner beside the code row.
    * - C3
      - GP settling at ss_cold after a 30 uA frame is marginal when M9 is pushed into triode, and the
        change gave no lag figure after the fix.
      - medium
-     - None beyond the measured figures. The lag bench's bright case runs at every corner and at the
-       crossings.
+     - Twice the GP replica current (12 IBIAS), after the crossings found 1.49 % at slow NMOS, fast
+       PMOS, 85 C and 3.0 V. The lag bench's bright case runs at every corner and at the crossings.
      - ``lag`` row at every corner, and the ``crossings`` run.
    * - C4
      - If the follower's 90 uA reset sink scaled with IBIAS, it would be 54 uA and too slow.
