@@ -16,8 +16,8 @@ CBN vbn 0 100f
 * cascode bias from a bias cell of the bench's own, fed the same IBIAS
 iibiasc vdd ibiasc {ibias}
 xbiasc vdd 0 ibiasc vbnc_unit vbnc vbpcc vcgc vbfc bias
-* the 0.5 pf that input_stage places on vbnc in every pixel
-xcvbnc 0 vbnc 0 0 sg13_hv_nmos w=10u l=10u ng=1
+* the 0.25 pf that input_stage places on vbnc in every pixel
+xcvbnc 0 vbnc 0 0 sg13_hv_nmos w=7u l=7u ng=1
 
 * s follows vbnc less the branch cascode's gate-source voltage, as S6A does in the pixel
 ES s_follow 0 vbnc 0 1

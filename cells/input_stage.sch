@@ -41,15 +41,15 @@ C {lab_pin.sym} 820 -30 0 0 {name=l16 lab=VSS}
 C {lab_pin.sym} 820 30 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 820 0 0 0 {name=l18 lab=VSS}
 T {2 pf holds vcg, from the lag and swing runs} 740 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MCBP l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MCBP l=7u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l42 lab=VBPC}
 C {lab_pin.sym} 1020 30 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 1020 0 0 0 {name=l44 lab=VDD}
-T {0.5 pf holds vbpc against the reset kick of a bright n10} 940 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MCBN l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.25 pf holds vbpc against the reset kick of a bright n10} 940 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MCBN l=7u w=7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 1180 0 0 0 {name=l46 lab=VBNC}
 C {lab_pin.sym} 1220 30 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l48 lab=VSS}
-T {0.5 pf holds vbnc} 1140 45 0 0 0.2 0.2 {}
+T {0.25 pf holds vbnc} 1140 45 0 0 0.2 0.2 {}

@@ -61,7 +61,7 @@ Cascode bias lines
 ------------------
 
 A saturated N10 rises to about 3.2 V and the reset then pulls it down by about 2 V, which kicks VBPC
-through M8 and VBNC through M5. Each pixel carries 0.5 pF of MOS capacitance from VBPC to VDD and from VBNC
+through M8 and VBNC through M5. Each pixel carries 0.25 pF of MOS capacitance from VBPC to VDD and from VBNC
 to VSS in ``input_stage``. In an array every pixel brings its own capacitor, so the line voltage step per
 bright pixel does not grow with the number of pixels on the line.
 

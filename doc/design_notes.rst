@@ -237,7 +237,7 @@ Lag of 6 % after a bright HDR frame
    saturated swing in the next dark frame at tt (``lag`` bench, first build), against 0.43 % after the
    2 uA frame that the first lag bench used. Runs with ideal switches clamping GP and PD to their dark
    levels during RST located the memory: GP alone gave 0.54 %, PD alone 1.70 %, both 1.30 %, and both with
-   ideal 100 pF on VBPC and VBNC 0.06 %. A local ``reset_clamp`` cell and 0.5 pF of MOS capacitance on each
+   ideal 100 pF on VBPC and VBNC 0.06 %. A local ``reset_clamp`` cell and MOS capacitance on each
    cascode line fixed it (see the architecture changes). The bright case stays in the ``lag`` bench, whose
    figure is the worse of the two cases.
 
@@ -306,6 +306,12 @@ Clamp levels drifted with temperature
    with 3 um of rppd for 12 units, 1.5u/1u with 12 um for 3), still a small gate on VBN. The drift fell to
    13 mV, the mid-code offset spread over the corners from 149 to 38 mV, and the hot residual to
    626 mV2 over 10 samples. M6a went to 1.90u to centre the offset again.
+
+Pixel area and the decoupling capacitors
+   The area bench read 1750 um2 against the 1500 um2 stretch row, of which input_stage's MOS capacitors
+   were 632 um2. With 0.25 pF in place of 0.5 pF on VBPC and VBNC, lag at sf_hot_low was 0.58 % against
+   0.60 %, so the line capacitors are 7u/7u. VCG at 1.5 pF also passed (swing 1.10 V at sf_hot_low), but
+   1 pF failed the swing at ff_hot (0.31 V), so VCG keeps 2 pF for margin from that edge.
 
 Swing bench did not reach saturation at ff_hot
    Twenty steps of 40 nA brought OUT10 only to 1.5 V at ff_hot, short of the top of its span, so the

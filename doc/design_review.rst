@@ -74,7 +74,7 @@ finding, its fix and the bench or row that covers it in this project.
        lagged 3.2 to 6 % into the next dark frame against 1 %. The lag bench used only 2 uA.
      - high
      - A ``reset_clamp`` cell holds GP and PD at local replicas of their dark levels during RST, and
-       each pixel carries 0.5 pF on VBPC and VBNC (see the architecture changes).
+       each pixel carries 0.25 pF on VBPC and VBNC (see the architecture changes).
      - The ``lag`` bench's 30 uA case, whose worse figure is the ``lag`` row's, at every corner, with
        OUT50 and OUT100 lag printed.
    * - R9
@@ -133,7 +133,7 @@ finding, its fix and the bench or row that covers it in this project.
      - A saturated N10 kicks VBPC by about 90 mV through M8 at the reset, and VBNC too, and the lines
        recover over tens of nanoseconds.
      - high
-     - 0.5 pF of MOS capacitance from VBPC to VDD and from VBNC to VSS in every pixel.
+     - 0.25 pF of MOS capacitance from VBPC to VDD and from VBNC to VSS in every pixel.
      - ``lag`` bench's bright case and the ``neighbor`` bench.
    * - C1
      - The short GP replica sits 47 to 78 mV from M9's level over the corners, and the PD replica's
