@@ -1,9 +1,10 @@
 """Device area of the pixel, summed from its SPICE netlists through the pixel's own hierarchy."""
 
-import re
 import sys
 from collections import Counter
 from pathlib import Path
+
+from cenmir import spice
 
 MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 CAPACITORS = {"cap_cmim", "cap_rfcmim"}
@@ -11,7 +12,6 @@ RESISTORS = {"rppd", "rhigh", "rsil"}
 WIRE_LOADS = {"cparasitic"}
 KINDS = ("gate", "mos_cap", "mim_cap", "resistor")
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class AreaError(ValueError):
@@ -19,11 +19,11 @@ class AreaError(ValueError):
 
 
 def number(text):
-    """A SPICE number such as 2.53u, 4meg or 1e-6, in SI units."""
-    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    """A SPICE number such as 2.53u, 4meg or 1e-6, in SI units, with any unit letters after it."""
+    match = spice.VALUE.fullmatch(text.strip().lower())
     if not match:
         raise AreaError(f"not a number: {text}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    return spice.number(match.group(1) + (match.group(2) or ""))
 
 
 def logical_lines(text):

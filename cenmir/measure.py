@@ -1,11 +1,10 @@
 """Figures that ngspice's own measures can't give: the linear swing and the noise window."""
 
 import math
-import re
 import sys
 from pathlib import Path
 
-from cenmir import timing
+from cenmir import spice, timing
 
 ELECTRON = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
@@ -88,15 +87,11 @@ def read_printed(path, names):
         text = Path(path).read_text()
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
-    found = {}
-    for name in names:
-        values = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
-        if not values:
-            raise MeasureError(f"{path}: {name} was not printed")
-        try:
-            found[name] = float(values[-1])
-        except ValueError:
-            raise MeasureError(f"{path}: {name} = {values[-1]} is not a number") from None
+    found, missing, garbled = spice.printed(text, names)
+    if missing:
+        raise MeasureError(f"{path}: {missing[0]} was not printed")
+    if garbled:
+        raise MeasureError(f"{path}: {garbled[0]} is not a number")
     return found
 
 

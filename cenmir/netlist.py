@@ -1,9 +1,9 @@
 """Device sizes of one subcircuit, read from an xschem netlist, for the layout scripts."""
 
-import re
 from pathlib import Path
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+from cenmir import spice
+
 
 
 class NetlistError(ValueError):
@@ -12,10 +12,10 @@ class NetlistError(ValueError):
 
 def number(text):
     """A SPICE value such as 5.6u, 38.5U or 2e-6, in SI units."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
-    if not match:
+    value = spice.number(text)
+    if value is None:
         raise NetlistError(f"not a SPICE value: {text!r}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    return value
 
 
 def logical_lines(text):

@@ -4,6 +4,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from cenmir import spice
+
 PROBLEM = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|failed!|Cannot open shared library")
 
 
@@ -13,15 +15,11 @@ class SimulationError(RuntimeError):
 
 def values(log, names, where="the log"):
     """The last value printed as 'name = number' for each name; a missing or unreadable one raises."""
-    found = {}
-    for name in names:
-        printed = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
-        if not printed:
-            raise SimulationError(f"{name} was not measured; see {where}")
-        try:
-            found[name] = float(printed[-1])
-        except ValueError:
-            raise SimulationError(f"{name} = {printed[-1]} is not a number; see {where}") from None
+    found, missing, garbled = spice.printed(log, names)
+    if missing:
+        raise SimulationError(f"{missing[0]} was not measured; see {where}")
+    if garbled:
+        raise SimulationError(f"{garbled[0]} is not a number; see {where}")
     return found
 
 

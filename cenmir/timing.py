@@ -1,10 +1,10 @@
 """Frame timing read from the bench include that every deck shares, and crossings of sampled waveforms."""
 
-import re
 from pathlib import Path
 
+from cenmir import spice
+
 TIMING = Path(__file__).resolve().parent.parent / "benches" / "timing.spice"
-SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NEEDED = ("frame", "treset", "tstrobe", "edge", "tfclk", "fclk_edge", "tclock_q", "tsetup", "tmargin", "tdac")
 
 
@@ -14,10 +14,10 @@ class TimingError(ValueError):
 
 def number(word):
     """A SPICE number such as 47n, 0.2n, 1.5 or 3meg; anything else raises TimingError."""
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?s?", word.strip().lower())
-    if not found:
+    value = spice.number(word, units="s")
+    if value is None:
         raise TimingError(f"not a number: {word!r}")
-    return float(found.group(1)) * SCALES.get(found.group(2), 1.0)
+    return value
 
 
 def read(path=TIMING):

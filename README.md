@@ -6,7 +6,9 @@ The photocurrent, plus an injected bias current, is copied by a cascoded PMOS mi
 branches of 10, 50 and 100 fF, so one exposure gives three conversion gains. Each branch withdraws the
 bias current again through a matched NMOS mirror. The 10 fF branch carries a 5-bit current trim DAC and a
 half-LSB cell, which a successive-approximation search sets over five dark frames, using an in-pixel
-StrongARM comparator that compares the buffered 10 fF output with the buffered reset level.
+StrongARM comparator that compares the buffered 10 fF output with the buffered reset level. While the
+reset is asserted, a clamp holds the mirror gate and the photodiode node at local replicas of their dark
+levels, so a frame bright enough to use the HDR branches leaves no charge for the next one.
 
 ```
                          VDD
@@ -31,6 +33,7 @@ StrongARM comparator that compares the buffered 10 fF output with the buffered r
   N50  -- follower -- OUT50
   N100 -- follower -- OUT100
   CODE[4:0], DONE (1.2 V) -- level_up x6 -- trim_dac
+  RST -- reset_clamp -- GP to a replica of M9, PD to a replica of MCG (replicas on only during RST)
   IBIAS -- bias -- VBN, VBNC, VBPC, VCG, VBF
 ```
 
@@ -44,11 +47,11 @@ has none.
 | VDD | supply | 3.3 V (3.0 to 3.6 V) | pixel, followers, comparator, shifters |
 | VDDD | supply | 1.2 V (1.08 to 1.32 V) | trim logic and the low side of the shifters |
 | VSS | supply | 0 V | |
-| IBIAS | input | 8 uA into the IP | bandwidth, noise and power, and the trim LSB (IBIAS/250) |
+| IBIAS | input | 6 uA into the IP | bandwidth, noise and power, and the trim LSB (IBIAS/250) |
 | VRST | input | 1.1 V | reset level of every branch and input of the reference follower |
 | PD | input | photodiode cathode | |
-| RST | input | 3.3 V, 3 ns at each frame start | resets the integration nodes |
-| STROBE | input | 3.3 V, rising 2 ns before the frame ends | comparator decision |
+| RST | input | 3.3 V, 3 ns at each frame start | resets the integration nodes and clamps GP and PD |
+| STROBE | input | 3.3 V, rising 3 ns before the frame ends | comparator decision |
 | CODE[4:0], DONE | input | 1.2 V | trim code and the half-LSB cell, from trim_sar |
 | OUT10, OUT50, OUT100 | output | analog | buffered branch outputs |
 | OUTR | output | analog | buffered reset level, the dark reference |
@@ -57,6 +60,20 @@ has none.
 `trim_sar` (rtl/trim_sar.sv) takes FCLK, RST_N, TRIM and DECISION and gives CODE[4:0] and DONE. A
 rising TRIM starts a search at the next FCLK edge. Each of the next five frames tries one bit from the
 mid code 10000 down, keeping it while DECISION is high, and DONE then switches the half-LSB cell on.
+
+## Frame timing
+
+Every bench takes these times from `benches/timing.spice`.
+
+| Signal | Rises at | Width | Edges | Function |
+| --- | --- | --- | --- | --- |
+| RST | 0 ns | 3 ns | 0.2 ns | resets the integration nodes and clamps GP and PD; integration runs from 3 ns to STROBE (44 ns) |
+| STROBE | 47.0 ns | 1.9 ns | 0.2 ns | comparator decision; OUT10 less OUTR is read here |
+| FCLK (VDDD) | 49.0 ns | 2.1 ns | 0.1 ns | trim_sar takes DECISION; the code must settle 1 ns before the next reset ends (52 ns) |
+
+The decision must reach trim_sar's flop 0.22 ns (its setup in the kit's slow library at 1.08 V) plus
+0.2 ns of margin before FCLK, and the code path (clock to Q 0.34 ns, level_up, and 0.65 ns of DAC
+settling) must end 1 ns before the next reset ends. Both are rows at every corner.
 
 ## Results
 
@@ -94,11 +111,14 @@ Python 3, and the `signoff` command, which is the project's sign-off. Only a run
 
 | Command | What it runs |
 | --- | --- |
-| `make test` | netlists and the Verilator model, the unit tests, `signoff run signoff/cenmir.toml`, then prints `signoff/pending` |
+| `make test` | netlists, the Verilator model and the drawn core, the unit tests, `signoff run` on `signoff/cenmir.toml` and `signoff/mirror_core.toml`, then prints `signoff/pending` |
 | `make sim CORNER=tt` | the six-frame `frames` bench at one corner |
-| `make corners` | the `frames`, `gain`, `swing` and `lag` benches at the three corners |
+| `make corners` | the `frames`, `gain`, `swing`, `lag` and `trim_corner` benches at the three corners |
 | `make mc SEEDS=40` | the `trim` bench over that many mismatch samples at tt |
 | `make blocks CORNER=tt` | every block bench at one corner |
+| `make layout drc lvs pex` | draws mirror_core from its netlist, checks it with the kit's KLayout DRC (one thread, no density) and LVS decks, and extracts its capacitance with Magic |
+| `make picture` | redraws `doc/mirror_core_layout.png` from the GDS |
+| `make crossings` | the pixel and block benches at the crossings of the specification's ranges (see the crossings record), outside CI |
 
 `.ci/run` installs the system packages and Python packages that the project uses and runs `make test`.
 
@@ -109,7 +129,9 @@ Python 3, and the `signoff` command, which is the project's sign-off. Only a run
 | cells | leaf cells as xschem schematics, netlisted into build/netlist by the Makefile |
 | spice | the levels above them: `pixel` and `cenmir` |
 | rtl | `trim_sar` in SystemVerilog |
-| benches | ngspice benches, the photodiode model, the trim command bench and the d_cosim wrapper |
-| cenmir | measurement code for the swing and noise benches |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review table, port note and design notes |
+| benches | ngspice benches, the frame timing, the photodiode model, the trim command benches and the d_cosim wrapper |
+| cenmir | measurement code for the swing, noise, trim and area benches, and the netlist reader of the layout |
+| layout | the KLayout script that draws mirror_core, its Magic extraction and its picture |
+| signoff | the sign-off configurations, the locked limits, the crossings corners and the pending list |
+| tests | unit tests, their inputs in `tests/cases`, and the planted faults in `tests/faults` |
+| doc | architecture changes, design review table, port note, design notes, crossings record and the layout picture |
