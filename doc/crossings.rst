@@ -65,42 +65,42 @@ mirror_core. Every locked row of the specification that the benches print holds 
    * - ``function`` (V)
      - 1.255
      - 1.268
-     - 1.266
-     - 1.332
-     - 1.214
+     - 1.264
+     - 1.331
+     - 1.213
    * - ``conversion_gain`` (uV/e-)
      - 9.60
-     - 9.61
+     - 9.60
      - 8.59
      - 9.75
-     - 8.44
+     - 8.45
    * - ``linear_swing`` (V)
      - 1.108
      - 1.107
-     - 1.688
-     - 1.151
-     - 1.572
+     - 1.687
+     - 1.150
+     - 1.573
    * - ``lag`` (%)
-     - 0.38
-     - 0.60
-     - 0.13
-     - 0.16
-     - 0.21
+     - 0.34
+     - 0.52
+     - 0.18
+     - 0.20
+     - 0.19
    * - ``hdr_out50`` (V)
-     - 1.349
+     - 1.350
      - 1.334
-     - 1.201
+     - 1.200
      - 1.385
-     - 1.178
+     - 1.179
    * - ``hdr_out100`` (V)
-     - 1.300
-     - 1.275
-     - 1.108
      - 1.298
-     - 1.116
+     - 1.272
+     - 1.104
+     - 1.293
+     - 1.114
    * - ``power`` (uW)
      - 185
-     - 172
+     - 173
      - 226
      - 174
      - 242
@@ -108,7 +108,7 @@ mirror_core. Every locked row of the specification that the benches print holds 
      - 8
      - -36
      - 1
-     - -24
+     - -22
      - 36
 
 The first run of the crossings, before the GP replica's current was doubled and VBNC lowered, found lag

@@ -334,7 +334,7 @@ a chain of equal straight rppd segments of at most 40 um (R6B and R6C four of 36
 no bent resistor is drawn. A copy of the netlist with the PMOS at L = 1.8 um redrew DRC-clean and
 matched in the kit's LVS deck.
 
-The figures below are from ``make layout drc lvs pex`` and from ``signoff run signoff/mirror_core.toml``
+The figures below are from the first drawing, by ``make layout drc lvs pex`` and ``signoff run signoff/mirror_core.toml``
 on the extracted layout.
 
 ======================================  ============================================
@@ -351,14 +351,14 @@ Magic's capacitance per labelled net (``make pex``, coupling counted on both net
 VBN 10.7 fF, D9 2.0 fF, D10A 1.8 fF, D10B 0.5 fF, D10C 0.8 fF, S2 2.4 fF, S6A 1.8 fF, S6B 0.3 fF and
 S6C 0.4 fF.
 
-The ``core`` bench reads the gate pole at GP with copies of the input path's devices as loads. On the
-extracted core it gives 0.68 ns and 38.4 fF at tt and 0.77 ns and 39.4 fF at ff_hot, against 0.77 ns and
+The ``core`` bench reads the gate pole at GP with copies of the input path's devices as loads. At the
+first drawing (M9 and M10A 0.9u long, IBIAS 8 uA), on the extracted core it gave 0.68 ns and 38.4 fF at tt and 0.77 ns and 39.4 fF at ff_hot, against 0.77 ns and
 43.1 fF, and 0.86 ns and 44.2 fF, on the schematic. The schematic is higher because the kit's MOS model
 adds its own overlap and fringe estimate while ``pre_layout`` is 1, and the extracted netlist clears it
 and carries Magic's capacitance instead. The pixel's ``mirror`` bench agrees at ff_hot (39.5 fF
 extracted, 44.3 fF schematic), so the gate node now meets its 45 fF budget on the extracted core. The conversion gain on the extracted core
-(``signoff sim signoff/cenmir.toml gain``) is 9.11, 8.50 and 9.76 uV/e- at tt, ss_cold and ff_hot,
-against 9.15, 8.54 and 9.80 on the schematic.
+(``signoff sim signoff/cenmir.toml gain``) was 9.11, 8.50 and 9.76 uV/e- at tt, ss_cold and ff_hot,
+against 9.15, 8.54 and 9.80 on the schematic. The README gives the figures of the present sizes.
 
 Kit LVS deck read an empty schematic
    The deck's reader turns only M and R elements into kit devices, and the X calls of the xschem netlist
