@@ -20,17 +20,17 @@ xm1 vbn vbn s1 0 sg13_hv_nmos w=2u l=4u ng=1
 xr1 s1 0 0 rppd w=0.5u l=36u b=0
 cvbn vbn 0 100f
 
-* cascode biases as the bias cell gives them at 8 uA, through its output resistance, and VCG with
-* the pixel's own decoupling (XMCAP in input_stage, about 3 pF)
-vvbpc vbpc_s 0 {vdd-1.41}
+* cascode biases as the bias cell gives them at tt and 6 uA, through its output resistance, with the
+* pixel's own decoupling in input_stage (0.25 pF on each cascode line, 2 pF on VCG)
+vvbpc vbpc_s 0 {vdd-1.31}
 rvbpc vbpc_s vbpc 10k
-cvbpc vbpc 0 100f
-vvbnc vbnc_s 0 1.73
+cvbpc vbpc 0 250f
+vvbnc vbnc_s 0 1.54
 rvbnc vbnc_s vbnc 10k
-cvbnc vbnc 0 100f
-vvcg vcg_s 0 2.03
+cvbnc vbnc 0 250f
+vvcg vcg_s 0 1.93
 rvcg vcg_s vcg 10k
-cvcg vcg 0 3p
+cvcg vcg 0 2p
 
 * loads: copies of the branch cascodes, the 10 fF node at the reset level as in a dark frame
 xm8a n10 vbpc d10a_c vdd sg13_hv_pmos w=8u l=0.5u ng=2
@@ -59,11 +59,12 @@ let i9 = i(vm9)
 let i10a = i(vm10a)
 let ratio10a_pct = 100 * (i10a / i9 - 1)
 let ratio6a_pct = 100 * (i(vm6a) / (0.936 * i(vm2)) - 1)
-* the 10 fF branch at the mid code, with the DAC's 16 LSB of ibias/250 each
-let dark_offset_na = abs((i10a - i(vm6a) - 16 * @iib[dc] / 250) * 1e9)
+* current that M6A sinks beyond M10A less the DAC's mid code (16 LSB of ibias/250), the share that
+* cancels the reset clamp's release charge in the pixel
+let m6a_excess_na = (i(vm6a) + 16 * @iib[dc] / 250 - i10a) * 1e9
 let vgp = v(gp)
 let vpd = v(pd)
-print i9 ratio10a_pct ratio6a_pct dark_offset_na vgp vpd
+print i9 ratio10a_pct ratio6a_pct m6a_excess_na vgp vpd
 
 * gate pole from the impedance at gp, its capacitance as tau times the low-frequency conductance
 ac dec 100 1meg 100g

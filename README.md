@@ -77,31 +77,63 @@ settling) must end 1 ns before the next reset ends. Both are rows at every corne
 
 ## Results
 
-Every figure is from the `signoff run signoff/cenmir.toml` that `make test` makes at this revision, on the
-schematic (no block is drawn yet), with junction areas and estimated wire loads. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V, 0 C, passives
-wcs) and ff_hot (3.6 V, 85 C, passives bcs). Mismatch rows use 40 fixed-seed samples at tt.
+Every figure below is from the `signoff run signoff/cenmir.toml` that `make test` makes at this
+revision, in a clean clone. The pixel benches simulate the extracted mirror_core (`signoff/mirror_core.toml`
+draws, checks and extracts it) and the schematics of every other cell, with junction areas and estimated
+wire loads; this view is named "core extracted" below. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V,
+0 C, passives wcs) and ff_hot (3.6 V, 85 C, passives bcs). Mismatch rows use 40 fixed-seed samples at tt.
+The noise figure is an estimate from .noise.
 
-| Row of the specification | Limit | tt | ss_cold | ff_hot |
-| --- | --- | --- | --- | --- |
-| Function: light signal at OUT10, smaller of frames 2 and 4 less dark frame 1 (`frames.light10_v`) | at least 0.8 V | 1.422 V | 1.272 V | 1.542 V |
-| Conversion gain of the 10 fF branch at its node (`gain.cg10_uv`) | at least 7 uV/e- | 9.16 | 8.54 | 9.81 |
-| The same at OUT10, printed (`gain.cg10_out_uv`) | | 7.68 | 7.12 | 8.22 |
-| Linear output swing at OUT10 (`swing.linear10_v`) | at least 1.0 V | 1.336 V | 1.087 V | 1.518 V |
-| Lag into the frame after a saturating frame (`lag.lag10_pct`) | at most 1 % | 0.43 % | 0.52 % | 0.32 % |
-| Dark residual after trim, mean square over 40 samples (`trim.residual2_mv2`) | at most 900 mV2 | 435 mV2 (20.9 mV rms) | | |
-| Dark residual before trim, printed (`trim.untrimmed2_mv2`) | | 70653 mV2 (266 mV rms) | | |
-| Signed mean of the trimmed residual (`trim.residual_mv`) | | -0.4 mV | | |
-| Samples whose final code is 00000 or 11111 (`trim.at_rail`) | | 0 of 40 | | |
-| PRNU of the 10 fF branch over 40 samples (`trim.response10_v`) | at most 2 % | 0.88 % | | |
-| Input-referred noise, estimate from .noise (`noise.input_e`) | at most 1500 e- rms | 1493 e- rms | | |
-| Power of the pixel with buffers and comparator (`frames.power_uw`) | at most 300 uW | 210.2 uW | | |
-| Stretch: dark residual at 85 C after a trim at 27 C (`trim.hot_residual2_mv2`) | at most 2500 mV2 | 1698 mV2 (41.2 mV rms) | | |
-| Bias cell, printed apart (`bias.bias_power_uw`, IBIAS included) | | 57.5 uW | 52.4 uW | 62.5 uW |
+| Row of the specification | Limit | View | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| Function: light signal at OUT10, smaller of frames 2 and 4 less dark frame 1 (`frames.light10_v`) | at least 0.8 V | core extracted | 1.330 V | 1.221 V | 1.394 V |
+| Conversion gain of the 10 fF branch at its node (`gain.cg10_uv`) | at least 7 uV/e- | core extracted | 9.12 | 8.53 | 9.68 |
+| The same at OUT10, printed (`gain.cg10_out_uv`) | | core extracted | 7.50 | 6.99 | 7.93 |
+| Linear output swing at OUT10 (`swing.linear10_v`) | at least 1.0 V | core extracted | 1.390 V | 1.212 V | 1.624 V |
+| Lag into the frame after a saturating frame, worse of 2 uA and 30 uA of light (`lag.lag10_pct`) | at most 1 % | core extracted | 0.23 % | 0.25 % | 0.24 % |
+| Dark residual after trim, mean square over 40 samples (`trim.residual2_mv2`) | at most 900 mV2 | core extracted | 450 mV2 (21.2 mV rms) | | |
+| Dark residual before trim, printed (`trim.untrimmed2_mv2`) | | core extracted | 40590 mV2 (201 mV rms) | | |
+| Signed mean of the trimmed residual (`trim.residual_mv`) | | core extracted | +5.1 mV | | |
+| Samples whose final code is 00000 or 11111 (`trim.at_rail`) | | core extracted | 1 of 40 | | |
+| Stretch: mean less and plus 3 sigma of the offset found, as a share of the 16 LSB half range (`trim.spread_share`) | within 0.94 | core extracted | 0.91 | | |
+| PRNU of the 10 fF branch over 40 samples (`trim.response10_v`) | at most 2 % | core extracted | 1.00 % | | |
+| Input-referred noise, estimate from .noise (`noise.input_e`) | at most 1500 e- rms | schematic | 1275 e- rms | | |
+| Power of the pixel with buffers and comparator (`frames.power_uw`) | at most 300 uW | core extracted | 209 uW | | |
+| Stretch: dark residual at 85 C after a trim at 27 C (`trim.hot_residual2_mv2`) | at most 2500 mV2 | core extracted | 1144 mV2 (33.8 mV rms) | | |
 
-Negative residuals before trim clip near -0.4 V at OUT10, because the NMOS stack of the 10 fF branch
-leaves saturation below the reset level, so the untrimmed figure understates the spread on that side.
+The rows of the project's own configuration that gate CI:
 
-Rows not met and parts not built yet are listed in `signoff/pending`, with their figures.
+| Row | Limit | View | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| OUT50 less OUTR in a frame that fills the 50 fF branch, less dark (`hdr.signal50_v`) | at least 0.8 V | core extracted | 1.308 V | 1.177 V | 1.426 V |
+| OUT100 less OUTR near the top of the 100 fF branch's span, less dark (`hdr.signal100_v`) | at least 0.8 V | core extracted | 1.219 V | 1.076 V | 1.354 V |
+| Trim search with 5 LSB of dark current, no mismatch: final code (`trim_corner.code`) | 19 to 23 | core extracted | 20 | 20 | 21 |
+| Its dark residual (`trim_corner.residual_lsb`) | at most 1 LSB | core extracted | 0.12 LSB | 0.10 LSB | 0.36 LSB |
+| Decision path slack in the pixel (`trim_corner.decision_slack_ns`) | at least 0 | core extracted | 0.69 ns | 0.35 ns | 0.81 ns |
+| Code path slack (`trim_corner.code_slack_ns`) | at least 0 | core extracted | 1.13 ns | 0.90 ns | 1.21 ns |
+
+Printed figures:
+
+| Figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| Lag of OUT50 and OUT100 after 30 uA (`lag.lag50_pct`, `lag.lag100_pct`) | 0.003 %, 0.0003 % | 0.001 %, 0.005 % | 0.018 %, 0.015 % |
+| OUT100 gain ratio between full and half light (`hdr.ratio100`) | 2.03 | 1.98 | 2.08 |
+| Mid-code dark offset at OUT10 (`frames.dark_offset_mv`) | -2.7 mV | -11.0 mV | +26.5 mV |
+| Dark pixel's shift after a 30 uA frame of a pixel on the same bias lines (`neighbor.after_mv`) | 5.6 mV | 5.9 mV | 5.2 mV |
+| The same during the bright frame (`neighbor.during_mv`) | 15.8 mV | 16.2 mV | 18.1 mV |
+| Device area of one pixel, bias cell apart (`area.pixel_um2`), stretch row at 1500 um2 | 1648 um2 | | |
+| Bias cell, printed apart (`bias.bias_power_uw`, IBIAS included) | 43.3 uW | 39.4 uW | 47.1 uW |
+
+The drawn mirror_core (46.2 um by 32.8 um, 1518 um2 of cell area) has no DRC error in the kit's KLayout
+deck and matches its schematic in signoff's LVS (`signoff run signoff/mirror_core.toml`, which ends in
+SIGNOFF PASS). Its layout is shown in `doc/mirror_core_layout.png`.
+
+Three planted faults are caught: a floating dummy gate in the layout (LVS), M10A drawn with one
+finger's width (the conversion gain row), and a trim search that takes each decision a frame late (the
+`trim_corner` code row).
+
+Rows not met, stretch figures missed and parts not built yet are listed in `signoff/pending`. The
+crossings of the specification's ranges are recorded in `doc/crossings.rst`.
 
 ## Build and test
 
