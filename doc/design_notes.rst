@@ -491,5 +491,7 @@ DAC steps kick VBNC
    up to 1.3 LSB 1 ns before the reset ended and 0.09 to 0.12 LSB over the window, because the dump
    cascode's gate couples the D step onto VBNC (18 mV at ss_cold). A constant keeper of about 8 LSB on D
    moved the tt figures from 1.00 and 0.114 LSB to 0.82 and 0.126 LSB there, and was not kept. Open. That
-   version of the bench also lost its operating point in some mismatch samples at tt and ff_hot, so the
-   bench keeps its ideal references.
+   version of the bench also lost its operating point in some mismatch samples at tt and ff_hot. The
+   bench now takes VBNC from a bias cell of its own, with the pixel's 0.25 pF on it, and S follows VBNC
+   less M5's gate-source voltage, and its code-step rows read 1.00 and 0.24 LSB at ss_cold (stretch
+   misses, in the pending list).
