@@ -97,7 +97,7 @@ The noise figure is an estimate from .noise.
 | Samples whose final code is 00000 or 11111 (`trim.at_rail`) | | core extracted | 1 of 40 | | |
 | Stretch: mean less and plus 3 sigma of the offset found, as a share of the 16 LSB half range (`trim.spread_share`) | within 0.94 | core extracted | 0.91 | | |
 | PRNU of the 10 fF branch over 40 samples (`trim.response10_v`) | at most 2 % | core extracted | 1.00 % | | |
-| Input-referred noise, estimate from .noise (`noise.input_e`) | at most 1500 e- rms | schematic | 1275 e- rms | | |
+| Input-referred noise, estimate from .noise (`noise.input_e`) | at most 1500 e- rms | core extracted | 1275 e- rms | | |
 | Power of the pixel with buffers and comparator (`frames.power_uw`) | at most 300 uW | core extracted | 209 uW | | |
 | Stretch: dark residual at 85 C after a trim at 27 C (`trim.hot_residual2_mv2`) | at most 2500 mV2 | core extracted | 1144 mV2 (33.8 mV rms) | | |
 
