@@ -313,6 +313,26 @@ Pixel area and the decoupling capacitors
    0.60 %, so the line capacitors are 7u/7u. VCG at 1.5 pF also passed (swing 1.10 V at sf_hot_low), but
    1 pF failed the swing at ff_hot (0.31 V), so VCG keeps 2 pF for margin from that edge.
 
+Clamp capacitances missing from the noise log
+   The noise bench's first ``print cpd_f cgp_f`` came after a second ``ac`` run, whose plot no longer held
+   ``cpd_f``, so the figure was not printed and the post step failed. Each capacitance is now printed in
+   the plot that computed it.
+
+Area bench refused the extracted core
+   Once mirror_core was drawn, ``$SIGNOFF_NETLIST`` held its extraction, with bare wiring capacitors and
+   1e15 ohm ties on floating nets, and the area bench stopped on them as unknown devices. Cells named with
+   ``--extracted`` may now hold such bare elements, and an ideal element anywhere else still fails.
+
+Trim bench passed without its logic
+   With no ``build/cosim`` model, ngspice printed "Cannot open shared library", went on, and the trim
+   bench reported a search that never ran. That line is now one of the simulation errors that fail a
+   command bench.
+
+Core row after the M6A resize
+   ``signoff/mirror_core.toml`` held M10A less M6A less 16 LSB within 40 nA, and read 58 nA once M6A
+   also sank the clamp's release share. The row now holds that excess at 57 nA within 1 LSB (24 nA), and
+   the core bench's fixed biases were moved to the bias cell's tt values at 6 uA.
+
 Swing bench did not reach saturation at ff_hot
    Twenty steps of 40 nA brought OUT10 only to 1.5 V at ff_hot, short of the top of its span, so the
    endpoint line never reached the top of the range there. The bench now takes twenty-five steps, to 1 uA.
