@@ -62,6 +62,5 @@ let reset_mv = abs(n_end1 - n_end2) * 1000
 let pedestal_mv = abs(n_rel2 - n_end2 - dark_slope * 3.5n) * 1000
 let offset_mv = abs(n_end2 - vrst_end) * 1000
 print reset_mv pedestal_mv offset_mv cnode_ff
-wrdata /tmp/branch/branch_wave.txt v(n) v(out)
 .endc
 .end
