@@ -26,6 +26,13 @@ class Pixel:
     node_capacitance: float    # N10 with its branch, follower and wire
     follower_gain: float       # OUT10 step over N10 step
     integration: float         # end of reset to STROBE
+    output_conductance: float = 0.0  # N10's cascoded source and sink together
+    gate_capacitance: float = 0.0
+    diode_capacitance: float = 0.0
+    gate_conductance: float = 0.0   # M9 as a diode
+    diode_conductance: float = 0.0  # MCG seen from PD
+    gate_release: float = 0.0  # GP at the clamp's release less its settled dark level
+    diode_release: float = 0.0
 
     def __post_init__(self):
         for field in fields(self):
@@ -36,6 +43,26 @@ class Pixel:
                      "node_capacitance", "follower_gain", "integration"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive, not {getattr(self, name)}")
+        for name in ("output_conductance", "gate_capacitance", "diode_capacitance", "gate_conductance",
+                     "diode_conductance"):
+            if getattr(self, name) < 0:
+                raise ModelError(f"{name} must not be negative, not {getattr(self, name)}")
+
+    @property
+    def input_taus(self):
+        """The poles at PD and GP that the photocurrent passes on its way to M10a."""
+        taus = []
+        for capacitance, conductance in ((self.diode_capacitance, self.diode_conductance),
+                                         (self.gate_capacitance, self.gate_conductance)):
+            if capacitance and not conductance:
+                raise ModelError("a node capacitance without its conductance has no pole")
+            taus.append(capacitance / conductance if conductance else 0.0)
+        return taus
+
+    @property
+    def node_tau(self):
+        """N10's own time constant, infinite for an ideal source and sink."""
+        return self.node_capacitance / self.output_conductance if self.output_conductance else math.inf
 
 
 @dataclass(frozen=True)
@@ -59,14 +86,38 @@ def offset_current(pixel, code, done=False, mismatch=Mismatch()):
     return source - sink - trim
 
 
-def node_volts(pixel, current):
-    """N10's move over the integration window for a steady current."""
-    return current * pixel.integration / pixel.node_capacitance
+def release_charge(pixel):
+    """Charge that reaches N10 after each reset as GP and PD move from the clamp's levels to their own.
+    A low GP lets M10a copy more; a high PD starves MCG."""
+    gate = pixel.gate_capacitance * pixel.gate_release
+    diode = pixel.diode_capacitance * pixel.diode_release
+    return -pixel.mirror_gain * (gate + pixel.input_gain * diode)
+
+
+def node_volts(pixel, current, charge=0.0):
+    """N10's move over the integration window for a steady current and a charge at its start, with the
+    node leaking through the source's and sink's output conductance."""
+    window, tau = pixel.integration, pixel.node_tau
+    if math.isinf(tau):
+        return (current * window + charge) / pixel.node_capacitance
+    return current / pixel.output_conductance * -math.expm1(-window / tau) + charge / pixel.node_capacitance * math.exp(-window / tau)
+
+
+def kept_share(pixel, start, stop):
+    """Share of a charge delivered evenly from start to stop, in s after the reset ends, that N10 still
+    holds at STROBE."""
+    if not 0 <= start < stop <= pixel.integration:
+        raise ModelError(f"a charge from {start} to {stop} s is not inside the {pixel.integration} s window")
+    tau = pixel.node_tau
+    if math.isinf(tau):
+        return 1.0
+    return tau / (stop - start) * (math.exp(-(pixel.integration - stop) / tau) - math.exp(-(pixel.integration - start) / tau))
 
 
 def dark_signal(pixel, code, done=False, mismatch=Mismatch()):
     """OUT10 less OUTR at STROBE in a dark frame."""
-    return pixel.follower_gain * node_volts(pixel, offset_current(pixel, code, done, mismatch))
+    current = offset_current(pixel, code, done, mismatch)
+    return pixel.follower_gain * node_volts(pixel, current, release_charge(pixel))
 
 
 def lsb_volts(pixel):
@@ -99,40 +150,56 @@ def search(pixel, mismatch=Mismatch(), comparator_offset=0.0, noise=None):
 
 # conversion gain
 
-def conversion_gain(pixel):
-    """Volts at N10 for one electron of photocharge."""
-    return ELECTRON * pixel.input_gain * pixel.mirror_gain / pixel.node_capacitance
+def passed_share(taus, start, stop, window):
+    """Share of a photocurrent that flows evenly from start to stop which has passed two poles by the
+    end of the window: the step response 1 - (t1 exp(-t/t1) - t2 exp(-t/t2)) / (t1 - t2), averaged."""
+    first, second = sorted(taus, reverse=True)
+    if first <= 0:
+        return 1.0
+    if math.isclose(first, second, rel_tol=1e-6):
+        second = first * (1 - 1e-6)
+    near, far = window - stop, window - start
+
+    def tail(tau):
+        # integral of tau exp(-t / tau) from near to far
+        return tau * tau * (math.exp(-near / tau) - math.exp(-far / tau)) if tau > 0 else 0.0
+
+    return 1 - (tail(first) - tail(second)) / (first - second) / (stop - start)
 
 
-def output_gain(pixel):
+def conversion_gain(pixel, start, stop):
+    """Volts at N10 for one electron of photocharge collected evenly from start to stop, in s after the
+    reset ends."""
+    passed = passed_share(pixel.input_taus, start, stop, pixel.integration)
+    kept = kept_share(pixel, start, stop)
+    return ELECTRON * pixel.input_gain * pixel.mirror_gain / pixel.node_capacitance * passed * kept
+
+
+def output_gain(pixel, start, stop):
     """Volts at OUT10 for one electron."""
-    return pixel.follower_gain * conversion_gain(pixel)
+    return pixel.follower_gain * conversion_gain(pixel, start, stop)
 
 
 # lag
 
-def lag_share(pixel, gate_step, gate_capacitance, gate_tau, diode_step, diode_capacitance, diode_tau,
-              reset, swing):
-    """Share of a saturated frame left in the next dark frame's OUT10: the part of GP's and PD's bright
-    excursion that the clamp has not removed by the end of the reset returns through the mirror."""
-    if min(gate_tau, diode_tau, reset, swing) <= 0:
-        raise ModelError("lag needs positive time constants, reset and swing")
-    gate = gate_capacitance * gate_step * math.exp(-reset / gate_tau)
-    diode = diode_capacitance * diode_step * math.exp(-reset / diode_tau)
-    charge = pixel.mirror_gain * (abs(gate) + pixel.input_gain * abs(diode))
-    return pixel.follower_gain * charge / pixel.node_capacitance / swing
+def lag_share(pixel, gate_left, diode_left, swing):
+    """Share of a saturated frame's OUT10 swing seen in the next dark frame: what GP and PD still hold at
+    the end of the reset beyond a dark frame's clamp levels returns through the mirror like the release."""
+    if swing <= 0:
+        raise ModelError(f"lag needs a positive swing, not {swing}")
+    charge = -pixel.mirror_gain * (pixel.gate_capacitance * gate_left + pixel.input_gain * pixel.diode_capacitance * diode_left)
+    return abs(pixel.follower_gain * node_volts(pixel, 0.0, charge)) / swing
 
 
 # noise
 
-def noise_electrons(pixel, frequencies, densities, kelvin, diode_capacitance, gate_capacitance,
-                    follower_volts=0.0):
+def noise_electrons(pixel, frequencies, densities, kelvin, follower_volts):
     """Input-referred rms electrons: the window integral of the current noise at N10, N10's reset, the
     clamp's release on PD and GP, and the follower's own noise at OUT10."""
     window = window_charge_noise(frequencies, densities, pixel.integration)
     carried = pixel.input_gain * pixel.mirror_gain
     node_reset = math.sqrt(BOLTZMANN * kelvin * pixel.node_capacitance) / carried
-    clamp = math.sqrt(BOLTZMANN * kelvin * (diode_capacitance + gate_capacitance))
-    follower = follower_volts / output_gain(pixel) * ELECTRON
+    clamp = math.sqrt(BOLTZMANN * kelvin * (pixel.diode_capacitance + pixel.gate_capacitance))
+    follower = follower_volts / pixel.follower_gain * pixel.node_capacitance / carried
     charge = math.sqrt((window / carried) ** 2 + node_reset ** 2 + clamp ** 2 + follower ** 2)
     return charge / ELECTRON
