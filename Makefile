@@ -15,7 +15,7 @@ CORE_GDS := build/layout/mirror_core.gds
 
 CROSSINGS := ff_hot_low,sf_hot_low,ss_cold_high,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: crossings all netlists cosim sim corners mc blocks test unit signoff corner-check layout drc lvs pex picture
+.PHONY: crossings all netlists cosim sim corners mc blocks test unit signoff corner-check layout drc lvs pex picture logic
 all: netlists cosim layout
 
 netlists: $(NETLISTS)
@@ -61,6 +61,10 @@ crossings: all
 
 unit:
 	python3 -m pytest -q tests
+
+# trim logic bench and reset test
+logic:
+	python3 -m cenmir.logic build/logic
 
 signoff: all
 	@status=0; for config in $(CONFIG) signoff/mirror_core.toml; do signoff run $$config || status=1; done; exit $$status
