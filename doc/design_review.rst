@@ -22,7 +22,7 @@ finding, its fix and the bench or row that covers it in this project.
      - A half-LSB cell in ``trim_dac`` that DONE switches on after the last trial, through a sixth
        ``level_up``.
      - ``trim.residual_mv`` (row ``trim_signed_mean``, signed mean over 40 samples) beside
-       ``dark_residual``. The logic bench that checks the cell follows DONE is not built yet.
+       ``dark_residual``. The ``logic`` bench (row ``logic_bench``) checks that the cell follows DONE.
    * - R2
      - After a saturated frame the reset pulls N10 down by up to 2.2 V at ff_hot. A 4 uA sink
        slews OUT10 at about 40 mV/ns, past the strobe, and the follower's gate overlap couples
