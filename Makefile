@@ -4,6 +4,7 @@ comma := ,
 space := $(subst ,, )
 CORNER ?= tt
 SEEDS ?= 40
+RECORD_SEEDS ?= 20
 BLOCK_BENCHES := mirror input follower dac branch level_up level_down comparator bias
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
@@ -15,7 +16,7 @@ CORE_GDS := build/layout/mirror_core.gds
 
 CROSSINGS := ff_hot_low,sf_hot_low,ss_cold_high,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: crossings all netlists cosim sim corners mc blocks test unit signoff corner-check layout drc lvs pex picture logic
+.PHONY: model records crossings all netlists cosim sim corners mc blocks test unit signoff corner-check layout drc lvs pex picture logic
 all: netlists cosim layout
 
 netlists: $(NETLISTS)
@@ -58,6 +59,16 @@ crossings: all
 	@for bench in frames gain swing lag hdr $(BLOCK_BENCHES); do \
 	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings/$$bench | grep '^row '; \
 	done | tee build/crossings/summary.txt
+
+# the model: one corner through its block runs, and its longer records at tt from mismatch samples
+model: corner-check all
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+records: all
+	rm -rf build/records && mkdir -p build/records
+	signoff sim $(CONFIG) model --corner tt --samples $(RECORD_SEEDS) -j 3 --out build/records/model > build/records/model.log
+	signoff sim $(CONFIG) comparator --corner tt --samples $(RECORD_SEEDS) -j 3 --out build/records/comparator > build/records/comparator.log
+	python3 -m cenmir.records build/records/model build/records/comparator --plots doc/plots | tee build/records/summary.txt
 
 unit:
 	python3 -m pytest -q tests

@@ -12,7 +12,6 @@ sys.path.insert(0, str(ROOT))
 from cenmir import measure, model, ngspice, spice, timing
 
 NODE_VOLTS = (1.55, 1.3, 1.8)
-SATURATING = 2e-6
 BRIGHT = 30e-6
 PROBE_HZ = 100e6
 
@@ -29,40 +28,41 @@ xbias vdd 0 ibias vbn vbnc vbpc vcg vbf bias
 vrst vrst 0 1.1
 """
 
-# mirror, input stage, clamp and trim dac at their operating point, each branch node held mid-range
+# mirror, input stage, clamp and trim dac at their operating point, each branch node held mid-range.
+# Every step away from the first operating point is a dc sweep: an operating point solved afresh for
+# the lit pixel fell into a dead state of the bias cell in one mismatch sample.
 CURRENTS = """cenmir model blocks at {corner}: mirror, input stage and trim dac currents
 {supply}
-.param light=0 code=0 half=0 node={node} gate_probe=0 diode_probe=0
 
 xmirror vdd 0 gp d9 d10a d10b d10c vbn s2 s6a s6b s6c mirror_core
 vm9 d9 d9_input 0
 xinput vdd 0 pd gp d9_input s2 vcg vbpc vbnc input_stage
 xclamp vdd 0 0 gp pd vcg vbn reset_clamp
 xphotodiode pd 0 photodiode
-iph pd 0 dc {{light}} ac 0
-igate 0 gp dc 0 ac {{gate_probe}}
-idiode 0 pd dc 0 ac {{diode_probe}}
+iph pd 0 dc 0 ac 0
+igate 0 gp dc 0 ac 0
+idiode 0 pd dc 0 ac 0
 
 * series sources read M10a's current, the subtraction's and the held node's
 vsource d10a d10a_branch 0
 vsink s6a_branch s6a 0
 xbranch10 vdd 0 d10a_branch s6a_branch n10 vbpc vbnc vrst 0 branch_10f
-xbranch50 vdd 0 d10b s6b n50 vbpc vbnc vrst 0 branch_50f
-xbranch100 vdd 0 d10c s6c n100 vbpc vbnc vrst 0 branch_100f
-vn10 hold 0 {{node}}
+vsource50 d10b d10b_branch 0
+vsource100 d10c d10c_branch 0
+xbranch50 vdd 0 d10b_branch s6b n50 vbpc vbnc vrst 0 branch_50f
+xbranch100 vdd 0 d10c_branch s6c n100 vbpc vbnc vrst 0 branch_100f
+vn10 hold 0 {node}
 vheld hold n10 0
 hsense sense 0 vheld 1
 rsense sense 0 1meg
-vn50 n50 0 {{node}}
-vn100 n100 0 {{node}}
+vn50 n50 0 {node}
+vn100 n100 0 {node}
 
-xdac vdd 0 s6a vbn vbnc bit0 bit1 bit2 bit3 bit4 halfbit trim_dac
-vbit0 bit0 0 {{vdd * (floor(code / 1) - 2 * floor(code / 2))}}
-vbit1 bit1 0 {{vdd * (floor(code / 2) - 2 * floor(code / 4))}}
-vbit2 bit2 0 {{vdd * (floor(code / 4) - 2 * floor(code / 8))}}
-vbit3 bit3 0 {{vdd * (floor(code / 8) - 2 * floor(code / 16))}}
-vbit4 bit4 0 {{vdd * floor(code / 16)}}
-vhalf halfbit 0 {{vdd * half}}
+* code 0, 15, 16 or 31 from two sources, and the half cell
+xdac vdd 0 s6a vbn vbnc lowbits lowbits lowbits lowbits topbit halfbit trim_dac
+vlow lowbits 0 0
+vtop topbit 0 0
+vhalf halfbit 0 0
 
 .control
 set num_threads=1
@@ -71,7 +71,9 @@ op
 let dark_m9 = i(vm9)
 let dark_source = i(vsource)
 let dark_sink = i(vsink)
-print dark_m9 dark_source dark_sink
+let dark_source50 = i(vsource50)
+let dark_source100 = i(vsource100)
+print dark_m9 dark_source dark_sink dark_source50 dark_source100
 
 * current noise into the held node
 noise v(sense) iph dec 20 10k 100g
@@ -79,59 +81,45 @@ setplot noise1
 wrdata current.txt onoise_spectrum
 
 * gp and pd capacitance from their admittance
-alterparam gate_probe = 1
-reset
+alter @igate[acmag] = 1
 ac lin 1 {probe} {probe}
 let gate_f = imag(1 / v(gp)) / (2 * pi * {probe})
 let gate_g = real(1 / v(gp))
 print gate_f gate_g
-alterparam gate_probe = 0
-alterparam diode_probe = 1
-reset
+alter @igate[acmag] = 0
+alter @idiode[acmag] = 1
 ac lin 1 {probe} {probe}
 let diode_f = imag(1 / v(pd)) / (2 * pi * {probe})
 let diode_g = real(1 / v(pd))
 print diode_f diode_g
+alter @idiode[acmag] = 0
 
-alterparam diode_probe = 0
-alterparam light = {light}
-reset
-op
-let lit_m9 = i(vm9)
-let lit_source = i(vsource)
-print lit_m9 lit_source
+dc iph 0 {light} {light_step}
+meas dc lit_m9 find i(vm9) at={light}
+meas dc lit_source find i(vsource) at={light}
+meas dc lit_source50 find i(vsource50) at={light}
+meas dc lit_source100 find i(vsource100) at={light}
+print lit_m9 lit_source lit_source50 lit_source100
 
 * output conductance at the mid code, where the frames run
-alterparam light = 0
-alterparam code = {mid}
-alterparam node = {low}
-reset
-op
-let low_net = i(vheld)
-print low_net
-alterparam node = {high}
-reset
-op
-let high_net = i(vheld)
-print high_net
+alter vtop dc = {vdd}
+dc vn10 {low} {high} 0.05
+meas dc low_net find i(vheld) at={low}
+meas dc high_net find i(vheld) at={high}
+print low_net high_net
 
-alterparam node = {node}
-alterparam code = 31
-reset
-op
-let full_sink = i(vsink)
+dc vlow 0 {vdd} {bit_step}
+meas dc full_sink find i(vsink) at={vdd}
 print full_sink
-alterparam code = 0
-alterparam half = 1
-reset
-op
-let half_sink = i(vsink)
+alter vtop dc = 0
+dc vhalf 0 {vdd} {bit_step}
+meas dc half_sink find i(vsink) at={vdd}
 print half_sink
 .endc
 .end
 """
 
-CURRENT_NAMES = ["dark_m9", "dark_source", "dark_sink", "gate_f", "gate_g", "diode_f", "diode_g", "lit_m9", "lit_source", "low_net", "high_net",
+CURRENT_NAMES = ["dark_m9", "dark_source", "dark_sink", "dark_source50", "dark_source100", "lit_source50", "lit_source100", "gate_f", "gate_g", "diode_f", "diode_g", "lit_m9", "lit_source", "low_net", "high_net",
                  "full_sink", "half_sink"]
 
 # the pixel's blocks in the dark at the mid code, a known charge added at D10A in frame 2 and frame 3
@@ -148,29 +136,49 @@ xbranch10 vdd 0 d10a s6a n10 vbpc vbnc vrst rst branch_10f
 xbranch50 vdd 0 d10b s6b n50 vbpc vbnc vrst rst branch_50f
 xbranch100 vdd 0 d10c s6c n100 vbpc vbnc vrst rst branch_100f
 xdac vdd 0 s6a vbn vbnc 0 0 0 0 vdd 0 trim_dac
-isignal vdd d10a pwl(0 0 {start} 0 {start_edge} {light} {stop} {light} {stop_edge} 0
-+ {saturate} 0 {saturate_edge} {saturating})
-xfollow vdd 0 n10 out10 vbf rst follower
+{signals}
+xfollow10 vdd 0 n10 out10 vbf rst follower
+xfollow50 vdd 0 n50 out50 vbf rst follower
+xfollow100 vdd 0 n100 out100 vbf rst follower
 xwire_n10 n10 0 cparasitic c=0.5f
+xwire_n50 n50 0 cparasitic c=0.5f
+xwire_n100 n100 0 cparasitic c=0.5f
 xwire_out10 out10 0 cparasitic c=2f
+xwire_out50 out50 0 cparasitic c=2f
+xwire_out100 out100 0 cparasitic c=2f
 cout10 out10 0 100f
+cout50 out50 0 100f
+cout100 out100 0 100f
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(n10) v(out10)
+save v(n10) v(out10) v(n50) v(out50) v(n100) v(out100)
 tran 50p {end} 0 0.5n
-meas tran node_dark find v(n10) at={dark_at}
-meas tran node_lit find v(n10) at={lit_at}
-meas tran out_dark find v(out10) at={dark_at}
-meas tran out_lit find v(out10) at={lit_at}
-meas tran out_saturated find v(out10) at={saturated_at}
-print node_dark node_lit out_dark out_lit out_saturated
+{measures}
 .endc
 .end
 """
 
-NODE_NAMES = ["node_dark", "node_lit", "out_dark", "out_lit", "out_saturated"]
+# charge for a swing near 1 V and a current that saturates, at each branch's source
+BRANCHES = {"10": ("a", 1, 2e-6), "50": ("b", 3, 10e-6), "100": ("c", 6, 20e-6)}
+NODE_NAMES = [f"{kind}{branch}" for branch in BRANCHES
+              for kind in ("node_dark", "node_lit", "out_dark", "out_lit", "out_saturated")]
+
+
+def node_deck_parts(light, times):
+    """The injected sources and the measures of the node run, one set for each branch."""
+    signals, measures = [], []
+    for branch, (source, share, saturating) in BRANCHES.items():
+        signals.append(f"isignal{branch} vdd d10{source} pwl(0 0 {times['start']} 0 "
+                       f"{times['start_edge']} {share * light} {times['stop']} {share * light} {times['stop_edge']} 0\n"
+                       f"+ {times['saturate']} 0 {times['saturate_edge']} {saturating})")
+        for name, node, at in (("node_dark", "n", "dark_at"), ("node_lit", "n", "lit_at"), ("out_dark", "out", "dark_at"),
+                               ("out_lit", "out", "lit_at"), ("out_saturated", "out", "saturated_at")):
+            measures.append(f"meas tran {name}{branch} find v({node}{branch}) at={times[at]}")
+    measures.append("print " + " ".join(NODE_NAMES))
+    return "\n".join(signals), "\n".join(measures)
+
 
 # GP and PD at the end of a reset after a dark frame and after a saturating one
 CLAMP = """cenmir model blocks at {corner}: the clamp's levels on GP and PD
@@ -229,10 +237,9 @@ print follower_vrms
 """
 
 
-def gain_case():
+def gain_case(text, clock):
     """The charge of the gain bench's light frame and when it falls, from its own deck: amperes,
     seconds, and start and stop in s after that frame's reset ends."""
-    text = (ROOT / "benches" / "gain.sp").read_text()
     params = re.search(r"^\.param icharge=(\S+) tcharge=(\S+)", text, re.M)
     light = re.search(r"^iph pd 0 pwl\(0 0 (\S+) 0 (\S+) \{icharge\}", text, re.M)
     if not params or not light:
@@ -241,7 +248,6 @@ def gain_case():
     if None in values:
         raise ValueError(f"benches/gain.sp: unreadable charge or times {params.groups() + light.groups()}")
     current, duration, rise_start, rise_end = values
-    clock = timing.read()
     centre = 0.5 * (rise_start + rise_end)
     start = centre - (centre // clock["frame"]) * clock["frame"] - clock["treset"]
     return current, duration, start, start + duration
@@ -256,10 +262,27 @@ def transistor_gain_deck(header, netlist):
     return re.sub(r"^\.include (\w+\.spice)", rf".include {ROOT}/benches/\1", text, flags=re.M)
 
 
+def branches(currents, node, light, duration):
+    """The three branches' gains, capacitances and swings from the block runs."""
+    lit_step = currents["lit_m9"] - currents["dark_m9"]
+    made = {}
+    for branch, (_, share, _) in BRANCHES.items():
+        suffix = "" if branch == "10" else branch
+        swing = node[f"node_lit{branch}"] - node[f"node_dark{branch}"]
+        if swing <= 0:
+            raise ngspice.SimulationError(f"the charge did not move N{branch}")
+        made[branch] = model.Branch(
+            mirror_gain=(currents[f"lit_source{suffix}"] - currents[f"dark_source{suffix}"]) / lit_step,
+            node_capacitance=share * light * duration / swing,
+            follower_gain=(node[f"out_lit{branch}"] - node[f"out_dark{branch}"]) / swing,
+            swing=node[f"out_saturated{branch}"] - node[f"out_dark{branch}"])
+    return made
+
+
 def fit(currents, node, clamp, light, duration, start, clock, ibias):
     """The corner's model parameters from the block runs."""
     lit_step = currents["lit_m9"] - currents["dark_m9"]
-    swing = node["node_lit"] - node["node_dark"]
+    swing = node["node_lit10"] - node["node_dark10"]
     if lit_step <= 0 or swing <= 0:
         raise ngspice.SimulationError(f"light moved neither M9 ({lit_step:.3g} A) nor N10 ({swing:.3g} V)")
     low, high = NODE_VOLTS[1:]
@@ -279,7 +302,7 @@ def fit(currents, node, clamp, light, duration, start, clock, ibias):
         sink_ratio=currents["dark_sink"] / ibias,
         lsb=(currents["full_sink"] - currents["dark_sink"]) / model.LAST_CODE,
         node_capacitance=capacitance,
-        follower_gain=(node["out_lit"] - node["out_dark"]) / swing,
+        follower_gain=(node["out_lit10"] - node["out_dark10"]) / swing,
         integration=integration,
         # the held source takes what the branch pushes into N10
         output_conductance=conductance,
@@ -297,26 +320,28 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    vdd = float(os.environ["SIGNOFF_VDD"])
     ibias = float(os.environ.get("SIGNOFF_IBIAS", "6e-6"))
     clock = timing.read()
     frame, strobe, reset = clock["frame"], clock["tstrobe"], clock["treset"]
     supply = SUPPLY.format(header=header, netlist=netlist, root=ROOT)
-    light, duration, start, stop = gain_case()
+    light, duration, start, stop = gain_case((ROOT / "benches" / "gain.sp").read_text(), clock)
     ns = lambda seconds: f"{seconds:.6g}"
 
     node, low, high = NODE_VOLTS
     currents = ngspice.run(folder, "currents", CURRENTS.format(
-        corner=corner, supply=supply, light=light, node=node, low=low, high=high, probe=PROBE_HZ,
-        mid=model.MID_CODE), CURRENT_NAMES)
+        corner=corner, supply=supply, light=light, light_step=light / 5, node=node, low=low, high=high,
+        probe=PROBE_HZ, vdd=vdd, bit_step=vdd / 10), CURRENT_NAMES)
     spectrum = measure.read_table(folder / "current.txt", 2)
 
     begin = frame + reset + start
+    times = {"start": ns(begin - 0.25e-9), "start_edge": ns(begin + 0.25e-9), "stop": ns(begin + duration - 0.25e-9),
+             "stop_edge": ns(begin + duration + 0.25e-9), "saturate": ns(2 * frame + reset),
+             "saturate_edge": ns(2 * frame + reset + 0.5e-9), "dark_at": ns(strobe), "lit_at": ns(frame + strobe),
+             "saturated_at": ns(2 * frame + strobe)}
+    signals, measures = node_deck_parts(light, times)
     node = ngspice.run(folder, "node", NODE.format(
-        corner=corner, supply=supply, light=light, start=ns(begin - 0.25e-9), start_edge=ns(begin + 0.25e-9),
-        stop=ns(begin + duration - 0.25e-9), stop_edge=ns(begin + duration + 0.25e-9),
-        saturate=ns(2 * frame + reset), saturate_edge=ns(2 * frame + reset + 0.5e-9), saturating=SATURATING,
-        end=ns(3 * frame), dark_at=ns(strobe), lit_at=ns(frame + strobe), saturated_at=ns(2 * frame + strobe)),
-        NODE_NAMES)
+        corner=corner, supply=supply, signals=signals, measures=measures, end=ns(3 * frame)), NODE_NAMES)
 
     bright = frame / 2
     clamp = ngspice.run(folder, "clamp", CLAMP.format(
@@ -330,28 +355,18 @@ def main():
     pixel = fit(currents, node, clamp, light, duration, start, clock, ibias)
     predicted = 1e6 * model.conversion_gain(pixel, start, stop)
     measured = gain["cg10_uv"]
-    swing = node["out_saturated"] - node["out_dark"]
+    hdr = branches(currents, node, light, duration)
+    swing = hdr["10"].swing
     figures = {
         "cg10_uv": predicted,
         "cg10_transistor_uv": measured,
         "cg_error_pct": 100 * abs(predicted / measured - 1),
-        "input_gain": pixel.input_gain,
-        "mirror_gain": pixel.mirror_gain,
-        "source_ratio": pixel.source_ratio,
-        "sink_ratio": pixel.sink_ratio,
-        "lsb_na": 1e9 * pixel.lsb,
+        **model.printed(pixel),
         "half_lsb": (currents["half_sink"] - currents["dark_sink"]) / pixel.lsb,
-        "node_ff": 1e15 * pixel.node_capacitance,
-        "output_ns": 1e9 * pixel.output_conductance,
         "kept_share": model.kept_share(pixel, start, stop),
         "passed_share": model.passed_share(pixel.input_taus, start, stop, pixel.integration),
         "diode_tau_ns": 1e9 * pixel.input_taus[0],
         "gate_tau_ns": 1e9 * pixel.input_taus[1],
-        "follower_gain": pixel.follower_gain,
-        "gate_ff": 1e15 * pixel.gate_capacitance,
-        "diode_ff": 1e15 * pixel.diode_capacitance,
-        "gate_release_mv": 1e3 * pixel.gate_release,
-        "diode_release_mv": 1e3 * pixel.diode_release,
         "lsb_mv": 1e3 * model.lsb_volts(pixel),
         "dark_offset_mv": 1e3 * model.dark_signal(pixel, model.MID_CODE),
         "null_code": model.null_code(pixel),
@@ -361,6 +376,13 @@ def main():
         "noise_e": model.noise_electrons(pixel, [row[0] for row in spectrum], [row[1] ** 2 for row in spectrum],
                                          kelvin, follower["follower_vrms"]),
     }
+    for branch, made in hdr.items():
+        figures[f"gain{branch}_uv"] = 1e6 * model.ELECTRON * pixel.input_gain * made.mirror_gain / made.node_capacitance
+        figures[f"mirror_gain{branch}"] = made.mirror_gain
+        figures[f"node{branch}_ff"] = 1e15 * made.node_capacitance
+        figures[f"follower_gain{branch}"] = made.follower_gain
+        figures[f"swing{branch}_v"] = made.swing
+        figures[f"full_scale{branch}_ua"] = 1e6 * model.branch_full_scale(pixel, made)
     print(f"model figures from block runs at {corner}; cg10_transistor_uv is the gain bench's case on the whole pixel")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -74,6 +74,31 @@ class Mismatch:
     lsb: float = 0.0           # the DAC's unit
 
 
+# printed names and their scale to SI
+PRINTED = {
+    "ibias": ("ibias_ua", 1e-6), "input_gain": ("input_gain", 1), "mirror_gain": ("mirror_gain", 1),
+    "source_ratio": ("source_ratio", 1), "sink_ratio": ("sink_ratio", 1), "lsb": ("lsb_na", 1e-9),
+    "node_capacitance": ("node_ff", 1e-15), "follower_gain": ("follower_gain", 1),
+    "integration": ("integration_ns", 1e-9), "output_conductance": ("output_ns", 1e-9),
+    "gate_capacitance": ("gate_ff", 1e-15), "diode_capacitance": ("diode_ff", 1e-15),
+    "gate_conductance": ("gate_us", 1e-6), "diode_conductance": ("diode_us", 1e-6),
+    "gate_release": ("gate_release_mv", 1e-3), "diode_release": ("diode_release_mv", 1e-3),
+}
+
+
+def printed(pixel):
+    """The parameters under the names that the model bench prints."""
+    return {name: getattr(pixel, field) / scale for field, (name, scale) in PRINTED.items()}
+
+
+def from_printed(figures):
+    """A Pixel from the figures that the model bench printed."""
+    missing = [name for name, _ in PRINTED.values() if name not in figures]
+    if missing:
+        raise ModelError(f"no {', '.join(missing)} among the printed figures")
+    return Pixel(**{field: figures[name] * scale for field, (name, scale) in PRINTED.items()})
+
+
 # offset and trim
 
 def offset_current(pixel, code, done=False, mismatch=Mismatch()):
@@ -178,6 +203,36 @@ def conversion_gain(pixel, start, stop):
 def output_gain(pixel, start, stop):
     """Volts at OUT10 for one electron."""
     return pixel.follower_gain * conversion_gain(pixel, start, stop)
+
+
+# three branches
+
+@dataclass(frozen=True)
+class Branch:
+    """One integration branch as the HDR curve needs it."""
+
+    mirror_gain: float        # its copy of M9's step
+    node_capacitance: float
+    follower_gain: float
+    swing: float              # its output's rise from dark to saturation
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise ModelError(f"branch {field.name} must be a positive number, not {value!r}")
+
+
+def branch_signal(pixel, branch, photocurrent):
+    """A branch's output less its dark level for a steady photocurrent over the window, clipped at its
+    swing."""
+    charge = photocurrent * pixel.input_gain * branch.mirror_gain * pixel.integration
+    return min(branch.follower_gain * charge / branch.node_capacitance, branch.swing)
+
+
+def branch_full_scale(pixel, branch):
+    """The photocurrent at which a branch reaches its swing."""
+    return branch.swing * branch.node_capacitance / (branch.follower_gain * pixel.input_gain * branch.mirror_gain * pixel.integration)
 
 
 # lag
