@@ -15,7 +15,7 @@ CORE_GDS := build/layout/mirror_core.gds
 
 CROSSINGS := ff_hot_low,sf_hot_low,ss_cold_high,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: crossings all netlists cosim sim corners mc blocks test unit signoff corner-check layout drc lvs pex picture
+.PHONY: flow crossings all netlists cosim sim corners mc blocks test unit signoff corner-check layout drc lvs pex picture
 all: netlists cosim layout
 
 netlists: $(NETLISTS)
@@ -58,6 +58,10 @@ crossings: all
 	@for bench in frames gain swing lag hdr $(BLOCK_BENCHES); do \
 	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings/$$bench | grep '^row '; \
 	done | tee build/crossings/summary.txt
+
+# trim_sar through the stock OpenROAD flow (ORFS) into build/flow, then its violations and slacks
+flow:
+	python3 flow/run.py build/flow
 
 unit:
 	python3 -m pytest -q tests

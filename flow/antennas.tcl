@@ -1,0 +1,6 @@
+# Antenna check of the final design. env: RESULTS (the flow's results folder), OUT (report file)
+read_db $::env(RESULTS)/6_final.odb
+set nets [check_antennas -report_file $::env(OUT).details]
+set out [open $::env(OUT) w]
+puts $out "antenna_violations $nets"
+close $out

@@ -1,0 +1,42 @@
+# trim_sar: the 5-bit trim search, clocked once a frame. Times in ns, loads in pF.
+# Frame timing from the README and benches/timing.spice: a 50 ns frame, STROBE rising at 47.0 ns,
+# FCLK rising at 49.0 ns (2.1 ns wide, 0.1 ns edges, VDDD domain). Delays below count from FCLK's edge
+# at the registers (at_mean_arrival), which is where the trim benches put FCLK.
+source /opt/signoff/sdc.tcl
+
+set clk_period 50.0
+create_clock -name FCLK -period $clk_period -waveform {0 2.1} [get_ports fclk]
+set_clock_transition 0.1 [get_clocks FCLK]
+set_input_transition 0.1 [get_ports fclk]
+
+# sign-off derate, before the port budgets that read the clock's arrival
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# each output drives one level_up input (its inverter and a thick-oxide gate) and a short wire
+set_load 0.005 [all_outputs]
+# DECISION comes from level_down with a 91 ps 20-80 % edge at ss_cold; RST_N and TRIM from column logic
+set_input_transition 0.1 [get_ports {decision rst_n trim}]
+
+set outside [at_mean_arrival FCLK]
+
+# DECISION: at ss_cold it reaches trim_sar 1.25 ns after STROBE, 48.25 ns, 0.75 ns before FCLK, so
+# 49.25 ns after the previous FCLK edge. Minimum: the comparator's output latch (weak keeper) holds Q,
+# and level_down with it, from one strobe to the next, so DECISION moves only after the next STROBE
+# rises at 47.0 ns, 48.0 ns after this FCLK edge; the 0.72 to 0.77 ns of comparator at ff_hot comes on
+# top and is not counted.
+set_input_delay {*}$outside -max 49.25 [get_ports decision]
+set_input_delay {*}$outside -min 48.0 [get_ports decision]
+
+# RST_N and TRIM are quasi-static from the column: they change from the frame's start (1 ns after
+# FCLK) and settle at least 10 ns before the next FCLK edge (the trim benches move them at 0.5 to 20 ns
+# into the frame).
+set_input_delay {*}$outside -max 40.0 [get_ports {rst_n trim}]
+set_input_delay {*}$outside -min 1.0 [get_ports {rst_n trim}]
+
+# CODE[4:0] and DONE must settle through level_up and the trim DAC by 52 ns, 3 ns after FCLK; less
+# level_up (at most 2 ns) and the DAC's 0.65 ns, 0.35 ns is left from FCLK to the port, so the ports
+# are due 0.35 ns after the launching edge: an output delay of 50 - 0.35 = 49.65 ns. Minimum 0: the
+# level_up and the DAC hold nothing, so the code must only not move before the edge.
+set_output_delay {*}$outside -max [expr {$clk_period - 0.35}] [all_outputs]
+set_output_delay {*}$outside -min 0.0 [all_outputs]
