@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""trim_sar through the stock OpenROAD flow (ORFS, ihp-sg13g2) in a work folder, then its sign-off figures.
-
-    python3 flow/run.py [WORK]        WORK defaults to $SIGNOFF_DIR
-
-Prints route_violations, antenna_violations, violations, setup_slack_ns and hold_slack_ns as
-'name = number' lines (slacks in ns, the worse of the slow and fast corners, each timed alone with the
-SDC's 5 % derate on the flow's OpenRCX extraction). Exits non-zero when a step fails or a figure can't
-be read.
-"""
+"""trim_sar through the stock OpenROAD flow for ihp-sg13g2 in a work folder, then its sign-off figures."""
 
 import math
 import os

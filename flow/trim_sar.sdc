@@ -13,8 +13,9 @@ set_input_transition 0.1 [get_ports fclk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# each output drives one level_up input (its inverter and a thick-oxide gate) and a short wire
-set_load 0.005 [all_outputs]
+# each output drives one level_up input: its thin-oxide inverter (about 2 fF), the 4u/0.45u
+# thick-oxide gate of MN1 (about 8 fF) and 1 fF of wire
+set_load 0.011 [all_outputs]
 # DECISION comes from level_down with a 91 ps 20-80 % edge at ss_cold; RST_N and TRIM from column logic
 set_input_transition 0.1 [get_ports {decision rst_n trim}]
 
