@@ -16,7 +16,7 @@ CORE_GDS := build/layout/mirror_core.gds
 
 CROSSINGS := ff_hot_low,sf_hot_low,ss_cold_high,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: model records crossings all netlists cosim sim corners mc blocks test unit signoff corner-check layout drc lvs pex picture logic
+.PHONY: model records flow crossings all netlists cosim sim corners mc blocks test unit signoff corner-check layout drc lvs pex picture logic
 all: netlists cosim layout
 
 netlists: $(NETLISTS)
@@ -69,6 +69,10 @@ records: all
 	signoff sim $(CONFIG) model --corner tt --samples $(RECORD_SEEDS) -j 3 --out build/records/model > build/records/model.log
 	signoff sim $(CONFIG) comparator --corner tt --samples $(RECORD_SEEDS) -j 3 --out build/records/comparator > build/records/comparator.log
 	python3 -m cenmir.records build/records/model build/records/comparator --plots doc/plots | tee build/records/summary.txt
+
+# trim_sar through the stock OpenROAD flow (ORFS) into build/flow, then its violations and slacks
+flow:
+	python3 flow/run.py build/flow
 
 unit:
 	python3 -m pytest -q tests
