@@ -407,7 +407,7 @@ Gate node 10 fF high in the core bench
    The first ``core`` bench held VCG through 10 kohm and 100 fF, so MCG's gate moved with GP and the gate
    node read 49.4 fF at ff_hot against 39.5 fF in the ``mirror`` bench. VCG now has the pixel's own
    VCG capacitor, and both benches agree.
-=======
+
 Frame timing and the trim at every corner
 -----------------------------------------
 
@@ -467,7 +467,7 @@ LSB read from clipped trial frames
    The first ``trim_corner`` took the LSB from the two trial frames with codes furthest apart. In the
    late search those were 16 and 28, and the output at code 28 clips, so the LSB read 52.5 mV instead
    of 61.8 mV at tt. The LSB is now taken from the first two trials (16 and 8 or 24).
-=======
+
 Trim DAC and pixel area
 -----------------------
 
@@ -515,3 +515,52 @@ DAC steps kick VBNC
    bench now takes VBNC from a bias cell of its own, with the pixel's 0.25 pF on it, and S follows VBNC
    less M5's gate-source voltage, and its code-step rows read 1.00 and 0.24 LSB at ss_cold (stretch
    misses, in the pending list).
+
+Model, trim logic and flow
+--------------------------
+
+Model gain 4.2 % high
+   The first model bench took N10's capacitance from the 10 fF branch fed by ideal current sources at D10A
+   and S6A, and predicted 9.50 uV/e- against the transistors' 9.12 at tt. A run of the pixel's blocks with
+   series sources in the branch showed where the charge went: 1.0 % of the photocharge was still on PD
+   and GP at the strobe, and the subtraction side took another 2.2 % as S6A and D10A followed N10 through
+   their cascodes. The node run now uses the real mirror, clamp and DAC at the mid code with the known
+   charge added at D10A, the two input poles come from the admittance of PD and GP at 100 MHz, and N10's
+   leak through the output conductance is taken at the mid code. The model bench then read 1.13, 0.24
+   and 1.67 % at tt, ss_cold and ff_hot.
+
+Model dark offset without the clamp's release
+   The first fit gave -121 mV at OUT10 at the mid code, against -2.7 mV in the ``frames`` bench at tt,
+   because it counted only the DC currents. GP leaves the clamp about 57 mV below its settled dark level,
+   and M10a copies the charge that GP takes back. With that charge from the clamp run, the model reads
+   +27 mV. The remaining difference is the part of the release that the model's single capacitance at GP
+   does not describe.
+
+Lit operating point lost in one mismatch sample
+   In sample 15 of ``make records`` the operating point solved afresh for the lit pixel settled with every
+   current near 1 pA and the bias cell's input resistor far beyond its voltage range, and the bench
+   stopped on the wrong sign of the light step, as it must. Every step after the first operating point is
+   now a dc sweep, which starts from the previous solution.
+
+Code outputs of trim_sar missed setup at the slow corner
+   The first flow run missed setup on all six outputs by 0.09 to 0.125 ns. The code path has 0.35 ns from
+   FCLK to the port (3 ns to 1 ns before the next reset ends, less the level_up budget of 2 ns and the
+   DAC's 0.65 ns), and the flop, the flow's output buffer and CODE[4]'s inverter took more. The flow now
+   buffers inputs only, drives CODE[4] from a flop's Q_N, and gives each output flop a twin that takes the
+   search logic's loads. With each output loaded by one level_up input (about 11 fF) the worst setup slack
+   is 0.006 ns at the slow corner.
+
+Metal3 spacing error beside the power ring
+   With a 17.5 um core margin, detailed routing left one Metal3 spacing error between FCLK's pin and the
+   ring's via stacks, after 73 s of repair passes. A 20 um margin routes clean in a few seconds.
+
+Empty flow reports
+   The router's DRC report and the antenna report are empty files when there is nothing to report, so an
+   empty file can't tell a clean design from a step that did not run. The flow script compares the DRC
+   report with the router's last violation count, and takes the antenna count from ``check_antennas``'
+   return value.
+
+Logic bench
+   ``within`` is a SystemVerilog keyword, so a function of that name stopped iverilog with a syntax error.
+   The first header of the ``done_early`` test bug said only that DONE rose a frame early, but DONE also
+   falls again when the search ends, and the header now says both.

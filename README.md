@@ -69,11 +69,14 @@ Every bench takes these times from `benches/timing.spice`.
 | --- | --- | --- | --- | --- |
 | RST | 0 ns | 3 ns | 0.2 ns | resets the integration nodes and clamps GP and PD; integration runs from 3 ns to STROBE (44 ns) |
 | STROBE | 47.0 ns | 1.9 ns | 0.2 ns | comparator decision; OUT10 less OUTR is read here |
-| FCLK (VDDD) | 49.0 ns | 2.1 ns | 0.1 ns | trim_sar takes DECISION; the code must settle 1 ns before the next reset ends (52 ns) |
+| FCLK (VDDD) | 49.0 ns at trim_sar's registers | 2.1 ns | 0.1 ns | trim_sar takes DECISION; the code must settle 1 ns before the next reset ends (52 ns) |
 
-The decision must reach trim_sar's flop 0.22 ns (its setup in the kit's slow library at 1.08 V) plus
-0.2 ns of margin before FCLK, and the code path (clock to Q 0.34 ns, level_up, and 0.65 ns of DAC
-settling) must end 1 ns before the next reset ends. Both are rows at every corner.
+FCLK's time is the edge at trim_sar's registers. The routed block's clock tree takes about 0.35 ns at
+the slow corner, so the column drives the FCLK pin that much earlier. The decision must reach
+trim_sar's flop 0.22 ns (its setup in the kit's slow library at 1.08 V) plus 0.2 ns of margin before
+FCLK, and the code path (clock to Q 0.34 ns, level_up, and 0.65 ns of DAC settling) must end 1 ns
+before the next reset ends. Both are rows at every corner. The routed block is held to the same frame
+by the flow's own timing (see the results).
 
 ## Results
 
