@@ -81,6 +81,38 @@ def slacks(path):
     return keyed(path, ["setup_slack_ns", "hold_slack_ns"])
 
 
+def routed_mismatches(results, work, env):
+    """Cycles in which the routed netlist's outputs differ from the RTL's under the same random inputs,
+    since the flow's port_flops hook edits the netlist by hand. Compared in Icarus with the platform's
+    cell models."""
+    routed = work / "trim_sar_routed.v"
+    text = read(results / "6_final.v")
+    if not re.search(r"^module trim_sar\b", text, re.M):
+        raise FlowError(f"{results / '6_final.v'}: no module trim_sar")
+    routed.write_text(re.sub(r"^module trim_sar\b", "module trim_sar_routed", text, flags=re.M))
+    simulation = work / "trim_sar_routed.vvp"
+    run(["iverilog", "-g2012", "-o", simulation, HERE / "trim_sar_routed_tb.sv", ROOT / "rtl" / "trim_sar.sv", routed,
+         FLOW_HOME / "platforms" / "ihp-sg13g2" / "verilog" / "sg13g2_stdcell.v"], work / "routed_compile.log", env, work)
+    log = work / "routed_sim.log"
+    run(["vvp", "-n", simulation], log, env, work)
+    figures = keyed_equals(log, ["compared", "mismatches"])
+    if figures["compared"] < 1000:
+        raise FlowError(f"{log}: only {figures['compared']:.0f} cycles compared")
+    return int(figures["mismatches"])
+
+
+def keyed_equals(path, names):
+    """Figures from lines 'name = value' of a simulation log."""
+    text = read(path)
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{name} = ({NUMBER})$", text, re.M)
+        if len(values) != 1:
+            raise FlowError(f"{path}: {name} given {len(values)} times")
+        found[name] = float(values[0])
+    return found
+
+
 def run(command, log, env, cwd):
     with open(log, "w") as out:
         done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, env=env, cwd=cwd)
@@ -135,9 +167,14 @@ def main(argv):
             dict(env, RESULTS=str(results), CORNER=corner, LIB=str(lib), OUT=str(report)), work)
         corners[corner] = slacks(report)
 
+    mismatches = routed_mismatches(results, work, env)
+    if mismatches:
+        raise FlowError(f"the routed netlist differs from the RTL in {mismatches} cycles; see {work / 'routed_sim.log'}")
+
     for corner, figures in corners.items():
         print(f"corner {corner}: setup slack {figures['setup_slack_ns']:.4f} ns, "
               f"hold slack {figures['hold_slack_ns']:.4f} ns (OpenRCX parasitics, 5 % derate)")
+    print(f"routed_mismatches = {mismatches}")
     print(f"route_violations = {routed}")
     print(f"antenna_violations = {antennas}")
     print(f"violations = {routed + antennas}")
