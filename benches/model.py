@@ -296,20 +296,26 @@ def fit(currents, node, clamp, light, duration, start, clock, ibias):
         capacitance = light * duration * model.kept_share(leaky, start, start + duration) / swing
     return model.Pixel(
         ibias=ibias,
+        integration=integration,
+
+        # currents run: mirror, input stage and trim dac at their operating point
         input_gain=lit_step / light,
         mirror_gain=(currents["lit_source"] - currents["dark_source"]) / lit_step,
         source_ratio=currents["dark_source"] / ibias,
         sink_ratio=currents["dark_sink"] / ibias,
         lsb=(currents["full_sink"] - currents["dark_sink"]) / model.LAST_CODE,
-        node_capacitance=capacitance,
-        follower_gain=(node["out_lit10"] - node["out_dark10"]) / swing,
-        integration=integration,
         # the held source takes what the branch pushes into N10
         output_conductance=conductance,
         gate_capacitance=currents["gate_f"],
         diode_capacitance=currents["diode_f"],
         gate_conductance=currents["gate_g"],
         diode_conductance=currents["diode_g"],
+
+        # node run: the branch with its follower, a known charge at D10A
+        node_capacitance=capacitance,
+        follower_gain=(node["out_lit10"] - node["out_dark10"]) / swing,
+
+        # clamp run: GP and PD at the end of a reset against their settled dark levels
         gate_release=clamp["clamped_gp"] - clamp["settled_gp"],
         diode_release=clamp["clamped_pd"] - clamp["settled_pd"],
     )
