@@ -13,6 +13,8 @@ iph pd 0 pwl(0 0 75n 0 76n {ilight} 99n {ilight} 100n 0 175n 0 176n {ilight} 199
 set num_threads=1
 save v(out10) v(outr) v(out50) v(out100) i(vvdd) i(vvddd) i(vvddb)
 tran 50p 300n 0 0.5n
+set wr_singlescale
+wrdata frames.txt v(out10) v(out50) v(out100) v(outr)
 
 * out10 less outr at each strobe
 let signal = v(out10) - v(outr)

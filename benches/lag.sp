@@ -13,6 +13,8 @@ iph pd 0 pwl(0 0 125n 0 126n {isat} 149n {isat} 150n 0 225n 0 226n {ibright} 249
 set num_threads=1
 save v(out10) v(outr) v(out50) v(out100)
 tran 50p 300n 0 0.5n
+set wr_singlescale
+wrdata lag.txt v(out10) v(outr)
 let signal = v(out10) - v(outr)
 let signal50 = v(out50) - v(outr)
 let signal100 = v(out100) - v(outr)
