@@ -15,7 +15,10 @@ CORE_GDS := build/layout/mirror_core.gds
 
 CROSSINGS := ff_hot_low,sf_hot_low,ss_cold_high,ss_cold_bcs,ff_hot_wcs
 
-.PHONY: crossings all netlists cosim sim corners mc blocks test unit signoff corner-check layout drc lvs pex picture
+PLOTS := build/plots
+SWING_CORNERS := tt,ss_cold,ff_hot
+
+.PHONY: plots crossings all netlists cosim sim corners mc blocks test unit signoff corner-check layout drc lvs pex picture
 all: netlists cosim layout
 
 netlists: $(NETLISTS)
@@ -100,6 +103,16 @@ pex: $(CORE_GDS)
 	  sub(/[fp]$$/, "", value); cap[$$2] += value * scale; cap[$$3] += value * scale; count++ } \
 	  END { if (!count) { print "pex: no capacitance extracted" > "/dev/stderr"; exit 1 } \
 	  for (net in cap) if (net !~ /^a_/ && net !~ /^(w_|m1_)/) printf "%-6s %7.2f fF\n", net, cap[net] }' build/pex/mirror_core.spice | sort
+
+# datasheet plots; each bench gets a folder of its own, since --out empties it first
+plots: all
+	signoff sim $(CONFIG) frames --corner tt --out $(PLOTS)/frames -j 2
+	signoff sim $(CONFIG) swing --corner $(SWING_CORNERS) --out $(PLOTS)/swing -j 2
+	signoff sim $(CONFIG) lag --corner tt --out $(PLOTS)/lag -j 2
+	signoff sim $(CONFIG) trim_corner --corner tt --out $(PLOTS)/trim_corner -j 2
+	signoff sim $(CONFIG) trim --corner tt --samples $(SEEDS) --out $(PLOTS)/trim -j 2
+	python3 doc/plots.py --out doc/plots --swing-corners $(SWING_CORNERS) --samples $(SEEDS) \
+	  $(PLOTS)/frames $(PLOTS)/swing $(PLOTS)/lag $(PLOTS)/trim_corner $(PLOTS)/trim
 
 picture: $(CORE_GDS)
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py -rd gds=$< -rd output=doc/mirror_core_layout.png
