@@ -173,7 +173,7 @@ def figure(rows=1):
 def finish(fig, text):
     fig.text(0.01, 0.01, text, fontsize=7, color="dimgray")
     fig.tight_layout(rect=(0, 0.04, 1, 1))
-    return fig
+    return fig, text
 
 
 def frame_lines(axis, clock, count):
@@ -257,7 +257,7 @@ def plot_lag(roots, rev, clock):
     axes[1].plot([1e9 * clock["tstrobe"]], [1e3 * (figures["after_bright"] - figures["dark"])], "o", markersize=4)
     axes[1].set_ylabel("after bright less dark frame 2 (mV)")
     axes[1].set_xlabel("time in frame (ns)")
-    axes[1].set_title(f"Lag {figures['lag10_bright_pct']:.2g} % of the OUT10 swing", fontsize=10)
+    axes[1].set_title(f"Lag after the bright frame, {figures['lag10_bright_pct']:.2g} %", fontsize=10)
     return finish(fig, caption("lag", "tt", folder, rev))
 
 
@@ -334,8 +334,9 @@ def main():
     }
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    for name, fig in figures.items():
-        fig.savefig(out / f"{name}.png", dpi=DPI)
+    for name, (fig, text) in figures.items():
+        metadata = {"Software": "doc/plots.py (make plots)", "Description": text}
+        fig.savefig(out / f"{name}.png", dpi=DPI, metadata=metadata)
         print(f"{out / name}.png")
 
 if __name__ == "__main__":
