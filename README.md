@@ -131,17 +131,20 @@ The drawn mirror_core (46.2 um by 32.8 um, 1518 um2 of cell area) has no DRC err
 deck and matches its schematic in signoff's LVS (`signoff run signoff/mirror_core.toml`, which ends in
 SIGNOFF PASS). Its layout is shown in `doc/mirror_core_layout.png`.
 
-Three planted faults are caught: a floating dummy gate in the layout (LVS), M10A drawn with one
-finger's width (the conversion gain row), and a trim search that takes each decision a frame late (the
-`trim_corner` code row).
+Five planted faults are caught, each a patch in `tests/faults` that signoff applies to a copy: a
+floating dummy gate in the layout (LVS), M10A drawn with one finger's width (the conversion gain row),
+R6A drawn at R2's length, which moves the model's sink ratio and dark offset and the trim search's null
+(the `trim_corner` code row), a trim search that takes each decision a frame late (the `trim_corner`
+code row), and DONE raised during the last trial (the logic bench's failure count).
 
 Rows not met, stretch figures missed and parts not built yet are listed in `signoff/pending`. The
 crossings of the specification's ranges are recorded in `doc/crossings.rst`.
 
 ## Build and test
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPICE, Verilator and
-Python 3, and the `signoff` command, which is the project's sign-off. Only a run that ends in
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPICE, Verilator,
+Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, KLayout, Magic, Python 3
+(with matplotlib for the plots), and the `signoff` command, which is the project's sign-off. Only a run that ends in
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 | Command | What it runs |
@@ -154,6 +157,11 @@ Python 3, and the `signoff` command, which is the project's sign-off. Only a run
 | `make layout drc lvs pex` | draws mirror_core from its netlist, checks it with the kit's KLayout DRC (one thread, no density) and LVS decks, and extracts its capacitance with Magic |
 | `make picture` | redraws `doc/mirror_core_layout.png` from the GDS |
 | `make crossings` | the pixel and block benches at the crossings of the specification's ranges (see the crossings record), outside CI |
+| `make model CORNER=tt` | the `model` bench at one corner: its block runs, the fit and the transistor gain case |
+| `make records` | the model's longer records at tt from 20 mismatch samples of the `model` and `comparator` benches: dark maps of a 32 x 32 array before and after trim, and the HDR transfer curve, drawn into `doc/plots` |
+| `make logic` | the trim logic's self-checking bench around the model and its reset test, in Icarus, into build/logic |
+| `make flow` | trim_sar through the stock OpenROAD flow for ihp-sg13g2 into build/flow, then the routed netlist against the RTL in Icarus, the routing and antenna violations and the worst setup and hold slack at the slow and fast corners |
+| `make plots` | the `frames`, `swing`, `lag`, `trim_corner` and `trim` benches into build/plots, then the datasheet's plots in `doc/plots` |
 
 `.ci/run` installs the system packages and Python packages that the project uses and runs `make test`.
 
@@ -164,9 +172,10 @@ Python 3, and the `signoff` command, which is the project's sign-off. Only a run
 | cells | leaf cells as xschem schematics, netlisted into build/netlist by the Makefile |
 | spice | the levels above them: `pixel` and `cenmir` |
 | rtl | `trim_sar` in SystemVerilog |
-| benches | ngspice benches, the frame timing, the photodiode model, the trim command benches and the d_cosim wrapper |
-| cenmir | measurement code for the swing, noise, trim and area benches, and the netlist reader of the layout |
+| benches | ngspice benches, the frame timing, the photodiode model, the trim and model command benches, the d_cosim wrapper, and the trim logic's testbenches |
+| cenmir | the pixel model and its records, the trim logic bench's driver, measurement code for the swing, noise, trim and area benches, and the netlist reader of the layout |
+| flow | trim_sar's configuration, constraints and script for the stock OpenROAD flow, and its routed-netlist testbench |
 | layout | the KLayout script that draws mirror_core, its Magic extraction and its picture |
 | signoff | the sign-off configurations, the locked limits, the crossings corners and the pending list |
 | tests | unit tests, their inputs in `tests/cases`, and the planted faults in `tests/faults` |
-| doc | architecture changes, design review table, port note, design notes, crossings record and the layout picture |
+| doc | datasheet, architecture changes, design review table, port note, design notes, crossings record, trim logic bench, the plots script and its plots, and the layout picture |
