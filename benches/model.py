@@ -28,6 +28,19 @@ xbias vdd 0 ibias vbn vbnc vbpc vcg vbf bias
 vrst vrst 0 1.1
 """
 
+# the pixel's analog blocks in frames from RST, with the trim code at the mid code
+BLOCKS = """vrstp rst_source 0 pulse(0 {vdd} 0 {edge} {edge} {treset-edge} {frame})
+rrst rst_source rst 500
+xmirror vdd 0 gp d9 d10a d10b d10c vbn s2 s6a s6b s6c mirror_core
+xinput vdd 0 pd gp d9 s2 vcg vbpc vbnc input_stage
+xclamp vdd 0 rst gp pd vcg vbn reset_clamp
+xphotodiode pd 0 photodiode
+xbranch10 vdd 0 d10a s6a n10 vbpc vbnc vrst rst branch_10f
+xbranch50 vdd 0 d10b s6b n50 vbpc vbnc vrst rst branch_50f
+xbranch100 vdd 0 d10c s6c n100 vbpc vbnc vrst rst branch_100f
+xdac vdd 0 s6a vbn vbnc 0 0 0 0 vdd 0 trim_dac
+"""
+
 # mirror, input stage, clamp and trim dac at their operating point, each branch node held mid-range.
 # Every step away from the first operating point is a dc sweep: an operating point solved afresh for
 # the lit pixel fell into a dead state of the bias cell in one mismatch sample.
@@ -126,17 +139,7 @@ CURRENT_NAMES = ["dark_m9", "dark_source", "dark_sink", "dark_source50", "dark_s
 # driven into saturation, so N10's capacitance includes what its cascodes pass from D10A and S6A
 NODE = """cenmir model blocks at {corner}: N10's capacitance, the follower's gain and the swing
 {supply}
-vrstp rst_source 0 pulse(0 {{vdd}} 0 {{edge}} {{edge}} {{treset-edge}} {{frame}})
-rrst rst_source rst 500
-xmirror vdd 0 gp d9 d10a d10b d10c vbn s2 s6a s6b s6c mirror_core
-xinput vdd 0 pd gp d9 s2 vcg vbpc vbnc input_stage
-xclamp vdd 0 rst gp pd vcg vbn reset_clamp
-xphotodiode pd 0 photodiode
-xbranch10 vdd 0 d10a s6a n10 vbpc vbnc vrst rst branch_10f
-xbranch50 vdd 0 d10b s6b n50 vbpc vbnc vrst rst branch_50f
-xbranch100 vdd 0 d10c s6c n100 vbpc vbnc vrst rst branch_100f
-xdac vdd 0 s6a vbn vbnc 0 0 0 0 vdd 0 trim_dac
-{signals}
+{blocks}{signals}
 xfollow10 vdd 0 n10 out10 vbf rst follower
 xfollow50 vdd 0 n50 out50 vbf rst follower
 xfollow100 vdd 0 n100 out100 vbf rst follower
@@ -184,16 +187,7 @@ def node_deck_parts(light, times):
 CLAMP = """cenmir model blocks at {corner}: the clamp's levels on GP and PD
 {supply}
 .param light=0
-vrstp rst_source 0 pulse(0 {{vdd}} 0 {{edge}} {{edge}} {{treset-edge}} {{frame}})
-rrst rst_source rst 500
-xmirror vdd 0 gp d9 d10a d10b d10c vbn s2 s6a s6b s6c mirror_core
-xinput vdd 0 pd gp d9 s2 vcg vbpc vbnc input_stage
-xclamp vdd 0 rst gp pd vcg vbn reset_clamp
-xphotodiode pd 0 photodiode
-xbranch10 vdd 0 d10a s6a n10 vbpc vbnc vrst rst branch_10f
-xbranch50 vdd 0 d10b s6b n50 vbpc vbnc vrst rst branch_50f
-xbranch100 vdd 0 d10c s6c n100 vbpc vbnc vrst rst branch_100f
-iph pd 0 pwl(0 0 {start} 0 {start_edge} {{light}} {stop} {{light}} {stop_edge} 0)
+{blocks}iph pd 0 pwl(0 0 {start} 0 {start_edge} {{light}} {stop} {{light}} {stop_edge} 0)
 
 .option method=gear reltol=1e-4
 .control
@@ -347,11 +341,11 @@ def main():
              "saturated_at": ns(2 * frame + strobe)}
     signals, measures = node_deck_parts(light, times)
     node = ngspice.run(folder, "node", NODE.format(
-        corner=corner, supply=supply, signals=signals, measures=measures, end=ns(3 * frame)), NODE_NAMES)
+        corner=corner, supply=supply, blocks=BLOCKS, signals=signals, measures=measures, end=ns(3 * frame)), NODE_NAMES)
 
     bright = frame / 2
     clamp = ngspice.run(folder, "clamp", CLAMP.format(
-        corner=corner, supply=supply, bright=BRIGHT, start=ns(bright), start_edge=ns(bright + 1e-9),
+        corner=corner, supply=supply, blocks=BLOCKS, bright=BRIGHT, start=ns(bright), start_edge=ns(bright + 1e-9),
         stop=ns(frame - 1e-9), stop_edge=ns(frame), end=ns(frame + reset + 1e-9),
         settled_at=ns(strobe), clamped_at=ns(frame + reset)), CLAMP_NAMES)
 

@@ -531,10 +531,10 @@ Model gain 4.2 % high
 
 Model dark offset without the clamp's release
    The first fit gave -121 mV at OUT10 at the mid code, against -2.7 mV in the ``frames`` bench at tt,
-   because it counted only the DC currents. GP leaves the clamp about 57 mV below its settled dark level,
-   and M10a copies the charge that GP takes back. With that charge from the clamp run, the model reads
-   +27 mV. The remaining difference is the part of the release that the model's single capacitance at GP
-   does not describe.
+   because it counted only the DC currents. GP leaves the clamp about 49 mV below its settled dark level,
+   and M10a copies the charge that GP takes back. With that charge from the clamp run (the pixel's blocks
+   with the DAC at the mid code), the model reads -14 mV at tt. The remaining difference is the part of
+   the release that the model's single capacitance at GP does not describe.
 
 Lit operating point lost in one mismatch sample
    In sample 15 of ``make records`` the operating point solved afresh for the lit pixel settled with every

@@ -1,17 +1,15 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
+
+from tests import script
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
 
 def flow():
-    spec = importlib.util.spec_from_file_location("flow_run", ROOT / "flow" / "run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return script("flow/run.py")
 
 
 def test_route_violations_counted_and_checked_against_the_log():

@@ -1,10 +1,10 @@
-import importlib.util
 import math
 from pathlib import Path
 
 import pytest
 
 from cenmir import model, timing
+from tests import script
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -15,10 +15,7 @@ PIXEL = model.Pixel(ibias=6e-6, input_gain=1.0, mirror_gain=1.0, source_ratio=1.
 
 
 def bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return script("benches/model.py")
 
 
 def test_conversion_gain_is_charge_over_capacitance():

@@ -1,16 +1,15 @@
-import importlib.util
 import subprocess
 import sys
 import tempfile
 import unittest
 from pathlib import Path
 
+from tests import script
+
 CASES = Path(__file__).parent / "cases"
 SOURCE = Path(__file__).resolve().parent.parent / "doc" / "plots.py"
 
-spec = importlib.util.spec_from_file_location("plots", SOURCE)
-plots = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(plots)
+plots = script("doc/plots.py")
 
 
 class Waves(unittest.TestCase):

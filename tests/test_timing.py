@@ -1,19 +1,16 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
 from cenmir import ngspice, search, timing
+from tests import script
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
 
 def bench():
-    spec = importlib.util.spec_from_file_location("trim_corner", ROOT / "benches" / "trim_corner.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return script("benches/trim_corner.py")
 
 
 def test_numbers():
