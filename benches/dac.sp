@@ -15,6 +15,9 @@ XRREF sref 0 0 rppd w=0.5u l=36u m=1 b=0
 CBN vbn 0 100f
 * cascode bias from a bias cell of the bench's own, fed the same IBIAS
 iibiasc vdd ibiasc {ibias}
+cibiasc ibiasc 0 200f
+* a start near the bias cell's own levels, since one mismatch sample's transient lost them
+.nodeset v(ibiasc)=1.35 v(vbnc_unit)=1.25
 xbiasc vdd 0 ibiasc vbnc_unit vbnc vbpcc vcgc vbfc bias
 * the 0.25 pf that input_stage places on vbnc in every pixel
 xcvbnc 0 vbnc 0 0 sg13_hv_nmos w=7u l=7u ng=1
@@ -26,16 +29,17 @@ VS s s_follow -0.79
 * code from standard-cell outputs through 1 kohm and the pixel's level_up cells; the dc sweep
 * alters the dc values, the transient steps the code at each frame's fclk as the pixel does
 VVDDD vddd 0 {vddd}
-.param frame=50n treset=3n tstrobe=47.3n tcode=49.3n edge=0.1n
+.include timing.spice
+.param tcode={tfclk} code_edge={fclk_edge}
 .csparam period={frame} reset_end={treset} strobe_at={tstrobe}
 .param t1={tcode} t2={tcode+frame} t3={tcode+2*frame} t4={tcode+3*frame} t5={tcode+4*frame}
 .param t6={tcode+5*frame} t7={tcode+6*frame} t8={tcode+7*frame} t9={tcode+8*frame}
-VC0 c0 0 dc 0 pwl(0 0 {t1} 0 {t1+edge} 1 {t2} 1 {t2+edge} 0 {t5} 0 {t5+edge} 1 {t6} 1 {t6+edge} 0 {t8} 0 {t8+edge} 1 {t9} 1 {t9+edge} 0)
-VC1 c1 0 dc 0 pwl(0 0 {t1} 0 {t1+edge} 1 {t2} 1 {t2+edge} 0 {t5} 0 {t5+edge} 1 {t6} 1 {t6+edge} 0 {t8} 0 {t8+edge} 1)
-VC2 c2 0 dc 0 pwl(0 0 {t1} 0 {t1+edge} 1 {t2} 1 {t2+edge} 0 {t5} 0 {t5+edge} 1 {t6} 1 {t6+edge} 0 {t8} 0 {t8+edge} 1)
-VC3 c3 0 dc 0 pwl(0 0 {t1} 0 {t1+edge} 1 {t2} 1 {t2+edge} 0 {t4} 0 {t4+edge} 1 {t6} 1 {t6+edge} 0 {t8} 0 {t8+edge} 1)
-VC4 c4 0 dc 0 pwl(0 0 {t1} 0 {t1+edge} 1 {t2} 1 {t2+edge} 0 {t3} 0 {t3+edge} 1 {t4} 1 {t4+edge} 0 {t6} 0 {t6+edge} 1)
-VCH ch 0 dc 0 pwl(0 0 {t7} 0 {t7+edge} 1)
+VC0 c0 0 dc 0 pwl(0 0 {t1} 0 {t1+code_edge} 1 {t2} 1 {t2+code_edge} 0 {t5} 0 {t5+code_edge} 1 {t6} 1 {t6+code_edge} 0 {t8} 0 {t8+code_edge} 1 {t9} 1 {t9+code_edge} 0)
+VC1 c1 0 dc 0 pwl(0 0 {t1} 0 {t1+code_edge} 1 {t2} 1 {t2+code_edge} 0 {t5} 0 {t5+code_edge} 1 {t6} 1 {t6+code_edge} 0 {t8} 0 {t8+code_edge} 1)
+VC2 c2 0 dc 0 pwl(0 0 {t1} 0 {t1+code_edge} 1 {t2} 1 {t2+code_edge} 0 {t5} 0 {t5+code_edge} 1 {t6} 1 {t6+code_edge} 0 {t8} 0 {t8+code_edge} 1)
+VC3 c3 0 dc 0 pwl(0 0 {t1} 0 {t1+code_edge} 1 {t2} 1 {t2+code_edge} 0 {t4} 0 {t4+code_edge} 1 {t6} 1 {t6+code_edge} 0 {t8} 0 {t8+code_edge} 1)
+VC4 c4 0 dc 0 pwl(0 0 {t1} 0 {t1+code_edge} 1 {t2} 1 {t2+code_edge} 0 {t3} 0 {t3+code_edge} 1 {t4} 1 {t4+code_edge} 0 {t6} 0 {t6+code_edge} 1)
+VCH ch 0 dc 0 pwl(0 0 {t7} 0 {t7+code_edge} 1)
 BA0 a0r 0 v=v(vddd)*v(c0)
 BA1 a1r 0 v=v(vddd)*v(c1)
 BA2 a2r 0 v=v(vddd)*v(c2)

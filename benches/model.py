@@ -107,26 +107,31 @@ let diode_g = real(1 / v(pd))
 print diode_f diode_g
 alter @idiode[acmag] = 0
 
+* each dc figure is taken at the sweep's last point, since the stop value can fall a rounding short
 dc iph 0 {light} {light_step}
-meas dc lit_m9 find i(vm9) at={light}
-meas dc lit_source find i(vsource) at={light}
-meas dc lit_source50 find i(vsource50) at={light}
-meas dc lit_source100 find i(vsource100) at={light}
+let last = length(i(vm9)) - 1
+let lit_m9 = i(vm9)[last]
+let lit_source = i(vsource)[last]
+let lit_source50 = i(vsource50)[last]
+let lit_source100 = i(vsource100)[last]
 print lit_m9 lit_source lit_source50 lit_source100
 
 * output conductance at the mid code, where the frames run
 alter vtop dc = {vdd}
 dc vn10 {low} {high} 0.05
-meas dc low_net find i(vheld) at={low}
-meas dc high_net find i(vheld) at={high}
+let last = length(i(vheld)) - 1
+let low_net = i(vheld)[0]
+let high_net = i(vheld)[last]
 print low_net high_net
 
 dc vlow 0 {vdd} {bit_step}
-meas dc full_sink find i(vsink) at={vdd}
+let last = length(i(vsink)) - 1
+let full_sink = i(vsink)[last]
 print full_sink
 alter vtop dc = 0
 dc vhalf 0 {vdd} {bit_step}
-meas dc half_sink find i(vsink) at={vdd}
+let last = length(i(vsink)) - 1
+let half_sink = i(vsink)[last]
 print half_sink
 .endc
 .end

@@ -560,6 +560,19 @@ Empty flow reports
    report with the router's last violation count, and takes the antenna count from ``check_antennas``'
    return value.
 
+Model bench lost a figure at ff_hot
+   The first clean-clone run of the ``model`` bench stopped at ff_hot, where the DAC's dc sweep to 3.6 V
+   in steps of 0.36 V ended a rounding short of 3.6 V and ``meas ... at=3.6`` found nothing. Every dc
+   figure is now read at the sweep's last point.
+
+DAC bench with its own frame timing
+   The ``dac`` bench still set its own STROBE (47.3 ns) and code step (49.3 ns) after every other bench
+   had moved to the timing include. It now reads the include, and the code step at FCLK's 49.0 ns leaves
+   0.84 LSB at the end of the reset at ss_cold instead of 1.00 LSB. In the same run one mismatch sample
+   of the bench lost the bias cell's operating point at the start of its transient (timestep too small
+   at the IBIAS node of the bench's own bias cell). The node now has the column's 200 fF and a nodeset
+   near its level, and every sample gives a figure.
+
 Logic bench
    ``within`` is a SystemVerilog keyword, so a function of that name stopped iverilog with a syntax error.
    The first header of the ``done_early`` test bug said only that DONE rose a frame early, but DONE also
