@@ -14,7 +14,7 @@ frame bright enough to use the HDR branches leaves no charge for the next one.
 Every figure below names the run that made it and its view:
 
 * core extracted: the sign-off run of ``make test`` (``signoff run signoff/cenmir.toml``) at revision
-  REVISION, which simulates the Magic extraction of the drawn mirror_core and the schematics of every
+  4b2cc59, which simulates the Magic extraction of the drawn mirror_core and the schematics of every
   other cell, with junction areas and estimated wire loads;
 * model: the ``model`` bench of the same run, or ``make records`` where a figure says so;
 * RTL or routed: the ``logic`` and ``flow`` benches of the same run.
@@ -118,19 +118,20 @@ A frame lasts 50 ns. Every bench reads these times from ``benches/timing.spice``
      - 0.1 ns
      - trim_sar takes DECISION and applies the next code
 
-The outputs must be read before STROBE rises. The comparator's regeneration lifts OUT10 and OUTR
-together by about 0.45 V within 1.2 ns of STROBE (``frames`` bench, tt, in every frame), and the next
-reset follows at 50 ns. The routed trim_sar's clock tree takes about 0.35 ns at the slow corner, so the
+The outputs must be read before STROBE rises. The comparator's regeneration lifts OUTR by about 0.44 V
+within 1.2 ns of STROBE, and OUT10 with it, in every frame (waveform of the ``frames`` bench at tt in
+``make plots``), and the next reset follows at 50 ns. The routed trim_sar's clock tree takes about 0.35 ns at the slow corner, so the
 column drives the FCLK pin that much ahead of 49.0 ns.
 
 Normal operation
 ----------------
 
-RST pulls each integration node to VRST for 3 ns, and the clamp holds GP and PD at their dark levels. When
-RST falls, each branch integrates the mirror's copy of the photocurrent less nothing in the dark (the
-subtraction mirror and the trim code take back the injected bias current). The 10 fF branch gives the
-highest gain, and the 50 and 100 fF branches each copy a quarter of the current into five and ten times
-the capacitance, so they reach their swing at 15 and 30 times the light (model, below).
+RST pulls each integration node to VRST for 3 ns, and the clamp holds GP and PD at their dark levels.
+When RST falls, each branch integrates the mirror's copy of the photocurrent. The subtraction mirror and
+the trim code take back the injected bias current, so a dark branch stays near VRST. The 10 fF branch
+gives the highest gain. The 50 and 100 fF branches each copy a quarter of the current into five and ten
+times the capacitance, so they reach their swing at about 16 and 32 times the light that fills the
+10 fF branch (model, below).
 
 .. figure:: plots/frames.png
 
@@ -176,7 +177,344 @@ OUT10.
    Dark maps of a 32 x 32 array before and after each pixel's own search, from the model's mismatch
    parameters at tt (``make records``).
 
-RESULTS
+Electrical characteristics
+--------------------------
+
+Rows of the specification, core extracted. Mismatch rows use 40 fixed-seed samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Light signal at OUT10, smaller of frames 2 and 4 less dark frame 1
+     - at least 0.8 V
+     - 1.330 V
+     - 1.221 V
+     - 1.394 V
+   * - Conversion gain of the 10 fF branch at its node
+     - at least 7 uV/e-
+     - 9.12
+     - 8.53
+     - 9.68
+   * - Conversion gain at OUT10 (printed)
+     -
+     - 7.50
+     - 6.99
+     - 7.93
+   * - Linear output swing at OUT10
+     - at least 1.0 V
+     - 1.390 V
+     - 1.212 V
+     - 1.624 V
+   * - Lag after a saturating frame, worse of 2 uA and 30 uA
+     - at most 1 %
+     - 0.23 %
+     - 0.25 %
+     - 0.24 %
+   * - OUT50 less OUTR in a frame that fills the 50 fF branch
+     - at least 0.8 V
+     - 1.308 V
+     - 1.177 V
+     - 1.426 V
+   * - OUT100 less OUTR near the top of the 100 fF branch
+     - at least 0.8 V
+     - 1.219 V
+     - 1.076 V
+     - 1.354 V
+   * - Dark residual after trim, mean square
+     - at most 900 mV2
+     - 450 mV2 (21.2 mV rms)
+     -
+     -
+   * - Dark residual before trim (printed)
+     -
+     - 40590 mV2 (201 mV rms)
+     -
+     -
+   * - PRNU of the 10 fF branch
+     - at most 2 %
+     - 1.00 %
+     -
+     -
+   * - Input-referred noise, estimate from .noise
+     - at most 1500 e- rms
+     - 1275 e- rms
+     -
+     -
+   * - Power of the pixel with followers and comparator
+     - at most 300 uW
+     - 209 uW
+     -
+     -
+   * - Dark residual at 85 C after a trim at 27 C (stretch)
+     - at most 2500 mV2
+     - 1144 mV2
+     -
+     -
+   * - Model against the transistors, 10 fF conversion gain
+     - at most 5 %
+     - 1.13 %
+     - 0.41 %
+     - 1.73 %
+
+The trim search of every corner, with 5 LSB of dark current at PD and no mismatch (``trim_corner``
+bench, core extracted), ends at the code that the null calls for, and its decision and code paths close
+inside the frame:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Final code
+     - 19 to 23
+     - 20
+     - 20
+     - 21
+   * - Dark residual after the search
+     - at most 1 LSB
+     - 0.12 LSB
+     - 0.10 LSB
+     - 0.36 LSB
+   * - Decision path slack (DECISION settled before FCLK, less setup and 0.2 ns)
+     - at least 0
+     - 0.69 ns
+     - 0.35 ns
+     - 0.81 ns
+   * - Code path slack (BIT lines and 0.65 ns of DAC settling, 1 ns before the next reset ends)
+     - at least 0
+     - 1.13 ns
+     - 0.90 ns
+     - 1.21 ns
+
+Other figures printed by the same run: the mid-code dark offset at OUT10 before trim is -2.7, -11.0 and
++26.5 mV at tt, ss_cold and ff_hot, the lag of OUT50 and OUT100 after 30 uA stays below 0.02 %, and a dark
+pixel on the same bias lines as a pixel under 30 uA moves by 5.2 to 5.9 mV in the following frame. The bias
+cell, which a column shares, draws 39 to 47 uW with IBIAS included.
+
+Crossings and mismatch
+----------------------
+
+The specification's ranges also allow five crossings of process, supply, temperature and passives beyond
+the three corners (ff_hot_low, sf_hot_low, ss_cold_high, ss_cold_bcs and ff_hot_wcs). ``make crossings``
+ran every block bench and the ``frames``, ``gain``, ``swing``, ``lag`` and ``hdr`` benches there once,
+outside CI, and every locked row that those benches print held at every crossing. The lowest figures
+were a linear swing of 1.107 V (sf_hot_low), a lag of 0.52 % (sf_hot_low) and an OUT100 signal of
+1.104 V (ss_cold_high). The crossings record keeps the whole table. The trim search and the mismatch runs
+were not run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch run
+     - Samples
+     - Result
+   * - ``trim`` bench, the whole pixel with the search through d_cosim
+     - 40 at tt
+     - residual 21.2 mV rms after trim from 201 mV rms, one sample at code 00000
+   * - ``comparator`` bench
+     - 10 at tt
+     - input offset 11.5 mV sigma (stretch budget 5 mV)
+   * - ``mirror`` bench
+     - 10 at tt
+     - M10a against M9 2.31 % sigma, M6a against M2 0.48 % sigma
+   * - ``model`` and ``comparator`` benches (``make records``)
+     - 20 at tt
+     - M10a's current 1.61 %, M6a's 0.78 %, the LSB 2.23 %, GP's release 3.5 mV and the comparator
+       11.7 mV sigma
+
+Model
+-----
+
+The model (``cenmir/model.py``) describes the 10 fF branch by equations whose parameters come from block
+runs at the same corner. The ``model`` bench runs the blocks, fits the parameters, predicts the 10 fF
+conversion gain for the ``gain`` bench's charge (0.5 uA for 32 ns, 7.25 ns after the reset ends), and runs
+that case on the whole pixel itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Equation
+   * - Conversion gain at N10
+     - q Ain Am / C10, times the share that has passed the PD and GP poles by STROBE and the share that
+       N10 still holds against its output conductance
+   * - Dark offset current
+     - IBIAS (source ratio (1 + dsource) - sink ratio (1 + dsink)) - (code + DONE/2) LSB (1 + dlsb)
+   * - Dark signal at OUT10
+     - follower gain (offset current window + release charge) / C10, less N10's leak
+   * - Release charge
+     - -Am (CGP dVGP + Ain CPD dVPD), the clamp's levels less the settled dark levels
+   * - Lag
+     - the release equation applied to what a saturating frame leaves on GP and PD at the end of the
+       reset, over the swing at OUT10
+   * - Noise
+     - the window integral of N10's current noise, kT C10 at N10's reset, kT (CPD + CGP) at the clamp's
+       release and the follower's own noise, input-referred
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter (``model`` bench)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Photocurrent share reaching M9, Ain
+     - 1.0000
+     - 1.0000
+     - 0.9999
+   * - M10a over M9 signal gain, Am
+     - 1.0024
+     - 1.0019
+     - 1.0028
+   * - M10a's dark current over IBIAS
+     - 0.9811
+     - 0.9849
+     - 0.9733
+   * - M6a's current over IBIAS, code 0
+     - 0.9251
+     - 0.9290
+     - 0.9165
+   * - LSB (nA)
+     - 24.47
+     - 24.47
+     - 24.37
+   * - N10 capacitance C10 (fF)
+     - 17.16
+     - 18.52
+     - 15.86
+   * - N10 output conductance at the mid code (nS)
+     - 6.86
+     - 5.92
+     - 13.81
+   * - Follower gain
+     - 0.8403
+     - 0.8356
+     - 0.8423
+   * - PD pole (ns)
+     - 1.12
+     - 1.06
+     - 1.26
+   * - GP pole (ns)
+     - 1.52
+     - 1.45
+     - 1.69
+   * - GP at the clamp's release less settled (mV)
+     - -49.0
+     - -46.1
+     - -50.8
+   * - PD at the clamp's release less settled (mV)
+     - 3.6
+     - 4.7
+     - 2.5
+   * - Conversion gain, model (uV/e-)
+     - 9.22
+     - 8.56
+     - 9.85
+   * - Conversion gain, transistors (uV/e-)
+     - 9.12
+     - 8.53
+     - 9.68
+   * - Model error
+     - 1.13 %
+     - 0.41 %
+     - 1.73 %
+   * - LSB at OUT10 (mV)
+     - 52.3
+     - 48.2
+     - 55.9
+   * - Dark offset at OUT10, mid code (mV)
+     - -14.1
+     - -31.4
+     - 16.5
+   * - Lag after a saturating frame
+     - 0.27 %
+     - 0.27 %
+     - 0.45 %
+   * - Input-referred noise (e- rms)
+     - 1245
+     - 1206
+     - 1303
+   * - Photocurrent that fills OUT50 (uA)
+     - 12.7
+     - 12.2
+     - 13.0
+   * - Photocurrent that fills OUT100 (uA)
+     - 26.0
+     - 25.2
+     - 26.7
+
+The model's longer records come from ``make records`` at tt: 20 mismatch samples of the ``model`` and
+``comparator`` benches give the spreads above, and a 32 x 32 array drawn from them reads 220 mV rms of
+dark offset at the mid code and 19.4 mV rms after each pixel's own search, against 201 and 21.2 mV rms in
+the ``trim`` bench's 40 transistor samples. The HDR curve reaches the swing of OUT10, OUT50 and OUT100 at
+0.81, 12.7 and 26.0 uA of photocurrent, and the 10 fF branch's noise of 1245 e- rms over the 44 ns window
+is 4.5 nA, so the three branches span 75 dB.
+
+Trim logic
+----------
+
+``trim_sar`` is a 5-bit successive-approximation register in SystemVerilog (``rtl/trim_sar.sv``). Its
+self-checking bench runs the RTL in Icarus against the model's comparator for 104 cases (every null from
+code 0 to 31 placed mid-step, 64 random nulls, 8 beyond the rails, offsets within 3 sigma and the
+pixel's temporal noise at each decision) and makes 5392 checks, among them that the half-LSB cell follows
+DONE. The trim logic bench record describes it. The reset test drives every input unknown, asserts RST_N
+and counts unknown outputs over 17 checks.
+
+The flow script (``flow/run.py``) takes trim_sar through the stock OpenROAD flow for ihp-sg13g2 at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, with a 5 % derate and the 50 ns frame as the clock
+period, on a 100 um square die. The routed netlist is simulated against the RTL for 4000 random cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - Failures of the logic bench (RTL)
+     - 0
+     - 0 of 5392 checks
+   * - Unknown outputs after reset (RTL, Icarus)
+     - 0
+     - 0 of 17 checks
+   * - Routing and antenna violations (routed)
+     - 0
+     - 0 (routing 0, antenna 0)
+   * - Worst setup slack, slow and fast, 5 % derate (routed)
+     - at least 0
+     - 0.006 ns at slow, 0.207 ns at fast
+   * - Worst hold slack, slow and fast, 5 % derate (routed)
+     - at least 0
+     - 0.271 ns at slow, 0.113 ns at fast
+
+The setup slack is thin because the code path is given only 0.35 ns from FCLK at the registers to the
+ports: 3 ns to 1 ns before the next reset ends, less the level_up budget of 2 ns and the DAC's 0.65 ns.
+The level_up cell measures 0.94 ns at ss_cold, so the pixel's own code path keeps 0.90 ns of slack
+(``trim_corner`` above). The flow buffers only the inputs, drives each output from a flop of its own, and
+loads each output with one level_up input (about 11 fF).
+
+Limits not met
+--------------
+
+Every row of the specification is met at this revision. The stretch budgets of the blocks that are still
+missed, and the parts not built, are listed in ``signoff/pending`` with their best figures:
+
+* M10a against M9 mismatch, 2.31 % sigma against a budget of 1.65 %;
+* the comparator's offset (11.5 mV sigma against 5 mV), power (38 to 63 uW against 20 uW) and STROBE to
+  the level_down output at ss_cold (1.25 ns against 1 ns, which the frame timing now absorbs);
+* the trim DAC's code-step settling at ss_cold, 0.84 LSB at the end of the reset against 0.5 LSB, and the
+  DAC settling in the code path, which is an estimate;
+* the pixel's device area, 1648 um2 against 1500 um2;
+* the mirror pole and gate-node budgets and the mirror bench's mid-code current, which the reset clamp
+  replaced as the cure for lag;
+* the lag at 10 Mfps, which comes with the frame-rate modes.
 
 Layout
 ------

@@ -80,8 +80,9 @@ by the flow's own timing (see the results).
 
 ## Results
 
-Every figure below is from the `signoff run signoff/cenmir.toml` that `make test` makes at this
-revision, in a clean clone. The pixel benches simulate the extracted mirror_core (`signoff/mirror_core.toml`
+Every figure below is from the `signoff run signoff/cenmir.toml` that `make test` made in a clean
+clone at revision 4b2cc59, which ended in SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives the
+same figures with the model's parameters and the plots. The pixel benches simulate the extracted mirror_core (`signoff/mirror_core.toml`
 draws, checks and extracts it) and the schematics of every other cell, with junction areas and estimated
 wire loads; this view is named "core extracted" below. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V,
 0 C, passives wcs) and ff_hot (3.6 V, 85 C, passives bcs). Mismatch rows use 40 fixed-seed samples at tt.
@@ -103,6 +104,17 @@ The noise figure is an estimate from .noise.
 | Input-referred noise, estimate from .noise (`noise.input_e`) | at most 1500 e- rms | core extracted | 1275 e- rms | | |
 | Power of the pixel with buffers and comparator (`frames.power_uw`) | at most 300 uW | core extracted | 209 uW | | |
 | Stretch: dark residual at 85 C after a trim at 27 C (`trim.hot_residual2_mv2`) | at most 2500 mV2 | core extracted | 1144 mV2 (33.8 mV rms) | | |
+| Python model against the transistors on the 10 fF conversion gain (`model.cg_error_pct`) | at most 5 % | model, core extracted | 1.13 % | 0.41 % | 1.73 % |
+| Failures of the trim logic's self-checking bench (`logic.failures`) | 0 | RTL | 0 of 5392 checks | | |
+| Unknown outputs after reset in Icarus (`logic.unknown_outputs`) | 0 | RTL | 0 of 17 checks | | |
+| Routing and antenna violations of trim_sar after the stock flow (`flow.violations`) | 0 | routed | 0 | | |
+| Worst setup slack, slow and fast corners, 5 % derate (`flow.setup_slack_ns`) | at least 0 | routed | 0.006 ns (slow) | | |
+| Worst hold slack, slow and fast corners, 5 % derate (`flow.hold_slack_ns`) | at least 0 | routed | 0.113 ns (fast) | | |
+
+The model row compares the model bench's prediction from block runs with the same bench's run of the
+`gain` case on the whole pixel. The logic rows are from Icarus runs of the RTL, and the flow rows from
+trim_sar routed by the stock OpenROAD flow, each run once, since the flow times its own slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) corners.
 
 The rows of the project's own configuration that gate CI:
 
