@@ -1,4 +1,3 @@
-# Antenna check of the final design. env: RESULTS (the flow's results folder), OUT (report file)
 read_db $::env(RESULTS)/6_final.odb
 set nets [check_antennas -report_file $::env(OUT).details]
 set out [open $::env(OUT) w]

@@ -1,8 +1,7 @@
-# Final timing of trim_sar at one corner, with only that corner's Liberty loaded.
-# env: RESULTS (the flow's results folder), CORNER (slow or fast), LIB (its Liberty), TRIM_SAR_SDC, OUT (report file)
+# one corner's Liberty alone
 read_db $::env(RESULTS)/6_final.odb
 read_liberty $::env(LIB)
-# the flow's OpenRCX extraction of the routed design (6_final.spef); read again after the SDC's loads
+# the flow's OpenRCX extraction, read again once the SDC has set the port loads
 read_spef $::env(RESULTS)/6_final.spef
 set ::clock_tree_built 1
 source $::env(TRIM_SAR_SDC)

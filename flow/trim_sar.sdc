@@ -1,7 +1,5 @@
-# trim_sar: the 5-bit trim search, clocked once a frame. Times in ns, loads in pF.
-# Frame timing from the README and benches/timing.spice: a 50 ns frame, STROBE rising at 47.0 ns,
-# FCLK rising at 49.0 ns (2.1 ns wide, 0.1 ns edges, VDDD domain). Delays below count from FCLK's edge
-# at the registers (at_mean_arrival), which is where the trim benches put FCLK.
+# times in ns, loads in pF; port delays count from FCLK's edge at the registers (at_mean_arrival),
+# which is where the trim benches put FCLK
 source /opt/signoff/sdc.tcl
 
 set clk_period 50.0
