@@ -120,8 +120,8 @@ A frame lasts 50 ns. Every bench reads these times from ``benches/timing.spice``
 
 The outputs must be read before STROBE rises. The comparator's regeneration lifts OUTR by about 0.44 V
 within 1.2 ns of STROBE, and OUT10 with it, in every frame (waveform of the ``frames`` bench at tt in
-``make plots``), and the next reset follows at 50 ns. The routed trim_sar's clock tree takes about 0.35 ns at the slow corner, so the
-column drives the FCLK pin that much ahead of 49.0 ns.
+``make plots``), and the next reset follows at 50 ns. The routed trim_sar's clock tree takes about
+0.35 ns at the slow corner, so the column drives the FCLK pin that much ahead of 49.0 ns.
 
 Normal operation
 ----------------
