@@ -111,12 +111,17 @@ def offset_current(pixel, code, done=False, mismatch=Mismatch()):
     return source - sink - trim
 
 
-def release_charge(pixel):
-    """Charge that reaches N10 after each reset as GP and PD move from the clamp's levels to their own.
-    A low GP lets M10a copy more; a high PD starves MCG."""
-    gate = pixel.gate_capacitance * pixel.gate_release
-    diode = pixel.diode_capacitance * pixel.diode_release
+def returned_charge(pixel, gate_step, diode_step):
+    """Charge that reaches N10 as GP and PD settle back by these steps. A low GP lets M10a copy more; a
+    high PD starves MCG."""
+    gate = pixel.gate_capacitance * gate_step
+    diode = pixel.diode_capacitance * diode_step
     return -pixel.mirror_gain * (gate + pixel.input_gain * diode)
+
+
+def release_charge(pixel):
+    """Charge that reaches N10 after each reset as GP and PD move from the clamp's levels to their own."""
+    return returned_charge(pixel, pixel.gate_release, pixel.diode_release)
 
 
 def node_volts(pixel, current, charge=0.0):
@@ -200,11 +205,6 @@ def conversion_gain(pixel, start, stop):
     return ELECTRON * pixel.input_gain * pixel.mirror_gain / pixel.node_capacitance * passed * kept
 
 
-def output_gain(pixel, start, stop):
-    """Volts at OUT10 for one electron."""
-    return pixel.follower_gain * conversion_gain(pixel, start, stop)
-
-
 # three branches
 
 @dataclass(frozen=True)
@@ -242,8 +242,7 @@ def lag_share(pixel, gate_left, diode_left, swing):
     the end of the reset beyond a dark frame's clamp levels returns through the mirror like the release."""
     if swing <= 0:
         raise ModelError(f"lag needs a positive swing, not {swing}")
-    charge = -pixel.mirror_gain * (pixel.gate_capacitance * gate_left + pixel.input_gain * pixel.diode_capacitance * diode_left)
-    return abs(pixel.follower_gain * node_volts(pixel, 0.0, charge)) / swing
+    return abs(pixel.follower_gain * node_volts(pixel, 0.0, returned_charge(pixel, gate_left, diode_left))) / swing
 
 
 # noise
