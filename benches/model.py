@@ -81,6 +81,8 @@ vhalf halfbit 0 0
 set num_threads=1
 set wr_singlescale
 op
+let ibias_a = @iibias[dc]
+print ibias_a
 let dark_m9 = i(vm9)
 let dark_source = i(vsource)
 let dark_sink = i(vsink)
@@ -137,7 +139,7 @@ print half_sink
 .end
 """
 
-CURRENT_NAMES = ["dark_m9", "dark_source", "dark_sink", "dark_source50", "dark_source100", "lit_source50", "lit_source100", "gate_f", "gate_g", "diode_f", "diode_g", "lit_m9", "lit_source", "low_net", "high_net",
+CURRENT_NAMES = ["ibias_a", "dark_m9", "dark_source", "dark_sink", "dark_source50", "dark_source100", "lit_source50", "lit_source100", "gate_f", "gate_g", "diode_f", "diode_g", "lit_m9", "lit_source", "low_net", "high_net",
                  "full_sink", "half_sink"]
 
 # the pixel's blocks in the dark at the mid code, a known charge added at D10A in frame 2 and frame 3
@@ -252,9 +254,8 @@ def gain_case(text, clock):
     return current, duration, start, start + duration
 
 
-def transistor_gain_deck(header, netlist):
+def transistor_gain_deck(text, header, netlist):
     """The gain bench's own deck with the kit and cells from signoff in place of the leaf includes."""
-    text = (ROOT / "benches" / "gain.sp").read_text()
     if ".include leaves.spice" not in text:
         raise ValueError("benches/gain.sp no longer includes leaves.spice")
     text = text.replace(".include leaves.spice", f".include {header}\n.include {netlist}")
@@ -326,11 +327,11 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     vdd = float(os.environ["SIGNOFF_VDD"])
-    ibias = float(os.environ.get("SIGNOFF_IBIAS", "6e-6"))
     clock = timing.read()
     frame, strobe, reset = clock["frame"], clock["tstrobe"], clock["treset"]
     supply = SUPPLY.format(header=header, netlist=netlist, root=ROOT)
-    light, duration, start, stop = gain_case((ROOT / "benches" / "gain.sp").read_text(), clock)
+    gain_deck = (ROOT / "benches" / "gain.sp").read_text()
+    light, duration, start, stop = gain_case(gain_deck, clock)
     ns = lambda seconds: f"{seconds:.6g}"
 
     node, low, high = NODE_VOLTS
@@ -355,9 +356,9 @@ def main():
         settled_at=ns(strobe), clamped_at=ns(frame + reset)), CLAMP_NAMES)
 
     follower = ngspice.run(folder, "follower", FOLLOWER.format(corner=corner, supply=supply), ["follower_vrms"])
-    gain = ngspice.run(folder, "gain", transistor_gain_deck(header, netlist), ["cg10_uv"])
+    gain = ngspice.run(folder, "gain", transistor_gain_deck(gain_deck, header, netlist), ["cg10_uv"])
 
-    pixel = fit(currents, node, clamp, light, duration, start, clock, ibias)
+    pixel = fit(currents, node, clamp, light, duration, start, clock, currents["ibias_a"])
     predicted = 1e6 * model.conversion_gain(pixel, start, stop)
     measured = gain["cg10_uv"]
     hdr = branches(currents, node, light, duration)
