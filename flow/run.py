@@ -95,22 +95,10 @@ def routed_mismatches(results, work, env):
          FLOW_HOME / "platforms" / "ihp-sg13g2" / "verilog" / "sg13g2_stdcell.v"], work / "routed_compile.log", env, work)
     log = work / "routed_sim.log"
     run(["vvp", "-n", simulation], log, env, work)
-    figures = keyed_equals(log, ["compared", "mismatches"])
+    figures = keyed(log, ["compared", "mismatches"])
     if figures["compared"] < 1000:
         raise FlowError(f"{log}: only {figures['compared']:.0f} cycles compared")
     return int(figures["mismatches"])
-
-
-def keyed_equals(path, names):
-    """Figures from lines 'name = value' of a simulation log."""
-    text = read(path)
-    found = {}
-    for name in names:
-        values = re.findall(rf"^{name} = ({NUMBER})$", text, re.M)
-        if len(values) != 1:
-            raise FlowError(f"{path}: {name} given {len(values)} times")
-        found[name] = float(values[0])
-    return found
 
 
 def run(command, log, env, cwd):

@@ -28,8 +28,8 @@ module trim_sar_routed_tb;
             trim = ($random(seed) % 8) == 0;
             rst_n = ($random(seed) % 200) != 0;
         end
-        $display("compared = %0d", compared);
-        $display("mismatches = %0d", mismatches);
+        $display("compared %0d", compared);
+        $display("mismatches %0d", mismatches);
         $finish;
     end
 

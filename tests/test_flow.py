@@ -62,8 +62,8 @@ def test_work_folder_outside_the_kit_and_the_source_tree():
 
 def test_routed_comparison_read_once():
     run = flow()
-    assert run.keyed_equals(CASES / "flow_routed_sim.log", ["compared", "mismatches"]) == {"compared": 4000, "mismatches": 3}
+    assert run.keyed(CASES / "flow_routed_sim.log", ["compared", "mismatches"]) == {"compared": 4000, "mismatches": 3}
     with pytest.raises(run.FlowError):
-        run.keyed_equals(CASES / "flow_routed_twice.log", ["mismatches"])
+        run.keyed(CASES / "flow_routed_twice.log", ["mismatches"])
     with pytest.raises(run.FlowError):
-        run.keyed_equals(CASES / "flow_routed_sim.log", ["cycles"])
+        run.keyed(CASES / "flow_routed_sim.log", ["cycles"])
