@@ -565,6 +565,13 @@ Model bench lost a figure at ff_hot
    in steps of 0.36 V ended a rounding short of 3.6 V and ``meas ... at=3.6`` found nothing. Every dc
    figure is now read at the sweep's last point.
 
+Model bench with a typed IBIAS
+   The first model bench divided its currents by an IBIAS of 6 uA typed as a default, unless signoff set
+   one. A run with ``--at ibias=5u`` then divided currents simulated at the include's 6 uA by 5 uA. The
+   bench now takes IBIAS from the current source of its own currents run, so its ratios always match what
+   ran. Note that ``--at ibias=`` does not reach the command benches' decks, which include the operating
+   point after signoff's header.
+
 DAC bench with its own frame timing
    The ``dac`` bench still set its own STROBE (47.3 ns) and code step (49.3 ns) after every other bench
    had moved to the timing include. It now reads the include, and the code step at FCLK's 49.0 ns leaves
