@@ -14,7 +14,7 @@ frame bright enough to use the HDR branches leaves no charge for the next one.
 Every figure below names the run that made it and its view:
 
 * core extracted: the sign-off run of ``make test`` (``signoff run signoff/cenmir.toml``) at revision
-  e31fdf4, which simulates the Magic extraction of the drawn mirror_core and the schematics of every
+  f36b603, which simulates the Magic extraction of the drawn mirror_core and the schematics of every
   other cell, with junction areas and estimated wire loads;
 * model: the ``model`` bench of the same run, or ``make records`` where a figure says so;
 * RTL or routed: the ``logic`` and ``flow`` benches of the same run.

@@ -81,7 +81,7 @@ by the flow's own timing (see the results).
 ## Results
 
 Every figure below is from the `signoff run signoff/cenmir.toml` that `make test` made in a clean
-clone at revision e31fdf4, which ended in SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives the
+clone at revision f36b603, which ended in SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives the
 same figures with the model's parameters and the plots. The pixel benches simulate the extracted mirror_core (`signoff/mirror_core.toml`
 draws, checks and extracts it) and the schematics of every other cell, with junction areas and estimated
 wire loads; this view is named "core extracted" below. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V,
