@@ -13,6 +13,9 @@ COSIM := build/cosim/trim_sar_cosim.so
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS := build/layout/mirror_core.gds
+# every cell with a drawing script of its own in layout/
+DRAWN := $(filter $(CELLS),$(basename $(notdir $(wildcard layout/*.py))))
+GDS := $(DRAWN:%=build/layout/%.gds)
 
 CROSSINGS := ff_hot_low,sf_hot_low,ss_cold_high,ss_cold_bcs,ff_hot_wcs
 
@@ -91,37 +94,41 @@ test: all unit signoff
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 
-# drawn mirror core
-layout: $(CORE_GDS)
-$(CORE_GDS): layout/mirror_core.py cenmir/netlist.py build/netlist/mirror_core.spice
+# drawn cells, each from its own script and netlist
+layout: $(GDS)
+build/layout/%.gds: layout/%.py layout/draw.py cenmir/netlist.py build/netlist/%.spice
 	@mkdir -p $(@D)
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/mirror_core.py -rd netlist=build/netlist/mirror_core.spice -rd output=$@
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/$*.py -rd netlist=build/netlist/$*.spice -rd output=$@
 
-# the block is not a finished tile, so the density rules are left to the level above
-drc: $(CORE_GDS)
-	rm -rf build/drc && mkdir -p build/drc
-	python3 $(KLAYOUT_TECH)/tech/drc/run_drc.py --path $< --topcell mirror_core --run_dir build/drc \
-	  --mp 1 --density_thr 1 --no_density > build/drc/run.log 2>&1 || true
-	@grep -h "Number of DRC errors" build/drc/*.log || { echo "drc: no error count in build/drc" >&2; exit 1; }
-	@grep -q "Number of DRC errors for maximum rule set: 0$$" build/drc/*.log || { echo "drc: violations, see build/drc" >&2; exit 1; }
+drc: $(DRAWN:%=drc-%)
+lvs: $(DRAWN:%=lvs-%)
+pex: $(DRAWN:%=pex-%)
+
+# a cell is not a finished tile, so the density rules are left to the level above
+drc-%: build/layout/%.gds
+	rm -rf build/drc/$* && mkdir -p build/drc/$*
+	python3 $(KLAYOUT_TECH)/tech/drc/run_drc.py --path $< --topcell $* --run_dir build/drc/$* \
+	  --mp 1 --density_thr 1 --no_density > build/drc/$*/run.log 2>&1 || true
+	@grep -h "Number of DRC errors" build/drc/$*/*.log || { echo "drc: no error count in build/drc/$*" >&2; exit 1; }
+	@grep -q "Number of DRC errors for maximum rule set: 0$$" build/drc/$*/*.log || { echo "drc: $* has violations, see build/drc/$*" >&2; exit 1; }
 
 # run_lvs.py exits 0 on a mismatch, so its outcome line is read instead
-lvs: $(CORE_GDS) build/netlist/mirror_core.spice
-	rm -rf build/lvs && mkdir -p build/lvs
-	python3 -m cenmir.netlist build/netlist/mirror_core.spice > build/lvs/mirror_core.source.spice
-	python3 $(KLAYOUT_TECH)/tech/lvs/run_lvs.py --layout $(CORE_GDS) --netlist build/lvs/mirror_core.source.spice \
-	  --topcell mirror_core --run_dir build/lvs > build/lvs/run.log 2>&1 || true
-	@grep -q "Outcome .*PASS (netlists match)" build/lvs/run.log || { echo "lvs: no match, see build/lvs/run.log" >&2; exit 1; }
-	@echo "lvs: netlists match"
+lvs-%: build/layout/%.gds build/netlist/%.spice
+	rm -rf build/lvs/$* && mkdir -p build/lvs/$*
+	python3 -m cenmir.netlist build/netlist/$*.spice > build/lvs/$*/$*.source.spice
+	python3 $(KLAYOUT_TECH)/tech/lvs/run_lvs.py --layout $< --netlist build/lvs/$*/$*.source.spice \
+	  --topcell $* --run_dir build/lvs/$* > build/lvs/$*/run.log 2>&1 || true
+	@grep -q "Outcome .*PASS (netlists match)" build/lvs/$*/run.log || { echo "lvs: $* does not match, see build/lvs/$*/run.log" >&2; exit 1; }
+	@echo "lvs: $* netlists match"
 
-pex: $(CORE_GDS)
-	rm -rf build/pex && mkdir -p build/pex
-	cd build/pex && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl ../layout/mirror_core.gds mirror_core flat.spice > extract.log 2>&1
-	sed 's/mirror_core_flat/mirror_core/' build/pex/flat.spice > build/pex/mirror_core.spice
+pex-%: build/layout/%.gds
+	rm -rf build/pex/$* && mkdir -p build/pex/$*
+	cd build/pex/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl ../../layout/$*.gds $* flat.spice > extract.log 2>&1
+	sed 's/$*_flat/$*/' build/pex/$*/flat.spice > build/pex/$*/$*.spice
 	@awk '/^C/ { value = $$4; scale = 1; if (value ~ /f$$/) scale = 1; else if (value ~ /p$$/) scale = 1000; \
 	  sub(/[fp]$$/, "", value); cap[$$2] += value * scale; cap[$$3] += value * scale; count++ } \
 	  END { if (!count) { print "pex: no capacitance extracted" > "/dev/stderr"; exit 1 } \
-	  for (net in cap) if (net !~ /^a_/ && net !~ /^(w_|m1_)/) printf "%-6s %7.2f fF\n", net, cap[net] }' build/pex/mirror_core.spice | sort
+	  for (net in cap) if (net !~ /^a_/ && net !~ /^(w_|m1_)/) printf "$* %-8s %7.2f fF\n", net, cap[net] }' build/pex/$*/$*.spice | sort
 
 # datasheet plots; each bench gets a folder of its own, since --out empties it first
 plots: all

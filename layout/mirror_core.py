@@ -6,87 +6,25 @@ import pya
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "layout"))
 from cenmir.netlist import devices  # noqa: E402
+import draw  # noqa: E402
 
 NETLIST = globals().get("netlist", str(ROOT / "build/netlist/mirror_core.spice"))
 OUTPUT = globals().get("output", str(ROOT / "build/layout/mirror_core.gds"))
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "ThickGateOx": (44, 0), "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
-    "Via1": (19, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
-    "Via2": (29, 0), "Metal3": (30, 0),
-}
-
-CONT, CONT_SPACE = 0.16, 0.20
-VIA, PAD, TRACK, TRACK_PITCH = 0.19, 0.31, 0.30, 0.70
+TRACK, TRACK_PITCH = 0.30, 0.70
 ACTIV_GAP = 0.50
 GATE_PAD = 0.46
 SEGMENT_MAX = 40.0
 SEGMENT_PITCH = 1.40
-GRID = 0.005
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-top = layout.create_cell("mirror_core")
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def um(value):
-    return f"{round(value * 1e9) / 1000:g}u"
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(metal, text, x1, y1, x2, y2):
-    rect(f"{metal}.pin", x1, y1, x2, y2)
-    top.shapes(layer[f"{metal}.text"]).insert(pya.DText(text, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
-
-
-def boxes(cell, name, trans=pya.DTrans()):
-    index = layout.layer(*LAYERS[name])
-    found = [shape.dbox.transformed(trans) for shape in cell.shapes(index).each()]
-    return sorted(found, key=lambda box: (box.left, box.bottom))
-
-
-def extent(found):
-    whole = pya.DBox()
-    for box in found:
-        whole += box
-    return whole
-
-
-def contacts_along(x1, x2, y):
-    count = max(1, int((x2 - x1 + CONT_SPACE) // (CONT + CONT_SPACE)))
-    start = snap((x1 + x2) / 2 - (count * CONT + (count - 1) * CONT_SPACE) / 2)
-    for k in range(count):
-        x = start + k * (CONT + CONT_SPACE)
-        rect("Cont", x, y - CONT / 2, x + CONT, y + CONT / 2)
-
-
-def via1(x, y):
-    rect("Metal1", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
-    rect("Via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-
-def via2(x, y):
-    rect("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    rect("Via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-    rect("Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def tap(x1, x2, y, p_type):
-    rect("Activ", x1, y - 0.2, x2, y + 0.2)
-    if p_type:
-        rect("pSD", x1 - 0.2, y - 0.4, x2 + 0.2, y + 0.4)
-    contacts_along(x1 + 0.1, x2 - 0.1, y)
-    rect("Metal1", x1, y - 0.2, x2, y + 0.2)
+canvas = draw.Canvas("mirror_core")
+layout, top = canvas.layout, canvas.top
+rect, label, boxes, tap = canvas.rect, canvas.label, canvas.boxes, canvas.tap
+via1, via2, finger_cell = canvas.via1, canvas.via2, canvas.finger_cell
+um, snap, extent = draw.um, draw.snap, draw.extent
+CONT = draw.CONT
 
 
 def track(net, y, xs, port):
@@ -107,12 +45,6 @@ def common_centroid(first, second):
         raise SystemExit(f"{first} and {second} need the same even finger count for a common centroid")
     pair = [(first, sizes[first]), (second, sizes[second])]
     return [pair[0], pair[1], pair[1], pair[0]] * (count // 2)
-
-
-def finger_cell(kind, device):
-    params = {"w": um(device["w"] / device["ng"]), "l": um(device["l"]), "ng": "1"}
-    cell = layout.create_cell(kind, "SG13_dev", params)
-    return cell, extent(boxes(cell, "Activ"))
 
 
 def row_width(order, kind):
@@ -288,5 +220,5 @@ for net, y in list(pmos_tracks.items()) + list(nmos_tracks.items()):
     track(net, y, tracks_xs[net], port=not net.startswith("R"))
 
 Path(OUTPUT).parent.mkdir(parents=True, exist_ok=True)
-layout.write(OUTPUT)
+canvas.write(OUTPUT)
 print(f"mirror_core: {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um, {OUTPUT}")
