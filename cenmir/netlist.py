@@ -6,6 +6,9 @@ from cenmir import spice
 
 
 
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+
+
 class NetlistError(ValueError):
     pass
 
@@ -37,7 +40,7 @@ def logical_lines(text):
 def devices(path, subckt):
     """Instances of subckt as {name: {"model", "nets", "w", "l", "ng", "b"}}, sizes in metres.
 
-    Only X instances of the kit's sg13_hv MOS and rppd are read; any other instance raises
+    Only X instances of the kit's MOS, rppd and cap_cmim are read; any other instance raises
     NetlistError, except cparasitic wire loads, which a drawn cell no longer has."""
     try:
         text = Path(path).read_text()
@@ -65,12 +68,15 @@ def devices(path, subckt):
         model = positional[-1] if positional else ""
         if model == "cparasitic":
             continue
-        if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+        if model in MOS:
             if len(positional) != 5:
                 raise NetlistError(f"{path}: {name}: a MOS needs four nets")
         elif model == "rppd":
             if len(positional) != 4:
                 raise NetlistError(f"{path}: {name}: an rppd needs three nets")
+        elif model == "cap_cmim":
+            if len(positional) != 3:
+                raise NetlistError(f"{path}: {name}: a cap_cmim needs two nets")
         else:
             raise NetlistError(f"{path}: {name}: model {model!r} is not drawn by this script")
         if number(params.get("m", "1")) != 1:
@@ -97,7 +103,7 @@ def devices(path, subckt):
 
 
 def klayout_source(text):
-    """The netlist as the kit's KLayout LVS deck reads it: kit devices as M and R elements
+    """The netlist as the kit's KLayout LVS deck reads it: kit devices as M, R and C elements
     instead of X calls, and shorted dummies left out, because the deck's MOS extractor drops
     a device whose source and drain are one net and the layout can't show them."""
     lines = []
@@ -106,12 +112,16 @@ def klayout_source(text):
         positional = [word for word in words if "=" not in word]
         if words and words[0][:1].upper() == "X" and len(positional) > 1:
             model = positional[-1]
-            if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            if model in MOS:
                 if len(set(positional[1:5])) == 1:
                     continue
                 line = line.lstrip()[1:]
             elif model == "rppd":
                 line = line.lstrip()[1:]
+            elif model == "cap_cmim":
+                line = line.lstrip()[1:]
+                if line[:1].upper() != "C":
+                    line = "C" + line
         lines.append(line)
     return "\n".join(lines) + "\n"
 

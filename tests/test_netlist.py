@@ -60,3 +60,14 @@ def test_command_fails_on_a_missing_file():
     assert done.returncode != 0
     assert "No such file" in done.stderr
 
+
+
+def test_low_voltage_mos_and_mim_capacitor():
+    found = netlist.devices(CASES / "core_sizes.spice", "branch")
+    assert found["M1"]["model"] == "sg13_lv_nmos"
+    assert found["M1"]["l"] == pytest.approx(0.13e-6)
+    assert found["C1"]["nets"] == ["N", "VSS"]
+    assert found["C1"]["w"] == pytest.approx(2.53e-6)
+    text = netlist.klayout_source((CASES / "core_sizes.spice").read_text())
+    assert "\nC1 N VSS cap_cmim w=2.53u l=2.53u" in text
+    assert "\nM1 Y A VSS VSS sg13_lv_nmos" in text
