@@ -11,9 +11,12 @@ sys.path.insert(0, str(ROOT))
 
 from cenmir import measure, ngspice, search, timing
 
-# trials in frames 2 to 6, the trimmed dark frame is 7
-SEARCH_FRAMES = 7
-TRIAL_FRAMES = range(2, 7)
+# search frames 2 to 11, each trial a settle frame and a compare frame; the edge early in frame 12 sets
+# the final code and DONE, and frame 13 is the trimmed dark frame
+SETTLE_FRAMES = (2, 4, 6, 8, 10)
+COMPARE_FRAMES = (3, 5, 7, 9, 11)
+SEARCH_FRAMES = range(2, 12)
+TRIMMED_FRAME = 13
 DARK_LSB = 5
 
 WAVES = ["v(fclk)", "v(decision)", "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)", "v(done)",
@@ -57,14 +60,19 @@ def frame_start(count, clock):
     return (count - 1) * clock["frame"]
 
 
+def rising(times, volts, level):
+    return [time for time, edge in timing.crossings(times, volts, level) if edge > 0]
+
+
 def decision_slack(columns, clock, vddd):
-    """Worst FCLK less the decision's last crossing of VDDD/2, setup and margin, over the trial frames
-    whose decision changed; a held decision has no path to time."""
+    """Worst FCLK less the decision's last crossing of VDDD/2, setup and margin, over the search frames
+    whose decision changed, settle and compare frames alike, since the flop samples both; a held
+    decision has no path to time."""
     times, fclk, decision = columns[0], columns[1], columns[2]
-    clocks = [time for time, edge in timing.crossings(times, fclk, vddd / 2) if edge > 0]
+    clocks = rising(times, fclk, vddd / 2)
     edges = timing.crossings(times, decision, vddd / 2)
     slacks = []
-    for count in TRIAL_FRAMES:
+    for count in SEARCH_FRAMES:
         strobe = frame_start(count, clock) + clock["tstrobe"]
         settled = timing.last_crossing(edges, strobe, strobe + clock["frame"])
         if settled is None:
@@ -79,35 +87,36 @@ def decision_slack(columns, clock, vddd):
 
 
 def code_slack(columns, clock, vdd, vddd):
-    """Worst margin of the code path, from FCLK through clock to Q and level_up to each BIT line at
-    VDD/2, plus the DAC's settling, against 1 ns before the next reset ends."""
+    """Worst margin of the code path, from each FCLK edge of the search through clock to Q and level_up
+    to each BIT line at VDD/2, plus the DAC's settling, against 1 ns before the reset of the following
+    compare frame ends."""
     times = columns[0]
-    clocks = [time for time, edge in timing.crossings(times, columns[1], vddd / 2) if edge > 0]
+    clocks = rising(times, columns[1], vddd / 2)
     lines = [timing.crossings(times, column, vdd / 2) for column in columns[9:15]]
     slacks = []
-    for count in range(1, SEARCH_FRAMES):
-        start = frame_start(count, clock) + clock["tfclk"] - clock["fclk_edge"]
+    for count in list(SEARCH_FRAMES) + [TRIMMED_FRAME - 1]:
+        start = frame_start(count, clock) + clock["tfclk"] - clock["frame"] - clock["fclk_edge"]
         deadline = frame_start(count + 1, clock) + clock["treset"] - 1e-9
         switched = [timing.last_crossing(edges, start, deadline) for edges in lines]
         switched = [time for time in switched if time is not None]
         if switched:
             slacks.append(deadline - max(switched) - clock["tdac"])
-    if not slacks or len(clocks) < SEARCH_FRAMES - 1:
+    if not slacks or len(clocks) < TRIMMED_FRAME - 2:
         raise search.SearchError("the code never changed during the search")
     return min(slacks)
 
 
 def figures(values, columns, clock, vdd, vddd):
     codes, signals = [], []
-    for count in TRIAL_FRAMES:
+    for count in COMPARE_FRAMES:
         signals.append(values[f"signal{count}"])
         codes.append(search.code([values[f"frame{count}_code{bit}"] for bit in range(5)], vddd))
-    final = search.code([values[f"frame{SEARCH_FRAMES}_code{bit}"] for bit in range(5)], vddd)
+    final = search.code([values[f"frame{TRIMMED_FRAME}_code{bit}"] for bit in range(5)], vddd)
     # the first two trials lie 8 codes apart and clear of the output's clipping for nulls near 21
     step = search.lsb_volts(signals[:2], codes[:2])
-    residual = values[f"signal{SEARCH_FRAMES}"]
+    residual = values[f"signal{TRIMMED_FRAME}"]
     slack, toggles = decision_slack(columns, clock, vddd)
-    return {
+    found = {
         "code": final,
         "done": int(values["final_done"] > vddd / 2),
         "residual_mv": 1e3 * residual,
@@ -120,15 +129,23 @@ def figures(values, columns, clock, vdd, vddd):
         "decisions_timed": toggles,
         "code_slack_ns": 1e9 * code_slack(columns, clock, vdd, vddd),
     }
+    # each trial's decisions as the flop takes them, the settle frame's ignored and the compare frame's kept
+    for trial, (settle, compare) in enumerate(zip(SETTLE_FRAMES, COMPARE_FRAMES), 1):
+        found[f"trial{trial}_settle"] = int(values[f"taken{settle}"] > vddd / 2)
+        found[f"trial{trial}_compare"] = int(values[f"taken{compare}"] > vddd / 2)
+    return found
 
 
 def measures(clock):
     lines = []
-    for count in list(TRIAL_FRAMES) + [SEARCH_FRAMES]:
+    for count in list(COMPARE_FRAMES) + [TRIMMED_FRAME]:
         at = frame_start(count, clock) + clock["tstrobe"]
         lines.append(f"meas tran signal{count} find signal at={at:.6g}")
         lines += [f"meas tran frame{count}_code{bit} find v(code{bit}) at={at:.6g}" for bit in range(5)]
-    at = frame_start(SEARCH_FRAMES, clock) + clock["tstrobe"]
+    for count in SEARCH_FRAMES:
+        at = frame_start(count + 1, clock) + clock["tfclk"] - clock["frame"]
+        lines.append(f"meas tran taken{count} find v(decision) at={at:.6g}")
+    at = frame_start(TRIMMED_FRAME, clock) + clock["tstrobe"]
     lines.append(f"meas tran final_done find v(done) at={at:.6g}")
     names = [line.split()[2] for line in lines]
     lines.append("print " + " ".join(names))
@@ -144,7 +161,7 @@ def main():
     deck = DECK.format(
         corner=os.environ.get("SIGNOFF_CORNER", "tt"), header=os.environ["SIGNOFF_HEADER"],
         netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, logic=search.logic(vddd), dark_lsb=DARK_LSB,
-        waves=" ".join(WAVES), stop=f"{SEARCH_FRAMES * clock['frame']:.6g}", measures=text)
+        waves=" ".join(WAVES), stop=f"{TRIMMED_FRAME * clock['frame']:.6g}", measures=text)
     values = ngspice.run(folder, "trim_corner", deck, names)
     rows = measure.read_table(folder / "waves.txt", 1 + len(WAVES))
     columns = [list(column) for column in zip(*rows)]

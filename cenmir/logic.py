@@ -32,9 +32,10 @@ RANDOM_CASES = 64
 OFFSET_STEPS = (-3, -2, -1, 0, 1, 2, 3)
 RAIL_NULLS = (-0.4, -1.5, -6, -16, 32.4, 33.5, 38, 48)
 
-# frames of one case: TRIM rises in frame 0, trials in 1 to 5, holds, TRIM again in frame 9, trials in 10 to 14
-FRAMES = 18
-TRIALS = ((1, 2, 3, 4, 5), (10, 11, 12, 13, 14))
+# frames of one case: TRIM rises in frame 0, search frames 1 to 10 (settle and compare in turn), holds,
+# TRIM again in frame 13, search frames 14 to 23
+FRAMES = 27
+SEARCHES = (tuple(range(1, 11)), tuple(range(14, 24)))
 
 STEP, RANDOM, RAIL = 0, 1, 2
 FIGURES = ("failures", "cases", "checks")
@@ -93,11 +94,12 @@ def code_bounds(null, noise_lsb):
 
 
 def expected(pixel, case, frames):
-    """The model's final code for the trial frames given, its reachable codes and its residual bound in V."""
+    """The model's final code for the search frames given, its reachable codes and its residual bound
+    in V. Only the compare frames, every second one, decide."""
     samples = iter([case.noise[frame] for frame in frames])
     final = model.search(pixel, case.mismatch, case.offset, lambda: next(samples))
     step = model.lsb_volts(pixel) * (1 + case.mismatch.lsb)
-    noise_lsb = max(abs(case.noise[frame]) for frame in frames) / step
+    noise_lsb = max(abs(case.noise[frame]) for frame in frames[1::2]) / step
     if case.kind == STEP:
         low, high = int(case.null), int(case.null)
     else:
@@ -127,7 +129,7 @@ def table(pixel, made, clock):
     lines = [f"{picoseconds(clock['frame'])} {picoseconds(clock['tstrobe'])} {picoseconds(clock['tfclk'])} "
              f"{len(made)} {FRAMES}"]
     for case in made:
-        first, second = expected(pixel, case, TRIALS[0]), expected(pixel, case, TRIALS[1])
+        first, second = expected(pixel, case, SEARCHES[0]), expected(pixel, case, SEARCHES[1])
         words = [case.kind, int(round(case.null * 1000)), microvolts(case.offset)]
         for final, low, high, limit in (first, second):
             words += [final, low, high, math.ceil(limit * 1e6)]

@@ -166,12 +166,13 @@ def decision(signal, comparator_offset=0.0, noise=0.0):
 
 
 def search(pixel, mismatch=Mismatch(), comparator_offset=0.0, noise=None):
-    """The five trial frames from the mid code down, as trim_sar runs them; noise() gives one
-    input-referred sample a decision. Returns the final code."""
+    """The ten search frames from the mid code down, as trim_sar runs them: each trial's settle
+    frame, whose decision is ignored, then its compare frame. noise() gives one input-referred
+    sample a frame. Returns the final code."""
     code = MID_CODE
     for bit in (16, 8, 4, 2, 1):
         trial = code | bit
-        sample = noise() if noise else 0.0
+        settle, sample = (noise(), noise()) if noise else (0.0, 0.0)
         if not decision(dark_signal(pixel, trial, False, mismatch), comparator_offset, sample):
             trial &= ~bit
         code = trial if bit == 1 else trial | (bit >> 1)

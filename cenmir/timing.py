@@ -38,8 +38,9 @@ def read(path=TIMING):
     missing = [name for name in NEEDED if name not in values]
     if missing:
         raise TimingError(f"{path}: no {', '.join(missing)}")
-    if not values["treset"] < values["tstrobe"] < values["tfclk"] < values["frame"]:
-        raise TimingError(f"{path}: reset, strobe and FCLK must fall in that order inside the frame")
+    if not values["treset"] < values["tstrobe"] < values["frame"] < values["tfclk"] < values["frame"] + values["treset"]:
+        raise TimingError(f"{path}: the reset and the strobe must fall in that order inside the frame, and "
+                          "FCLK within the next frame's reset")
     return values
 
 

@@ -6,7 +6,7 @@ import pytest
 from cenmir import logic, model
 
 CASES = Path(__file__).parent / "cases"
-CLOCK = {"frame": 50e-9, "tstrobe": 47e-9, "tfclk": 49e-9}
+CLOCK = {"frame": 50e-9, "tstrobe": 47e-9, "tfclk": 51e-9}
 
 
 def step_case(null, offset=0.0):
@@ -39,7 +39,7 @@ def test_null_placed_with_offset():
 def test_mid_step_table_rows():
     text = logic.table(logic.TT_PIXEL, [step_case(3.5)], CLOCK)
     header, expectations, masks, residuals = text.splitlines()
-    assert header == "50000 47000 49000 1 18"
+    assert header == "50000 47000 51000 1 27"
     assert expectations.split()[3:] == ["3", "3", "3", "25469", "3", "3", "3", "25469"]
     assert set(masks.split()) == {"000000070000000f"}
     residual = [int(word) for word in residuals.split()]
@@ -63,11 +63,20 @@ def test_noisy_searches_stay_in_bounds():
     for _ in range(300):
         null = draw.uniform(-2, 34)
         mismatch = logic.placed(logic.TT_PIXEL, null, 0.0)
-        noise = [draw.gauss(0, logic.NOISE_RMS) for _ in range(5)]
+        noise = [draw.gauss(0, logic.NOISE_RMS) for _ in range(10)]
         samples = iter(noise)
         final = model.search(logic.TT_PIXEL, mismatch, 0.0, lambda: next(samples))
-        low, high = logic.code_bounds(null, max(map(abs, noise)) / step)
+        low, high = logic.code_bounds(null, max(map(abs, noise[1::2])) / step)
         assert low <= final <= high
+
+
+def test_settle_frames_do_not_decide():
+    mismatch = logic.placed(logic.TT_PIXEL, 20.5, 0.0)
+    for settle in (-1.0, 1.0):
+        samples = iter([settle, 0.0] * 5)
+        assert model.search(logic.TT_PIXEL, mismatch, 0.0, lambda: next(samples)) == 20
+    samples = iter([0.0, 1.0] * 5)
+    assert model.search(logic.TT_PIXEL, mismatch, 0.0, lambda: next(samples)) == 31
 
 
 def test_failed_compile_raises(tmp_path):

@@ -24,7 +24,7 @@ def test_numbers():
 
 def test_project_timing_in_order():
     clock = timing.read()
-    assert clock["treset"] < clock["tstrobe"] < clock["tfclk"] < clock["frame"]
+    assert clock["treset"] < clock["tstrobe"] < clock["frame"] < clock["tfclk"] < clock["frame"] + clock["treset"]
     assert clock["frame"] == pytest.approx(50e-9)
 
 
@@ -83,8 +83,8 @@ def waves(decision_edges, fclk_edges, stop=350e-9, step=10e-12, vddd=1.2):
 
     fclk = []
     for time in times:
-        phase = (time - 49e-9) % 50e-9
-        fclk.append(vddd if time >= 49e-9 and phase < 2e-9 else 0.0)
+        phase = (time - 51e-9) % 50e-9
+        fclk.append(vddd if time >= 51e-9 and phase < 2e-9 else 0.0)
     decision = [level(decision_edges, time) for time in times]
     return [times, fclk, decision]
 
@@ -92,9 +92,9 @@ def waves(decision_edges, fclk_edges, stop=350e-9, step=10e-12, vddd=1.2):
 def test_decision_slack_takes_the_worst_frame():
     module = bench()
     clock = timing.read()
-    expected = 49e-9 - 47e-9 - 1.5e-9 - clock["tsetup"] - clock["tmargin"]
-    # the slower edge 1.5 ns after its strobe, first in frame 2 and then in frame 3
-    for rise, fall in ((98.5e-9, 148.0e-9), (98.0e-9, 148.5e-9)):
+    expected = 51e-9 - 47e-9 - 3.5e-9 - clock["tsetup"] - clock["tmargin"]
+    # the slower edge 3.5 ns after its strobe, first in frame 2 and then in frame 3
+    for rise, fall in ((100.5e-9, 148.0e-9), (98.0e-9, 150.5e-9)):
         slack, timed = module.decision_slack(waves([(rise, 1), (fall, 0)], []), clock, 1.2)
         assert timed == 2
         assert slack == pytest.approx(expected, abs=20e-12)
@@ -103,7 +103,7 @@ def test_decision_slack_takes_the_worst_frame():
 def test_decision_after_fclk_gives_negative_slack():
     module = bench()
     clock = timing.read()
-    columns = waves([(97e-9 + 2.5e-9, 1)], [])
+    columns = waves([(97e-9 + 4.5e-9, 1)], [])
     slack, _ = module.decision_slack(columns, clock, 1.2)
     assert slack < -0.9e-9
 
@@ -117,7 +117,7 @@ def test_held_decision_cannot_be_timed():
 def test_code_slack_against_the_reset():
     module = bench()
     clock = timing.read()
-    base = waves([], [])
+    base = waves([], [], stop=650e-9)
     times = base[0]
     for switched, expected in ((100.5e-9, 0.85e-9), (101.8e-9, -0.45e-9)):
         bit = [3.3 if time > switched else 0.0 for time in times]

@@ -2,7 +2,8 @@
 
 module trim_sar_tb;
 
-    localparam int FRAMES = 18;
+    localparam int FRAMES = 27;
+    localparam int HOLD = 11;
     localparam int RAIL = 2;
     localparam int PRINTED_MISSES = 40;
 
@@ -59,16 +60,24 @@ module trim_sar_tb;
         return value <= limit && value >= -limit;
     endfunction
 
-    // checks on the state that the last FCLK left, by frame of the case
-    task automatic check_frame(input int search, input int step, inout logic [4:0] held);
+    // checks on the state that the last FCLK left, by edges since the search started
+    task automatic check_frame(input int search, input int step, inout logic [4:0] held,
+                               inout logic [4:0] previous);
+        int trials;
+        trials = step / 2;
         if (step == 0) begin
             check(code == 5'b10000, "search did not start from 10000");
             check(!done, "DONE high at the start of a search");
-        end else if (step <= 4) begin
-            check(!done, "DONE high before the fifth trial ended");
-            check((code & ((5'b10000 >> (step - 1)) - 5'd1)) == (5'b10000 >> step), "trial bits wrong");
-        end else if (step == 5) begin
-            check(done, "DONE low after the fifth trial");
+        end else if (step < 10) begin
+            check(!done, "DONE high before the fifth compare frame");
+            if (step % 2)
+                check(code == previous, "code moved at the edge that ends a settle frame");
+            if (trials == 0)
+                check(code == 5'b10000, "code left 10000 before the first compare frame");
+            else
+                check((code & ((5'b10000 >> (trials - 1)) - 5'd1)) == (5'b10000 >> trials), "trial bits wrong");
+        end else if (step == 10) begin
+            check(done, "DONE low after the fifth compare frame");
             check(code == final_code[search], $sformatf("code differs from the model's search (%0d)", final_code[search]));
             check(code >= low_code[search] && code <= high_code[search],
                   $sformatf("code outside %0d to %0d for this null", low_code[search], high_code[search]));
@@ -80,12 +89,14 @@ module trim_sar_tb;
             check(done, "DONE fell after the search");
             check(code == held, "code moved after the search");
         end
+        previous = code;
     endtask
 
     initial begin
         string path;
         int    fd, count, total, frames, strobe_ps, fclk_ps, frame_ps;
-        logic [4:0] held;
+        logic [4:0] held, previous;
+        realtime edge_ns;
 
         if (!$value$plusargs("table=%s", path)) begin
             $display("error: no +table");
@@ -102,6 +113,11 @@ module trim_sar_tb;
         frame_ns  = frame_ps / 1000.0;
         strobe_ns = strobe_ps / 1000.0;
         fclk_ns   = fclk_ps / 1000.0;
+
+        // FCLK rises early in each frame and takes the previous frame's decision
+        edge_ns = fclk_ns - frame_ns;
+        if (edge_ns <= 0.0 || edge_ns + 3.0 >= 10.0)
+            read_failed("FCLK must rise in the first 7 ns of the frame after the strobe");
 
         // reset, then the state it leaves
         rst_n = 1'b0;
@@ -126,35 +142,40 @@ module trim_sar_tb;
                     read_failed("residuals");
 
             for (frame = 0; frame < frames; frame++) begin
-                #1.0;
-                if (frame >= 1 && frame <= 15)
-                    check_frame(frame >= 10, (frame - 1) % 9, held);
+                #edge_ns;
+                last_fclk = $realtime;
+                fclk = 1'b1;
+                #0.5;
+                if (frame >= 1 && frame <= 11)
+                    check_frame(0, frame - 1, held, previous);
+                else if (frame >= 14 && frame <= 24)
+                    check_frame(1, frame - 14, held, previous);
                 else if (frame != 0 || case_index > 0)
-                    check_frame(0, 6, held);
+                    check_frame(0, HOLD, held, previous);
+                #1.5;
+                fclk = 1'b0;
 
-                // TRIM rises in frames 0 and 9 and falls in frames 7 and 16
-                #9.0;
-                if (frame == 0 || frame == 9)
+                // TRIM rises in frames 0 and 13 and falls in frames 11 and 24
+                #(10.0 - edge_ns - 2.0);
+                if (frame == 0 || frame == 13)
                     trim = 1'b1;
-                else if (frame == 7 || frame == 16)
+                else if (frame == 11 || frame == 24)
                     trim = 1'b0;
 
                 // the pixel decides at the strobe on the code and half cell of this frame
                 #(strobe_ns - 10.0);
                 decision = masks[frame][{done, code}];
-
-                #(fclk_ns - strobe_ns);
-                last_fclk = $realtime;
-                fclk = 1'b1;
-                #(frame_ns - fclk_ns);
-                fclk = 1'b0;
+                #(frame_ns - strobe_ns);
             end
             cases++;
         end
 
-        #1.0;
+        #edge_ns;
+        last_fclk = $realtime;
+        fclk = 1'b1;
+        #0.5;
         frame = 0;
-        check_frame(0, 6, held);
+        check_frame(0, HOLD, held, previous);
 
         $fclose(fd);
         $display("cases = %0d", cases);
