@@ -11,6 +11,8 @@ iph pd 0 pwl(0 0 75n 0 76n {ilight} 99n {ilight} 100n 0 175n 0 176n {ilight} 199
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+alterparam strobes=1
+reset
 save v(out10) v(outr) v(out50) v(out100) i(vvdd) i(vvddd) i(vvddb)
 tran 50p 300n 0 0.5n
 set wr_singlescale
@@ -47,4 +49,15 @@ meas tran column avg i(vvddb) from=0 to=300n
 let power_uw = -1e6 * ((supply - column) * vsupply + logic * vlogic)
 let bias_power_uw = -1e6 * column * vsupply
 print power_uw bias_power_uw
+
+* imaging frames, dark, with STROBE held low; the second frame is summed
+alterparam strobes=0
+reset
+save i(vvdd) i(vvddd) i(vvddb)
+tran 50p 100n 0 0.5n
+meas tran imaging_supply avg i(vvdd) from=50n to=100n
+meas tran imaging_logic avg i(vvddd) from=50n to=100n
+meas tran imaging_column avg i(vvddb) from=50n to=100n
+let imaging_power_uw = -1e6 * ((imaging_supply - imaging_column) * vsupply + imaging_logic * vlogic)
+print imaging_power_uw
 .endc

@@ -23,8 +23,12 @@ vvrst vrst_source 0 {vreset}
 rvrst vrst_source vrst 200
 vrst rst_source 0 pulse(0 {vdd} 0 {edge} {edge} {treset-edge} {frame})
 rrst rst_source rst 500
-vstrobe strobe_source 0 pulse(0 {vdd} {tstrobe} {edge} {edge} 1.5n {frame})
 rstrobe strobe_source strobe 500
+
+* STROBE stays low in imaging frames; a bench that trims or sums the strobed power sets strobes=1 with
+* alterparam before its first run
+.param strobes=0
+vstrobe strobe_source 0 pulse(0 {strobes * vdd} {tstrobe} {edge} {edge} 1.5n {frame})
 
 * pixel, photodiode and output loads
 xdut vdd vddd 0 ibias pd vrst rst strobe code0 code1 code2 code3 code4 done

@@ -10,7 +10,8 @@ sys.path.insert(0, str(ROOT))
 
 from cenmir import ngspice, search, timing
 
-TRIM_FRAMES = 8
+# search frames 2 to 11, the final code set early in frame 12, trimmed dark frame 13, light frame 14
+TRIM_FRAMES = 14
 HOT_FRAMES = 2
 HOT_CELSIUS = 85
 LIGHT = 0.6e-6
@@ -47,6 +48,8 @@ iph pd 0 pwl(0 0 {light_on} 0 {light_on_edge} {{light}} {light_off} {{light}} {l
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+alterparam strobes=1
+reset
 save v(out10) v(outr) v(code0) v(code1) v(code2) v(code3) v(code4) v(done)
 tran 50p {stop} 0 0.5n
 let signal = v(out10) - v(outr)

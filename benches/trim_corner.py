@@ -45,6 +45,8 @@ idark pd 0 {{{dark_lsb} * ibias / 250}}
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+alterparam strobes=1
+reset
 set wr_singlescale
 save v(out10) v(outr) {waves}
 tran 50p {stop} 0 0.5n
@@ -88,8 +90,8 @@ def decision_slack(columns, clock, vddd):
 
 def code_slack(columns, clock, vdd, vddd):
     """Worst margin of the code path, from each FCLK edge of the search through clock to Q and level_up
-    to each BIT line at VDD/2, plus the DAC's settling, against 1 ns before the reset of the following
-    compare frame ends."""
+    to each BIT line's last crossing of VDD/2 before the next edge, plus the DAC's settling, against
+    1 ns before the reset of the following compare frame ends."""
     times = columns[0]
     clocks = rising(times, columns[1], vddd / 2)
     lines = [timing.crossings(times, column, vdd / 2) for column in columns[9:15]]
@@ -97,7 +99,7 @@ def code_slack(columns, clock, vdd, vddd):
     for count in list(SEARCH_FRAMES) + [TRIMMED_FRAME - 1]:
         start = frame_start(count, clock) + clock["tfclk"] - clock["frame"] - clock["fclk_edge"]
         deadline = frame_start(count + 1, clock) + clock["treset"] - 1e-9
-        switched = [timing.last_crossing(edges, start, deadline) for edges in lines]
+        switched = [timing.last_crossing(edges, start, start + clock["frame"]) for edges in lines]
         switched = [time for time in switched if time is not None]
         if switched:
             slacks.append(deadline - max(switched) - clock["tdac"])

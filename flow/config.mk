@@ -23,11 +23,6 @@ export SETUP_SLACK_MARGIN = 0.0
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
-# the code path has 0.35 ns from FCLK: outputs are driven by their flops, not by port buffers, and
-# each port has a flop of its own (port_flops.tcl)
-export BUFFER_PORTS_ARGS = -inputs
-export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/port_flops.tcl
-
 # Liberty's fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100

@@ -83,8 +83,7 @@ def slacks(path):
 
 def routed_mismatches(results, work, env):
     """Cycles in which the routed netlist's outputs differ from the RTL's under the same random inputs,
-    since the flow's port_flops hook edits the netlist by hand. Compared in Icarus with the platform's
-    cell models."""
+    compared in Icarus with the platform's cell models."""
     routed = work / "trim_sar_routed.v"
     text = read(results / "6_final.v")
     if not re.search(r"^module trim_sar\b", text, re.M):

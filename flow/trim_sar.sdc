@@ -19,23 +19,25 @@ set_input_transition 0.1 [get_ports {decision rst_n trim}]
 
 set outside [at_mean_arrival FCLK]
 
-# DECISION: at ss_cold it reaches trim_sar 1.25 ns after STROBE, 48.25 ns, 0.75 ns before FCLK, so
-# 49.25 ns after the previous FCLK edge. Minimum: the comparator's output latch (weak keeper) holds Q,
-# and level_down with it, from one strobe to the next, so DECISION moves only after the next STROBE
-# rises at 47.0 ns, 48.0 ns after this FCLK edge; the 0.72 to 0.77 ns of comparator at ff_hot comes on
-# top and is not counted.
-set_input_delay {*}$outside -max 49.25 [get_ports decision]
-set_input_delay {*}$outside -min 48.0 [get_ports decision]
+# DECISION: FCLK rises 1 ns into a frame and takes the decision of the frame before. At ss_cold the
+# decision reaches trim_sar 1.25 ns after STROBE (47.0 ns), 48.25 ns into the frame, so 47.25 ns after
+# the previous FCLK edge. Minimum: the comparator's output latch (weak keeper) holds Q, and level_down
+# with it, from one strobe to the next, so DECISION moves only after the next STROBE rises, 46.0 ns
+# after this FCLK edge; the 0.72 to 0.77 ns of comparator at ff_hot comes on top and is not counted.
+set_input_delay {*}$outside -max 47.25 [get_ports decision]
+set_input_delay {*}$outside -min 46.0 [get_ports decision]
 
-# RST_N and TRIM are quasi-static from the column: they change from the frame's start (1 ns after
-# FCLK) and settle at least 10 ns before the next FCLK edge (the trim benches move them at 0.5 to 20 ns
-# into the frame).
+# RST_N and TRIM are quasi-static from the column: they change at least 1 ns after an FCLK edge and
+# settle at least 10 ns before the next (the trim benches move them 9 to 19 ns after the edge).
 set_input_delay {*}$outside -max 40.0 [get_ports {rst_n trim}]
 set_input_delay {*}$outside -min 1.0 [get_ports {rst_n trim}]
 
-# CODE[4:0] and DONE must settle through level_up and the trim DAC by 52 ns, 3 ns after FCLK; less
-# level_up (at most 2 ns) and the DAC's 0.65 ns, 0.35 ns is left from FCLK to the port, so the ports
-# are due 0.35 ns after the launching edge: an output delay of 50 - 0.35 = 49.65 ns. Minimum 0: the
-# level_up and the DAC hold nothing, so the code must only not move before the edge.
-set_output_delay {*}$outside -max [expr {$clk_period - 0.35}] [all_outputs]
+# CODE[4:0] and DONE have two cycles. The code set at an edge settles through the rest of that frame,
+# which is a settle frame, and must have passed level_up (at most 2 ns) and the trim DAC (0.65 ns) 1 ns
+# before the next frame's reset ends, 51 ns after the edge. The ports are due 48.35 ns after the
+# launching edge, an output delay of 2 x 50 - 48.35 = 51.65 ns on the second edge. Minimum 0: level_up
+# and the DAC hold nothing, so the code must only not move before the launching edge.
+set_multicycle_path -setup 2 -to [all_outputs]
+set_multicycle_path -hold 1 -to [all_outputs]
+set_output_delay {*}$outside -max [expr {2 * $clk_period - 48.35}] [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]

@@ -114,16 +114,19 @@ def test_held_decision_cannot_be_timed():
         module.decision_slack(waves([], []), timing.read(), 1.2)
 
 
-def test_code_slack_against_the_reset():
+def test_code_slack_against_the_compare_frame():
     module = bench()
     clock = timing.read()
     base = waves([], [], stop=650e-9)
     times = base[0]
-    for switched, expected in ((100.5e-9, 0.85e-9), (101.8e-9, -0.45e-9)):
-        bit = [3.3 if time > switched else 0.0 for time in times]
-        idle = [0.0] * len(times)
-        columns = base + [idle] * 6 + [bit] + [idle] * 5
-        assert module.code_slack(columns, clock, 3.3, 1.2) == pytest.approx(expected, abs=20e-12)
+    idle = [0.0] * len(times)
+    # the edge at 51 ns: its code is due 1 ns before the next frame's reset ends, at 102 ns
+    early = [3.3 if time > 60e-9 else 0.0 for time in times]
+    late = [3.3 if time > 100.5e-9 else 0.0 for time in times]
+    assert module.code_slack(base + [idle] * 6 + [early] + [idle] * 5, clock, 3.3, 1.2) == pytest.approx(41.35e-9, abs=20e-12)
+    for first, second in ((early, late), (late, early)):
+        columns = base + [idle] * 6 + [first, second] + [idle] * 4
+        assert module.code_slack(columns, clock, 3.3, 1.2) == pytest.approx(0.85e-9, abs=20e-12)
     with pytest.raises(search.SearchError):
         module.code_slack(base + [idle] * 12, clock, 3.3, 1.2)
 
