@@ -27,13 +27,14 @@ ES s_follow 0 vbnc 0 1
 VS s s_follow -0.79
 
 * code from standard-cell outputs through 1 kohm and the pixel's level_up cells; the dc sweep
-* alters the dc values, the transient steps the code at each frame's fclk as the pixel does
+* alters the dc values, the transient steps the code at every second fclk as a search does, so each
+* code has a settle frame and a compare frame
 VVDDD vddd 0 {vddd}
 .include timing.spice
 .param tcode={tfclk} code_edge={fclk_edge}
 .csparam period={frame} reset_end={treset} strobe_at={tstrobe}
-.param t1={tcode} t2={tcode+frame} t3={tcode+2*frame} t4={tcode+3*frame} t5={tcode+4*frame}
-.param t6={tcode+5*frame} t7={tcode+6*frame} t8={tcode+7*frame} t9={tcode+8*frame}
+.param t1={tcode} t2={tcode+2*frame} t3={tcode+4*frame} t4={tcode+6*frame} t5={tcode+8*frame}
+.param t6={tcode+10*frame} t7={tcode+12*frame} t8={tcode+14*frame} t9={tcode+16*frame}
 VC0 c0 0 dc 0 pwl(0 0 {t1} 0 {t1+code_edge} 1 {t2} 1 {t2+code_edge} 0 {t5} 0 {t5+code_edge} 1 {t6} 1 {t6+code_edge} 0 {t8} 0 {t8+code_edge} 1 {t9} 1 {t9+code_edge} 0)
 VC1 c1 0 dc 0 pwl(0 0 {t1} 0 {t1+code_edge} 1 {t2} 1 {t2+code_edge} 0 {t5} 0 {t5+code_edge} 1 {t6} 1 {t6+code_edge} 0 {t8} 0 {t8+code_edge} 1)
 VC2 c2 0 dc 0 pwl(0 0 {t1} 0 {t1+code_edge} 1 {t2} 1 {t2+code_edge} 0 {t5} 0 {t5+code_edge} 1 {t6} 1 {t6+code_edge} 0 {t8} 0 {t8+code_edge} 1)
@@ -135,8 +136,8 @@ let mid_lsb = sink[16] * 250 / iref
 print b0_na b1_na b2_na b3_na b4_na half_na
 print lsb_na half_lsb dnl_lsb mid_lsb
 
-* code steps, one a frame: 11111, 00000, 10000, 01000, 01111, 10000, then with the half cell
-* 10000, 11111 and 11110
+* code steps, one every two frames: 11111, 00000, 10000, 01000, 01111, 10000, then with the half cell
+* 10000, 11111 and 11110, each judged in its compare frame
 let expected = vector(9)
 let expected[0] = sink[31]
 let expected[1] = sink[0]
@@ -148,15 +149,15 @@ let expected[6] = sink[33]
 let expected[7] = sink[34]
 let expected[8] = sink[35]
 let lsb = lsb_na * 1e-9
-let stop_at = 9 * period + strobe_at
+let stop_at = 18 * period + strobe_at
 tran 20p $&stop_at 0 50p
 let step = vector(9)
 let window = vector(9)
 let k = 1
 while k < 10
-  let settle_at = k * period + reset_end - 1e-9
-  let start_at = k * period + reset_end
-  let end_at = k * period + strobe_at
+  let settle_at = 2 * k * period + reset_end - 1e-9
+  let start_at = 2 * k * period + reset_end
+  let end_at = 2 * k * period + strobe_at
   let settled = 1
   let charge = 1
   meas tran settled find i(VS) at=$&settle_at
