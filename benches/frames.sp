@@ -1,12 +1,13 @@
-cenmir frames: six frames at 20 Mfps, light on the second half of frames 2 and 4
+cenmir frames: six frames, light on the second half of frames 2 and 4
 .include leaves.spice
 .include rig.spice
 .include code_mid.spice
 
-.param ilight=1.55u
+.param ilight={1.55u * light_scale}
 .csparam vsupply={vdd}
 .csparam vlogic={vddd}
-iph pd 0 pwl(0 0 75n 0 76n {ilight} 99n {ilight} 100n 0 175n 0 176n {ilight} 199n {ilight} 200n 0)
+iph pd 0 pwl(0 0 {1.5*frame} 0 {1.5*frame+1n} {ilight} {2*frame-1n} {ilight} {2*frame} 0
++ {3.5*frame} 0 {3.5*frame+1n} {ilight} {4*frame-1n} {ilight} {4*frame} 0)
 
 .option method=gear reltol=1e-4
 .control
@@ -14,7 +15,8 @@ set num_threads=1
 alterparam strobes=1
 reset
 save v(out10) v(outr) v(out50) v(out100) i(vvdd) i(vvddd) i(vvddb)
-tran 50p 300n 0 0.5n
+let stop = 6 * frame
+tran 50p $&stop 0 0.5n
 set wr_singlescale
 wrdata frames.txt v(out10) v(out50) v(out100) v(outr)
 
@@ -43,9 +45,9 @@ let after_light_mv = 1000 * (frame3 - frame1)
 print light10_v dark_offset_mv after_light_mv
 
 * pixel power, less the replica bias
-meas tran supply avg i(vvdd) from=0 to=300n
-meas tran logic avg i(vvddd) from=0 to=300n
-meas tran column avg i(vvddb) from=0 to=300n
+meas tran supply avg i(vvdd) from=0 to=$&stop
+meas tran logic avg i(vvddd) from=0 to=$&stop
+meas tran column avg i(vvddb) from=0 to=$&stop
 let power_uw = -1e6 * ((supply - column) * vsupply + logic * vlogic)
 let bias_power_uw = -1e6 * column * vsupply
 print power_uw bias_power_uw
@@ -54,10 +56,11 @@ print power_uw bias_power_uw
 alterparam strobes=0
 reset
 save i(vvdd) i(vvddd) i(vvddb)
-tran 50p 100n 0 0.5n
-meas tran imaging_supply avg i(vvdd) from=50n to=100n
-meas tran imaging_logic avg i(vvddd) from=50n to=100n
-meas tran imaging_column avg i(vvddb) from=50n to=100n
+let stop = 2 * frame
+tran 50p $&stop 0 0.5n
+meas tran imaging_supply avg i(vvdd) from=$&frame to=$&stop
+meas tran imaging_logic avg i(vvddd) from=$&frame to=$&stop
+meas tran imaging_column avg i(vvddb) from=$&frame to=$&stop
 let imaging_power_uw = -1e6 * ((imaging_supply - imaging_column) * vsupply + imaging_logic * vlogic)
 print imaging_power_uw
 .endc

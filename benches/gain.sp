@@ -3,16 +3,20 @@ cenmir gain: a known charge at mid-range against a dark frame, after a settling 
 .include rig.spice
 .include code_mid.spice
 
-* 0.5 uA for 32 ns in frame 3: 16 fC, about 1e5 electrons
-.param icharge=0.5u tcharge=32n
+* 16 fC in frame 3, about 1e5 electrons: 0.5 uA for 32 ns from 7 ns after the reset at 20 Mfps, and
+* the same charge over the same share of the integration window in the other modes
+.param window={tstrobe - treset}
+.param tcharge={32n * window / 44n} tstart={2*frame + treset + 7n * window / 44n}
+.param icharge={0.5u * 32n / tcharge}
 .csparam electrons={icharge*tcharge/1.602177e-19}
-iph pd 0 pwl(0 0 110n 0 110.5n {icharge} {110n+tcharge} {icharge} {110.5n+tcharge} 0)
+iph pd 0 pwl(0 0 {tstart} 0 {tstart+0.5n} {icharge} {tstart+tcharge} {icharge} {tstart+tcharge+0.5n} 0)
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(xdut.xpixel.n10) v(out10) v(outr)
-tran 50p 150n 0 0.5n
+let stop = 3 * frame
+tran 50p $&stop 0 0.5n
 let when = tstrobe + 1 * frame
 meas tran node_dark find v(xdut.xpixel.n10) at=$&when
 let when = tstrobe + 2 * frame

@@ -5,15 +5,17 @@ cenmir hdr: OUT50 and OUT100 near the top of their spans, after a settling frame
 
 * light on the second half of frames 3, 5 and 6, each ending on the frame boundary
 * frame 3 fills the 50 fF branch; frames 5 and 6 take the 100 fF branch to half and near full span
-.param i50=18u i100=32u
-iph pd 0 pwl(0 0 125n 0 126n {i50} 149n {i50} 150n 0
-+ 225n 0 226n {i100/2} 249n {i100/2} 250n 0 275n 0 276n {i100} 299n {i100} 300n 0)
+.param i50={18u * light_scale} i100={32u * light_scale}
+iph pd 0 pwl(0 0 {2.5*frame} 0 {2.5*frame+1n} {i50} {3*frame-1n} {i50} {3*frame} 0
++ {4.5*frame} 0 {4.5*frame+1n} {i100/2} {5*frame-1n} {i100/2} {5*frame} 0
++ {5.5*frame} 0 {5.5*frame+1n} {i100} {6*frame-1n} {i100} {6*frame} 0)
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(out10) v(outr) v(out50) v(out100)
-tran 50p 300n 0 0.5n
+let stop = 6 * frame
+tran 50p $&stop 0 0.5n
 let signal50 = v(out50) - v(outr)
 let signal100 = v(out100) - v(outr)
 let at_dark = frame + tstrobe

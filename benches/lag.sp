@@ -5,14 +5,17 @@ cenmir lag: after a settling dark frame, a dark frame, a frame that just saturat
 
 * frame 3: 2 uA over its second half (47 fC), ending on the boundary
 * frame 5: the brightest light that OUT100 takes in its linear range, over its second half
-.param isat=2u ibright=30u
-iph pd 0 pwl(0 0 125n 0 126n {isat} 149n {isat} 150n 0 225n 0 226n {ibright} 249n {ibright} 250n 0)
+* (the currents of 20 Mfps, scaled to the same charge in the other modes)
+.param isat={2u * light_scale} ibright={30u * light_scale}
+iph pd 0 pwl(0 0 {2.5*frame} 0 {2.5*frame+1n} {isat} {3*frame-1n} {isat} {3*frame} 0
++ {4.5*frame} 0 {4.5*frame+1n} {ibright} {5*frame-1n} {ibright} {5*frame} 0)
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(out10) v(outr) v(out50) v(out100)
-tran 50p 300n 0 0.5n
+let stop = 6 * frame
+tran 50p $&stop 0 0.5n
 set wr_singlescale
 wrdata lag.txt v(out10) v(outr)
 let signal = v(out10) - v(outr)

@@ -7,6 +7,9 @@
 
 .param vreset=1.1
 
+* photocurrents are given for 20 Mfps and scaled so each mode's frame takes the same charge
+.param light_scale={frame_20 / frame}
+
 * supplies through their wiring
 vvdd vdd_source 0 {vdd}
 rvdd vdd_source vdd 1

@@ -3,39 +3,42 @@ cenmir swing: a settling dark frame, then twenty-five frames of rising uniform l
 .include rig.spice
 .include code_mid.spice
 
-* 40 nA more in each frame, changed during the reset
+* 40 nA more in each frame at 20 Mfps, scaled to the same charge in the other modes, changed during
+* the reset
+.param istep={0.04u * light_scale}
 iph pd 0 pwl(0 0
-+ 99.5n 0.00u 100.5n 0.04u
-+ 149.5n 0.04u 150.5n 0.08u
-+ 199.5n 0.08u 200.5n 0.12u
-+ 249.5n 0.12u 250.5n 0.16u
-+ 299.5n 0.16u 300.5n 0.20u
-+ 349.5n 0.20u 350.5n 0.24u
-+ 399.5n 0.24u 400.5n 0.28u
-+ 449.5n 0.28u 450.5n 0.32u
-+ 499.5n 0.32u 500.5n 0.36u
-+ 549.5n 0.36u 550.5n 0.40u
-+ 599.5n 0.40u 600.5n 0.44u
-+ 649.5n 0.44u 650.5n 0.48u
-+ 699.5n 0.48u 700.5n 0.52u
-+ 749.5n 0.52u 750.5n 0.56u
-+ 799.5n 0.56u 800.5n 0.60u
-+ 849.5n 0.60u 850.5n 0.64u
-+ 899.5n 0.64u 900.5n 0.68u
-+ 949.5n 0.68u 950.5n 0.72u
-+ 999.5n 0.72u 1000.5n 0.76u
-+ 1049.5n 0.76u 1050.5n 0.80u
-+ 1099.5n 0.80u 1100.5n 0.84u
-+ 1149.5n 0.84u 1150.5n 0.88u
-+ 1199.5n 0.88u 1200.5n 0.92u
-+ 1249.5n 0.92u 1250.5n 0.96u
-+ 1299.5n 0.96u 1300.5n 1.00u)
++ {2*frame-0.5n} {0*istep} {2*frame+0.5n} {1*istep}
++ {3*frame-0.5n} {1*istep} {3*frame+0.5n} {2*istep}
++ {4*frame-0.5n} {2*istep} {4*frame+0.5n} {3*istep}
++ {5*frame-0.5n} {3*istep} {5*frame+0.5n} {4*istep}
++ {6*frame-0.5n} {4*istep} {6*frame+0.5n} {5*istep}
++ {7*frame-0.5n} {5*istep} {7*frame+0.5n} {6*istep}
++ {8*frame-0.5n} {6*istep} {8*frame+0.5n} {7*istep}
++ {9*frame-0.5n} {7*istep} {9*frame+0.5n} {8*istep}
++ {10*frame-0.5n} {8*istep} {10*frame+0.5n} {9*istep}
++ {11*frame-0.5n} {9*istep} {11*frame+0.5n} {10*istep}
++ {12*frame-0.5n} {10*istep} {12*frame+0.5n} {11*istep}
++ {13*frame-0.5n} {11*istep} {13*frame+0.5n} {12*istep}
++ {14*frame-0.5n} {12*istep} {14*frame+0.5n} {13*istep}
++ {15*frame-0.5n} {13*istep} {15*frame+0.5n} {14*istep}
++ {16*frame-0.5n} {14*istep} {16*frame+0.5n} {15*istep}
++ {17*frame-0.5n} {15*istep} {17*frame+0.5n} {16*istep}
++ {18*frame-0.5n} {16*istep} {18*frame+0.5n} {17*istep}
++ {19*frame-0.5n} {17*istep} {19*frame+0.5n} {18*istep}
++ {20*frame-0.5n} {18*istep} {20*frame+0.5n} {19*istep}
++ {21*frame-0.5n} {19*istep} {21*frame+0.5n} {20*istep}
++ {22*frame-0.5n} {20*istep} {22*frame+0.5n} {21*istep}
++ {23*frame-0.5n} {21*istep} {23*frame+0.5n} {22*istep}
++ {24*frame-0.5n} {22*istep} {24*frame+0.5n} {23*istep}
++ {25*frame-0.5n} {23*istep} {25*frame+0.5n} {24*istep}
++ {26*frame-0.5n} {24*istep} {26*frame+0.5n} {25*istep})
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(out10) v(outr)
-tran 50p 1350n 0 0.5n
+let stop = 27 * frame
+tran 50p $&stop 0 0.5n
 let signal = v(out10) - v(outr)
 let when = tstrobe + 1 * frame
 meas tran frame0 find signal at=$&when

@@ -14,6 +14,8 @@ from cenmir import ngspice, search, timing
 TRIM_FRAMES = 14
 HOT_FRAMES = 2
 HOT_CELSIUS = 85
+# the code found at 20 Mfps, held in dark frames of the other modes; the last frame is read
+MODE_FRAMES = {10: 2, 50: 3}
 LIGHT = 0.6e-6
 
 # decision, trim, rst_n, fclk in; done, code[4:0] out (vlnggen's vectors run from the top bit)
@@ -86,11 +88,33 @@ tran 50p {hot_stop} 0 0.5n
 let signal = v(out10) - v(outr)
 meas tran hot find signal at={hot_at}
 print hot
+
+* the same code in the other frame-rate modes, at the corner's temperature
+{modes}
 .endc
 .end
 """
 
 NAMES = ["untrimmed", "trimmed", "lit", "final0", "final1", "final2", "final3", "final4", "finaldone", "hot"]
+NAMES += [f"mode{rate}" for rate in MODE_FRAMES]
+
+MODE_RUN = """alterparam mode = {rate}
+reset
+option temp={celsius}
+save v(out10) v(outr)
+tran 50p {stop} 0 0.5n
+let signal = v(out10) - v(outr)
+meas tran mode{rate} find signal at={at}
+print mode{rate}"""
+
+
+def mode_runs(celsius):
+    runs = []
+    for rate, count in MODE_FRAMES.items():
+        clock = timing.read(rate=rate)
+        runs.append(MODE_RUN.format(rate=rate, celsius=celsius, stop=f"{count * clock['frame']:.4g}",
+                                    at=f"{(count - 1) * clock['frame'] + clock['tstrobe']:.4g}"))
+    return "\n\n".join(runs)
 
 
 def figures(values, vddd):
@@ -98,6 +122,10 @@ def figures(values, vddd):
     residual_mv = 1000 * values["trimmed"]
     untrimmed_mv = 1000 * values["untrimmed"]
     hot_mv = 1000 * values["hot"]
+    modes = {}
+    for rate in MODE_FRAMES:
+        modes[f"residual{rate}_mv"] = 1000 * values[f"mode{rate}"]
+        modes[f"residual{rate}_mv2"] = modes[f"residual{rate}_mv"] ** 2
     return {
         "residual2_mv2": residual_mv ** 2,
         "residual_mv": residual_mv,
@@ -110,13 +138,14 @@ def figures(values, vddd):
         "spread_share": (code + 0.5 - search.MID_CODE) / search.MID_CODE,
         "at_rail": int(code in (0, 31)),
         "done": int(values["finaldone"] > vddd / 2),
+        **modes,
     }
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    clock = timing.read()
+    clock = timing.read(rate=20)
     frame, strobe = clock["frame"], clock["tstrobe"]
     at_strobe = lambda count: f"{(count - 1) * frame + strobe:.4g}"
     light_start = (TRIM_FRAMES - 1) * frame + 10e-9
@@ -126,7 +155,8 @@ def main():
         light=LIGHT, light_on=f"{light_start:.4g}", light_on_edge=f"{light_start + 1e-9:.4g}",
         light_off=f"{light_start + 30e-9:.4g}", light_off_edge=f"{light_start + 31e-9:.4g}",
         stop=f"{TRIM_FRAMES * frame:.4g}", untrimmed_at=at_strobe(2), trimmed_at=at_strobe(TRIM_FRAMES - 1),
-        lit_at=at_strobe(TRIM_FRAMES), hot=HOT_CELSIUS, hot_stop=f"{HOT_FRAMES * frame:.4g}", hot_at=at_strobe(HOT_FRAMES))
+        lit_at=at_strobe(TRIM_FRAMES), hot=HOT_CELSIUS, hot_stop=f"{HOT_FRAMES * frame:.4g}", hot_at=at_strobe(HOT_FRAMES),
+        modes=mode_runs(float(os.environ.get("SIGNOFF_TEMP", "27"))))
     for name, value in figures(ngspice.run(folder, "trim", text, NAMES), vddd).items():
         print(f"{name} = {value:.6g}")
 

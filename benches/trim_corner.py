@@ -23,10 +23,13 @@ WAVES = ["v(fclk)", "v(decision)", "v(code0)", "v(code1)", "v(code2)", "v(code3)
          "v(xdut.xpixel.bit0)", "v(xdut.xpixel.bit1)", "v(xdut.xpixel.bit2)", "v(xdut.xpixel.bit3)",
          "v(xdut.xpixel.bit4)", "v(xdut.xpixel.half)"]
 
-DECK = """cenmir trim search at {corner} with {dark_lsb} LSB of dark current
+DECK = """cenmir trim search at {corner} and {mode} Mfps with {dark_lsb} LSB of dark current
 .include {header}
 .include {netlist}
 .include {root}/benches/rig.spice
+
+* the frame-rate mode, after the operating point's own
+.param mode={mode}
 
 * the trim logic, through d_cosim
 {logic}
@@ -163,7 +166,7 @@ def main():
     deck = DECK.format(
         corner=os.environ.get("SIGNOFF_CORNER", "tt"), header=os.environ["SIGNOFF_HEADER"],
         netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, logic=search.logic(vddd), dark_lsb=DARK_LSB,
-        waves=" ".join(WAVES), stop=f"{TRIMMED_FRAME * clock['frame']:.6g}", measures=text)
+        waves=" ".join(WAVES), stop=f"{TRIMMED_FRAME * clock['frame']:.6g}", measures=text, mode=clock["mode"])
     values = ngspice.run(folder, "trim_corner", deck, names)
     rows = measure.read_table(folder / "waves.txt", 1 + len(WAVES))
     columns = [list(column) for column in zip(*rows)]

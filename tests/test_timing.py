@@ -135,3 +135,20 @@ def test_missing_logic_model_fails():
     line = "Cannot open shared library /x/trim_sar_cosim.so: cannot open shared object file"
     assert ngspice.PROBLEM.search(line)
     assert not ngspice.PROBLEM.search("Reducing trtol to 1 for xspice 'A' devices")
+
+
+def test_each_mode_has_its_own_frame(monkeypatch):
+    frames = {rate: timing.read(rate=rate)["frame"] for rate in timing.MODES}
+    assert frames == {10: pytest.approx(100e-9), 20: pytest.approx(50e-9), 50: pytest.approx(20e-9)}
+    assert timing.read(rate=50)["treset"] == pytest.approx(1.2e-9)
+    monkeypatch.setenv("SIGNOFF_MODE", "10.0")
+    assert timing.read()["tstrobe"] == pytest.approx(97e-9)
+    monkeypatch.delenv("SIGNOFF_MODE")
+    assert timing.read()["mode"] == 20
+
+
+@pytest.mark.parametrize("text", ["30", "fast"])
+def test_unknown_mode_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_MODE", text)
+    with pytest.raises(timing.TimingError):
+        timing.read()
