@@ -177,24 +177,72 @@ def report(cells, top, apart):
     return lines
 
 
+def drawn_area(paths):
+    """Bounding-box area in um2 of the top cell of each GDS, by cell name, with klayout's reader."""
+    try:
+        import klayout.db as kdb
+    except ImportError:
+        raise AreaError("the klayout Python module is needed to read drawn cells") from None
+    found = {}
+    for path in paths:
+        if not Path(path).is_file():
+            raise AreaError(f"{path}: no such layout")
+        layout = kdb.Layout()
+        try:
+            layout.read(str(path))
+        except RuntimeError as error:
+            raise AreaError(f"{path}: {error}") from None
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise AreaError(f"{path}: {len(tops)} top cells, one expected")
+        box = tops[0].dbbox()
+        if box.empty() or box.area() <= 0:
+            raise AreaError(f"{path}: empty layout")
+        found[tops[0].name.lower()] = box.width() * box.height()
+    return found
+
+
+def drawn_report(cells, top, paths):
+    """Lines of 'name = number' for the drawn cells' summed cell area, each cell counted as often as the
+    top cell holds it, and how many of the top cell's leaf cells are not drawn yet."""
+    parts = breakdown(top, cells)
+    areas = drawn_area(paths)
+    lines = []
+    total = 0.0
+    for name, area in sorted(areas.items()):
+        if name not in parts:
+            raise AreaError(f"drawn cell {name} is not in {top}")
+        count = parts[name][0]
+        total += count * area
+        lines.append(f"{name}_cell_um2 = {area:.6g}")
+    leaves = [name for name in parts if not name.endswith("_own")]
+    lines.append(f"drawn_cells_um2 = {total:.6g}")
+    lines.append(f"drawn_cells = {len(areas)}")
+    lines.append(f"undrawn_cells = {len([name for name in leaves if name not in areas])}")
+    return lines
+
+
 def main(arguments):
-    usage = "usage: area NETLIST... --top CELL [--apart CELL...] [--extracted CELL...]"
+    usage = "usage: area NETLIST... --top CELL [--apart CELL...] [--extracted CELL...] [--drawn GDS...]"
     if "--top" not in arguments:
         raise AreaError(usage)
     position = arguments.index("--top")
     paths = arguments[:position]
-    options = {"--top": [], "--apart": [], "--extracted": []}
+    options = {"--top": [], "--apart": [], "--extracted": [], "--drawn": []}
     key = None
     for word in arguments[position:]:
         if word in options:
             key = word
         else:
-            options[key].append(word.lower())
+            options[key].append(word if key == "--drawn" else word.lower())
     if not paths or len(options["--top"]) != 1:
         raise AreaError(usage)
     cells = read_cells(paths, set(options["--extracted"]))
     for line in report(cells, options["--top"][0], options["--apart"]):
         print(line)
+    if options["--drawn"]:
+        for line in drawn_report(cells, options["--top"][0], options["--drawn"]):
+            print(line)
 
 
 if __name__ == "__main__":

@@ -175,6 +175,58 @@ finding, its fix and the bench or row that covers it in this project.
      - low
      - The area bench sums every device of the pixel.
      - ``pixel_area`` row.
+   * - R19
+     - The held samples sit at the NMOS followers' output levels, 0.34 V dark at ss_cold. A second
+       NMOS follower conducts only above about 0.96 V, so the first 0.62 V of OUT10's 1.21 V linear
+       swing never reaches the column bus, and at the first switch-over the 50 fF sample carries only
+       77 mV, below that floor.
+     - high
+     - The read follower is a PMOS source follower with its n-well tied to its source. The top of
+       OUT10's range (1.55 V at ss_cold) maps to about 2.6 V.
+     - A read-range row of the readout bench, from each output's dark level at ss_cold to the top of
+       its linear swing. Not built yet (the readout is listed in ``signoff/pending``).
+   * - R20
+     - A held 50 fF sample meets the read node's own 3 to 7 fF, which still holds the previous read,
+       so 5.7 to 12 % of the previous read leaks in, and the read gains of unequal samples differ by
+       2.9 to 6.5 %. A saturated 10 fF read adds 0.09 to 0.19 V to a 50 fF read that follows it.
+     - high
+     - The read node is reset to a fixed level before each read, the three samples of a bank are
+       equal, and one sample is read per pixel and frame.
+     - Read-gain and previous-read rows of the readout bench, with a saturated read before a dark
+       one. Not built yet.
+   * - R21
+     - A bank that opens before STROBE leaves OUT10 with about 10 fF against OUTR's 103 fF, so the
+       comparator's kick lifts OUT10 by about 1.5 V and OUTR by 0.44 V. A tenth of that difference
+       counted in the decision is 0.6 to 2.7 LSB, which the search trims into the dark residual.
+     - high
+     - OUT10 and OUTR carry equal local loads at STROBE, and the trim bench runs with the banks
+       switching as in a trim frame.
+     - ``dark_residual`` and the ``trim_corner`` rows with the readout in the pixel. Not built yet.
+       Imaging frames no longer strobe (``frames.imaging_power_uw``), so the kick now occurs in trim
+       frames only.
+   * - R22
+     - A bank holds only until it tracks again (53 ns at 20 Mfps, 23 ns at 50 Mfps), so three 12 ns
+       reads per pixel do not fit, and three reads of a 0.7 pF bus over 1.5 V cost about 208 uW
+       against the 91 uW that the power row had left.
+     - high
+     - The range is chosen in the pixel at the sample instant by two small comparators on OUT10 and
+       OUT50 against VTH, one sample is read per pixel and frame, and the readout counts in the
+       specification's power row.
+     - The ``power`` row with the readout in the pixel, a bus-settling row at 20 and 50 Mfps and a
+       gain-select ramp over four decades. Not built yet.
+   * - R23
+     - In a two-frame search, a search that takes the settle frame's decision uses the trial's own
+       code, within 0.24 LSB of settled at ss_cold, so from a null near 20.5 it ends within one code
+       of the right one, inside the 19 to 23 code row.
+     - medium
+     - The planted decision-timing fault takes each decision from the previous trial's compare
+       frame, two FCLK edges late. The trim benches print the settle and compare frames' decisions
+       side by side (``trim_corner.trial1_settle`` to ``trial5_compare``).
+     - ``trim_corner_code`` at every corner under the fault ``late_decision``.
+
+The findings R19 to R23 come from the review of the second phase of the plan, which was given with
+the specification and the landed netlists to one reviewer who had no part in it. R23 is covered
+now; R19 to R22 concern the readout toward a column ADC, which is not built yet.
 
 The findings C1 to C6 come from the review of the reset clamp, which was given with the
 specification and the changed plan to a reviewer who had no part in it. Its reproduction decks were

@@ -98,3 +98,41 @@ class BadInput(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("not a number", done.stderr)
         self.assertEqual(done.stdout, "")
+
+
+def write_gds(path, cell, width, height):
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    top = layout.create_cell(cell)
+    top.shapes(layout.layer(8, 0)).insert(kdb.DBox(0, 0, width, height))
+    layout.write(str(path))
+    return path
+
+
+class DrawnCells(unittest.TestCase):
+    def test_each_instance_counts_its_cell_area(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            drawn = [write_gds(Path(folder) / "unit.gds", "unit", 4.0, 2.5)]
+            lines = area.drawn_report(read("area_cells.spice", "area_top.spice"), "top", drawn)
+        values = dict(line.split(" = ") for line in lines)
+        # unit is placed twice in top: 2 x 10 um2
+        self.assertAlmostEqual(float(values["drawn_cells_um2"]), 20.0)
+        self.assertAlmostEqual(float(values["unit_cell_um2"]), 10.0)
+        self.assertEqual(values["undrawn_cells"], "0")
+
+    def test_drawn_cell_outside_the_top_fails(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            drawn = [write_gds(Path(folder) / "nokit.gds", "nokit", 1.0, 1.0)]
+            with self.assertRaises(area.AreaError):
+                area.drawn_report(read("area_cells.spice", "area_top.spice"), "top", drawn)
+
+    def test_missing_or_garbled_layout_fails(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            garbled = Path(folder) / "garbled.gds"
+            garbled.write_text("not a layout\n")
+            for path in (Path(folder) / "missing.gds", garbled):
+                with self.assertRaises(area.AreaError, msg=str(path)):
+                    area.drawn_area([path])

@@ -5,7 +5,7 @@ burst image sensor that records at 20 Mfps. It is built on IHP SG13G2 with the 3
 The photocurrent, plus an injected bias current, is copied by a cascoded PMOS mirror into integration
 branches of 10, 50 and 100 fF, so one exposure gives three conversion gains. Each branch withdraws the
 bias current again through a matched NMOS mirror. The 10 fF branch carries a 5-bit current trim DAC and a
-half-LSB cell, which a successive-approximation search sets over five dark frames, using an in-pixel
+half-LSB cell, which a successive-approximation search sets over ten dark frames, using an in-pixel
 StrongARM comparator that compares the buffered 10 fF output with the buffered reset level. While the
 reset is asserted, a clamp holds the mirror gate and the photodiode node at local replicas of their dark
 levels, so a frame bright enough to use the HDR branches leaves no charge for the next one.
@@ -47,36 +47,55 @@ has none.
 | VDD | supply | 3.3 V (3.0 to 3.6 V) | pixel, followers, comparator, shifters |
 | VDDD | supply | 1.2 V (1.08 to 1.32 V) | trim logic and the low side of the shifters |
 | VSS | supply | 0 V | |
-| IBIAS | input | 6 uA into the IP | bandwidth, noise and power, and the trim LSB (IBIAS/250) |
+| IBIAS | input | 6 uA into the IP at 20 Mfps (2.5 uA at 10 Mfps, 15 uA at 50 Mfps) | bandwidth, noise and power, and the trim LSB (IBIAS/250) |
 | VRST | input | 1.1 V | reset level of every branch and input of the reference follower |
 | PD | input | photodiode cathode | |
 | RST | input | 3.3 V, 3 ns at each frame start | resets the integration nodes and clamps GP and PD |
-| STROBE | input | 3.3 V, rising 3 ns before the frame ends | comparator decision |
+| STROBE | input | 3.3 V, rising 3 ns before the frame ends, in trim frames only | comparator decision |
 | CODE[4:0], DONE | input | 1.2 V | trim code and the half-LSB cell, from trim_sar |
 | OUT10, OUT50, OUT100 | output | analog | buffered branch outputs |
 | OUTR | output | analog | buffered reset level, the dark reference |
 | DECISION | output | 1.2 V | high when OUT10 is above OUTR at the strobe |
 
 `trim_sar` (rtl/trim_sar.sv) takes FCLK, RST_N, TRIM and DECISION and gives CODE[4:0] and DONE. A
-rising TRIM starts a search at the next FCLK edge. Each of the next five frames tries one bit from the
-mid code 10000 down, keeping it while DECISION is high, and DONE then switches the half-LSB cell on.
+rising TRIM starts a search at the next FCLK edge. Each trial takes two frames and tries one bit from
+the mid code 10000 down. The code set at an FCLK edge settles through the rest of that frame, a settle
+frame whose decision is ignored, and the decision of the next frame, the compare frame, keeps the bit
+while DECISION is high. A search is ten dark frames, and DONE switches the half-LSB cell on from the
+eleventh.
+
+STROBE is needed only during a search. In imaging frames it stays low, so the comparator draws only
+leakage and kicks neither OUT10 nor OUTR. Each strobe lifts both outputs by about 0.44 V for its
+1.9 ns, so an output is always sampled before STROBE.
 
 ## Frame timing
 
-Every bench takes these times from `benches/timing.spice`.
+Every bench takes these times from `benches/timing.spice`, at the specification's 20 Mfps unless a
+frame-rate mode is chosen.
 
 | Signal | Rises at | Width | Edges | Function |
 | --- | --- | --- | --- | --- |
 | RST | 0 ns | 3 ns | 0.2 ns | resets the integration nodes and clamps GP and PD; integration runs from 3 ns to STROBE (44 ns) |
-| STROBE | 47.0 ns | 1.9 ns | 0.2 ns | comparator decision; OUT10 less OUTR is read here |
-| FCLK (VDDD) | 49.0 ns at trim_sar's registers | 2.1 ns | 0.1 ns | trim_sar takes DECISION; the code must settle 1 ns before the next reset ends (52 ns) |
+| STROBE | 47.0 ns, trim frames only | 1.9 ns | 0.2 ns | comparator decision; OUT10 less OUTR is read here |
+| FCLK (VDDD) | 51.0 ns at trim_sar's registers, 1 ns into the next frame | 2.1 ns | 0.1 ns | trim_sar takes the decision of the frame that ended; the code that it sets must settle 1 ns before the next frame's reset ends (102 ns) |
 
 FCLK's time is the edge at trim_sar's registers. The routed block's clock tree takes about 0.35 ns at
 the slow corner, so the column drives the FCLK pin that much earlier. The decision must reach
 trim_sar's flop 0.22 ns (its setup in the kit's slow library at 1.08 V) plus 0.2 ns of margin before
 FCLK, and the code path (clock to Q 0.34 ns, level_up, and 0.65 ns of DAC settling) must end 1 ns
-before the next reset ends. Both are rows at every corner. The routed block is held to the same frame
-by the flow's own timing (see the results).
+before the reset of the compare frame ends. Both are rows at every corner. The routed block is held
+to the same frame by the flow's own timing, with the code outputs on a two-cycle path (see the
+results).
+
+The frame-rate modes scale IBIAS with the frame rate, which keeps the conversion gain, the dark
+spread and the trim LSB in volts about where they are. Each mode keeps STROBE 3 ns before the frame
+ends and FCLK 1 ns into the next frame.
+
+| Mode | Frame | RST width | STROBE | FCLK | IBIAS |
+| --- | --- | --- | --- | --- | --- |
+| 10 Mfps | 100 ns | 6 ns | 97 ns | 101 ns | 2.5 uA |
+| 20 Mfps | 50 ns | 3 ns | 47 ns | 51 ns | 6 uA |
+| 50 Mfps | 20 ns | 1.2 ns | 17 ns | 21 ns | 15 uA |
 
 ## Results
 
