@@ -140,5 +140,6 @@ plots: all
 	python3 doc/plots.py --out doc/plots --swing-corners $(SWING_CORNERS) --samples $(SEEDS) \
 	  $(PLOTS)/frames $(PLOTS)/swing $(PLOTS)/lag $(PLOTS)/trim_corner $(PLOTS)/trim
 
-picture: $(CORE_GDS)
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py -rd gds=$< -rd output=doc/mirror_core_layout.png
+picture: $(GDS)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py -rd gds=$(CORE_GDS) -rd output=doc/mirror_core_layout.png
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py -rd gds=$(subst $(space),$(comma),$(GDS)) -rd output=doc/drawn_cells.png
