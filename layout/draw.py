@@ -9,6 +9,7 @@ LAYERS = {
     "Via2": (29, 0), "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
     "Via3": (49, 0), "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
     "Via4": (66, 0), "Metal5": (67, 0), "Metal5.pin": (67, 2), "Metal5.text": (67, 25),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
 
 CONT, CONT_SPACE = 0.16, 0.20
@@ -69,6 +70,14 @@ class Canvas:
         self.rect("Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         self.rect("Via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
         self.rect("Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def via_stack(self, x, y, top):
+        """Vias from Metal1 up to Metal{top} at one point, each metal padded to its minimum area."""
+        self.via1(x, y)
+        for level in range(2, top + 1):
+            self.rect(f"Metal{level}", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+            if level > 2:
+                self.rect(f"Via{level - 1}", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
     def tap(self, x1, x2, y, p_type):
         """A substrate (p_type) or well tie along x, contacted and covered in Metal1."""
