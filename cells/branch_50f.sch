@@ -35,15 +35,3 @@ C {lab_pin.sym} 700 0 0 0 {name=l12 lab=RST}
 C {lab_pin.sym} 740 30 0 0 {name=l13 lab=VRST}
 C {lab_pin.sym} 740 0 0 0 {name=l14 lab=VSS}
 T {tau under 0.2 ns, small injection} 760 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 0 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 960 -30 0 0 {name=l15 lab=N}
-C {lab_pin.sym} 960 30 0 0 {name=l16 lab=VSS}
-T {10 um to follower gate} 1000 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CW2 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l17 lab=D}
-C {lab_pin.sym} 1200 30 0 0 {name=l18 lab=VSS}
-T {5 um to mirror drain} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1440 0 0 0 {name=CW3 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1440 -30 0 0 {name=l19 lab=S}
-C {lab_pin.sym} 1440 30 0 0 {name=l20 lab=VSS}
-T {5 um to sink drain} 1480 40 0 0 0.2 0.2 {}
