@@ -1,6 +1,8 @@
 """Drawing of an integration branch (cascode M8, sink cascode M5, reset switch M11 and the MIM on N),
 shared by the scripts of branch_10f, branch_50f and branch_100f."""
 
+import sys
+
 import pya
 
 import draw
@@ -29,24 +31,31 @@ def on_grid(value_um, step_um):
     return abs(value_um / step_um - round(value_um / step_um)) < 1e-6
 
 
+def refuse(message):
+    # klayout -r exits 0 and prints nothing on a SystemExit that carries a message, so the message is
+    # written here and the exit code given as a number
+    print(f"branch: {message}", file=sys.stderr)
+    raise SystemExit(1)
+
+
 def check(sizes, fingers):
     """Stop on any netlist that this drawing does not show as written."""
     if set(sizes) != set(DEVICES):
-        raise SystemExit(f"branch: devices {sorted(sizes)}, drawn are {sorted(DEVICES)}")
+        refuse(f"devices {sorted(sizes)}, drawn are {sorted(DEVICES)}")
     for name, (model, nets) in DEVICES.items():
         device = sizes[name]
         if device["model"] != model or device["nets"] != nets:
-            raise SystemExit(f"branch: {name} must be {model} on {' '.join(nets)}")
+            refuse(f"{name} must be {model} on {' '.join(nets)}")
     for name, count in fingers.items():
         device = sizes[name]
         if device["ng"] != count or count not in (1, 2):
-            raise SystemExit(f"branch: {name} is drawn with {count} fingers, the netlist has {device['ng']}")
+            refuse(f"{name} is drawn with {count} fingers, the netlist has {device['ng']}")
         finger = device["w"] / count * 1e6
         if not on_grid(finger, 0.01) or not on_grid(device["l"] * 1e6, 0.01):
-            raise SystemExit(f"branch: {name} finger {finger:g} um by {device['l'] * 1e6:g} um is off the 10 nm grid")
+            refuse(f"{name} finger {finger:g} um by {device['l'] * 1e6:g} um is off the 10 nm grid")
     cap = sizes["C1"]
     if cap["w"] != cap["l"] or not on_grid(cap["w"] * 1e6, 0.005):
-        raise SystemExit("branch: C1 must be a square MIM on the 5 nm grid")
+        refuse("C1 must be a square MIM on the 5 nm grid")
 
 
 class Device:
@@ -113,7 +122,7 @@ def draw_branch(name, sizes, output):
     canvas = draw.Canvas(name)
     rect, label, tap = canvas.rect, canvas.label, canvas.tap
 
-    # the cascode M8 on top, gates up; N leaves every device on the side away from its gate contact
+    # cascode M8 on top with its gates up, and N on the side of each device away from its gate contact
     m8 = Device(canvas, "pmosHV", sizes["M8"], "right")
     m5 = Device(canvas, "nmosHV", sizes["M5"], "right")
     m11 = Device(canvas, "nmosHV", sizes["M11"], "left")

@@ -10,7 +10,7 @@ import branch  # noqa: E402
 NETLIST = globals().get("netlist", str(ROOT / "build/netlist/branch_100f.spice"))
 OUTPUT = globals().get("output", str(ROOT / "build/layout/branch_100f.gds"))
 
-# one finger each; N leaves M8 and M5 on their right side, M11 on its left
+# one finger each, with N on the right of M8 and M5 and on the left of M11
 sizes = devices(NETLIST, "branch_100f")
 branch.check(sizes, {"M8": 1, "M5": 1, "M11": 1})
 
