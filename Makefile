@@ -16,6 +16,10 @@ CORE_GDS := build/layout/mirror_core.gds
 # every cell with a drawing script of its own in layout/
 DRAWN := $(filter $(CELLS),$(basename $(notdir $(wildcard layout/*.py))))
 GDS := $(DRAWN:%=build/layout/%.gds)
+# drawing modules shared by the cell scripts
+LAYOUT_MODULES := $(filter-out $(DRAWN:%=layout/%.py) layout/picture.py,$(wildcard layout/*.py))
+# the pixel's configuration, then each drawn cell's own; the crossings run outside CI
+CONFIGS := $(CONFIG) $(filter-out $(CONFIG) signoff/cenmir.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
 CROSSINGS := ff_hot_low,sf_hot_low,ss_cold_high,ss_cold_bcs,ff_hot_wcs
 
@@ -88,7 +92,7 @@ logic:
 	python3 -m cenmir.logic build/logic
 
 signoff: all
-	@status=0; for config in $(CONFIG) signoff/mirror_core.toml; do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: all unit signoff
 	@echo "pending items (signoff/pending):"
@@ -96,7 +100,7 @@ test: all unit signoff
 
 # drawn cells, each from its own script and netlist
 layout: $(GDS)
-build/layout/%.gds: layout/%.py layout/draw.py cenmir/netlist.py build/netlist/%.spice
+build/layout/%.gds: layout/%.py $(LAYOUT_MODULES) cenmir/netlist.py build/netlist/%.spice
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/$*.py -rd netlist=build/netlist/$*.spice -rd output=$@
 

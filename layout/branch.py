@@ -32,10 +32,7 @@ def on_grid(value_um, step_um):
 
 
 def refuse(message):
-    # klayout -r exits 0 and prints nothing on a SystemExit that carries a message, so the message is
-    # written here and the exit code given as a number
-    print(f"branch: {message}", file=sys.stderr)
-    raise SystemExit(1)
+    draw.refuse(f"branch: {message}")
 
 
 def check(sizes, fingers):

@@ -1,5 +1,7 @@
 """Drawing primitives shared by the cell scripts: shapes, contacts, vias, taps, labels and kit PCells."""
 
+import sys
+
 import pya
 
 LAYERS = {
@@ -15,6 +17,13 @@ LAYERS = {
 CONT, CONT_SPACE = 0.16, 0.20
 VIA, PAD = 0.19, 0.31
 GRID = 0.005
+
+
+def refuse(message):
+    """Stops a drawing script with an error. klayout -r exits 0 and prints nothing on a SystemExit that
+    carries a message, so the message is written here and the exit code given as a number."""
+    print(f"layout: {message}", file=sys.stderr)
+    raise SystemExit(1)
 
 
 def um(value):

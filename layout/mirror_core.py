@@ -42,7 +42,7 @@ def common_centroid(first, second):
     """Fingers in ABBA order, so both devices share one centre."""
     count = sizes[first]["ng"]
     if sizes[second]["ng"] != count or count % 2:
-        raise SystemExit(f"{first} and {second} need the same even finger count for a common centroid")
+        draw.refuse(f"{first} and {second} need the same even finger count for a common centroid")
     pair = [(first, sizes[first]), (second, sizes[second])]
     return [pair[0], pair[1], pair[1], pair[0]] * (count // 2)
 
@@ -121,7 +121,7 @@ nmos_order = fingers("MDN1") + fingers("M6B") + common_centroid("M2", "M6A") + f
 chains = ["R6B", "R2", "R6A", "R6C"]
 for chain in chains:
     if sizes[chain]["nets"][1:] != ["VSS", "VSS"] or sizes[chain]["b"] != 0:
-        raise SystemExit(f"{chain} must be a straight rppd from its source to VSS")
+        draw.refuse(f"{chain} must be a straight rppd from its source to VSS")
 
 pmos_width = row_width(pmos_order, "pmosHV")
 nmos_width = row_width(nmos_order, "nmosHV")
@@ -168,7 +168,7 @@ for chain in chains:
     count = math.ceil(length / SEGMENT_MAX - 1e-9)
     piece = length / count
     if abs(piece - snap(piece)) > 1e-6:
-        raise SystemExit(f"{chain}: {length} um does not split into {count} segments on the grid")
+        draw.refuse(f"{chain}: {length} um does not split into {count} segments on the grid")
     cell = layout.create_cell("rppd", "SG13_dev", {"w": um(device["w"]), "l": um(piece * 1e-6), "b": "0"})
     heads = []
     for k in range(count):
@@ -216,7 +216,7 @@ for k, (chain, head) in enumerate(starts):
 
 for net, y in list(pmos_tracks.items()) + list(nmos_tracks.items()):
     if net not in tracks_xs:
-        raise SystemExit(f"{net} has no connection")
+        draw.refuse(f"{net} has no connection")
     track(net, y, tracks_xs[net], port=not net.startswith("R"))
 
 Path(OUTPUT).parent.mkdir(parents=True, exist_ok=True)
