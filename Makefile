@@ -26,7 +26,7 @@ CROSSINGS := ff_hot_low,sf_hot_low,ss_cold_high,ss_cold_bcs,ff_hot_wcs
 PLOTS := build/plots
 SWING_CORNERS := tt,ss_cold,ff_hot
 
-.PHONY: model records flow plots crossings all netlists cosim sim corners mc blocks test unit signoff corner-check layout drc lvs pex picture logic
+.PHONY: modes model records flow plots crossings all netlists cosim sim corners mc blocks test unit signoff corner-check layout drc lvs pex picture logic
 all: netlists cosim layout
 
 netlists: $(NETLISTS)
@@ -69,6 +69,15 @@ crossings: all
 	@for bench in frames gain swing lag hdr $(BLOCK_BENCHES); do \
 	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings/$$bench | grep '^row '; \
 	done | tee build/crossings/summary.txt
+
+# the frame-rate modes' benches at every corner, printed whether met or not
+MODE_BENCHES := frames gain swing lag trim_corner
+modes: all
+	@mkdir -p build/modes
+	@for bench in $(MODE_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner $(subst $(space),$(comma),$(CORNERS)) --at mode=10,50 -j 3 --out build/modes/$$bench | grep '^row .*mfps'; \
+	done | tee build/modes/summary.txt
+	@signoff sim $(CONFIG) noise --corner tt --at mode=10,50 -j 2 --out build/modes/noise | grep '^row .*mfps' | tee -a build/modes/summary.txt
 
 # the model: one corner through its block runs, and its longer records at tt from mismatch samples
 model: corner-check all

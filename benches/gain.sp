@@ -9,6 +9,7 @@ cenmir gain: a known charge at mid-range against a dark frame, after a settling 
 .param tcharge={32n * window / 44n} tstart={2*frame + treset + 7n * window / 44n}
 .param icharge={0.5u * 32n / tcharge}
 .csparam electrons={icharge*tcharge/1.602177e-19}
+.csparam charge_a={icharge} charge_s={tcharge} charge_start={tstart}
 iph pd 0 pwl(0 0 {tstart} 0 {tstart+0.5n} {icharge} {tstart+tcharge} {icharge} {tstart+tcharge+0.5n} 0)
 
 .option method=gear reltol=1e-4
@@ -30,4 +31,7 @@ let cg10_uv = 1e6 * (node_light - node_dark) / electrons
 let cg10_out_uv = 1e6 * (out_light - out_dark) / electrons
 let cnode_ff = 1e15 * 1.602177e-19 / (1e-6 * cg10_uv)
 print cg10_uv cg10_out_uv cnode_ff
+
+* the light pulse as run, for the model bench
+print charge_a charge_s charge_start
 .endc

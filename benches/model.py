@@ -238,18 +238,17 @@ print follower_vrms
 """
 
 
-def gain_case(text, clock):
-    """The charge of the gain bench's light frame and when it falls, from its own deck: amperes,
-    seconds, and start and stop in s after that frame's reset ends."""
-    params = re.search(r"^\.param icharge=(\S+) tcharge=(\S+)", text, re.M)
-    light = re.search(r"^iph pd 0 pwl\(0 0 (\S+) 0 (\S+) \{icharge\}", text, re.M)
-    if not params or not light:
-        raise ValueError("benches/gain.sp: no icharge, tcharge or light pulse in the expected form")
-    values = [spice.number(word, units="s") for word in (*params.groups(), *light.groups())]
-    if None in values:
-        raise ValueError(f"benches/gain.sp: unreadable charge or times {params.groups() + light.groups()}")
-    current, duration, rise_start, rise_end = values
-    centre = 0.5 * (rise_start + rise_end)
+def gain_case(values, clock):
+    """The charge of the gain bench's light frame and when it falls, from the figures that its own run
+    printed: amperes, seconds, and start and stop in s after that frame's reset ends. The pulse's
+    0.5 ns edges are counted from their middle."""
+    try:
+        current, duration, rise = values["charge_a"], values["charge_s"], values["charge_start"]
+    except KeyError as error:
+        raise ValueError(f"the gain run printed no {error.args[0]}") from None
+    if not (current > 0 and duration > 0 and rise > 0):
+        raise ValueError(f"the gain run printed a light pulse of {current} A for {duration} s at {rise} s")
+    centre = rise + 0.25e-9
     start = centre - (centre // clock["frame"]) * clock["frame"] - clock["treset"]
     return current, duration, start, start + duration
 
@@ -331,7 +330,9 @@ def main():
     frame, strobe, reset = clock["frame"], clock["tstrobe"], clock["treset"]
     supply = SUPPLY.format(header=header, netlist=netlist, root=ROOT)
     gain_deck = (ROOT / "benches" / "gain.sp").read_text()
-    light, duration, start, stop = gain_case(gain_deck, clock)
+    gain = ngspice.run(folder, "gain", transistor_gain_deck(gain_deck, header, netlist),
+                       ["cg10_uv", "charge_a", "charge_s", "charge_start"])
+    light, duration, start, stop = gain_case(gain, clock)
     ns = lambda seconds: f"{seconds:.6g}"
 
     node, low, high = NODE_VOLTS
@@ -356,7 +357,6 @@ def main():
         settled_at=ns(strobe), clamped_at=ns(frame + reset)), CLAMP_NAMES)
 
     follower = ngspice.run(folder, "follower", FOLLOWER.format(corner=corner, supply=supply), ["follower_vrms"])
-    gain = ngspice.run(folder, "gain", transistor_gain_deck(gain_deck, header, netlist), ["cg10_uv"])
 
     pixel = fit(currents, node, clamp, light, duration, start, clock, currents["ibias_a"])
     predicted = 1e6 * model.conversion_gain(pixel, start, stop)

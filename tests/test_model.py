@@ -82,14 +82,17 @@ def test_garbled_parameters_fail():
         model.offset_current(PIXEL, 32)
 
 
-def test_gain_case_from_the_gain_bench():
+def test_gain_case_from_the_gain_run():
     module = bench()
     clock = timing.read()
-    current, duration, start, stop = module.gain_case((ROOT / "benches" / "gain.sp").read_text(), clock)
+    # 0.5 uA for 32 ns from 110 ns, the third frame's 7 ns after its reset
+    printed = {"cg10_uv": 9.1, "charge_a": 0.5e-6, "charge_s": 32e-9, "charge_start": 110e-9}
+    current, duration, start, stop = module.gain_case(printed, clock)
     assert current == pytest.approx(0.5e-6)
     assert duration == pytest.approx(32e-9)
-    assert 0 < start < stop < clock["tstrobe"] - clock["treset"]
+    assert start == pytest.approx(7.25e-9)
+    assert stop == pytest.approx(39.25e-9)
     with pytest.raises(ValueError):
-        module.gain_case((CASES / "gain_garbled.sp").read_text(), clock)
+        module.gain_case({"cg10_uv": 9.1, "charge_a": 0.5e-6}, clock)
     with pytest.raises(ValueError):
-        module.gain_case("cenmir gain\n", clock)
+        module.gain_case({**printed, "charge_s": -32e-9}, clock)
