@@ -74,10 +74,11 @@ crossings: all
 MODE_BENCHES := frames gain swing lag trim_corner
 modes: all
 	@mkdir -p build/modes
-	@for bench in $(MODE_BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner $(subst $(space),$(comma),$(CORNERS)) --at mode=10,50 -j 3 --out build/modes/$$bench | grep '^row .*mfps'; \
-	done | tee build/modes/summary.txt
-	@signoff sim $(CONFIG) noise --corner tt --at mode=10,50 -j 2 --out build/modes/noise | grep '^row .*mfps' | tee -a build/modes/summary.txt
+	@for mode in 10 50; do for bench in $(MODE_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner $(subst $(space),$(comma),$(CORNERS)) --at mode=$$mode -j 3 \
+	    --out build/modes/$$bench-$$mode | grep "^row [a-z0-9_]*_$${mode}mfps"; \
+	done; signoff sim $(CONFIG) noise --corner tt --at mode=$$mode --out build/modes/noise-$$mode \
+	  | grep "^row [a-z0-9_]*_$${mode}mfps"; done | tee build/modes/summary.txt
 
 # the model: one corner through its block runs, and its longer records at tt from mismatch samples
 model: corner-check all
