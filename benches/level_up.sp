@@ -10,8 +10,20 @@ rdrive drive a 1k
 
 xshift vdd vddd 0 a y level_up
 
-* trim DAC switch gate and wire
-cload y 0 3f
+* one bit line of the trim DAC at its schematic sizes: the switch, its complement's inverter, the
+* complement switch and the dummy, with the inverter on a supply of its own so idle_na stays the shifter's
+vdac vdd_dac 0 {vdd}
+vsource dac_s 0 1.1
+vtail dac_x 0 0.3
+vdump dac_d 0 0.8
+xswitch dac_s y dac_x 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xdummy dac_d y dac_d 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xinvp yb y vdd_dac vdd_dac sg13_hv_pmos w=0.5u l=0.4u ng=1 m=1
+xinvn yb y 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xcomplement dac_d yb dac_x 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+
+* wire from the shifter to the DAC
+cwire y 0 3f
 
 .control
 set num_threads=1

@@ -55,19 +55,3 @@ C {lab_pin.sym} 280 130 0 0 {name=l33 lab=Y}
 C {lab_pin.sym} 240 160 0 0 {name=l34 lab=QB}
 C {lab_pin.sym} 280 190 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 280 160 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 520 160 0 0 {name=CW1 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 520 130 0 0 {name=l37 lab=AB}
-C {lab_pin.sym} 520 190 0 0 {name=l38 lab=VSS}
-T {about 5 um} 560 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 160 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 780 130 0 0 {name=l39 lab=Q}
-C {lab_pin.sym} 780 190 0 0 {name=l40 lab=VSS}
-T {about 10 um} 820 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 160 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1040 130 0 0 {name=l41 lab=QB}
-C {lab_pin.sym} 1040 190 0 0 {name=l42 lab=VSS}
-T {about 10 um} 1080 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 160 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1300 130 0 0 {name=l43 lab=Y}
-C {lab_pin.sym} 1300 190 0 0 {name=l44 lab=VSS}
-T {about 10 um to the port} 1340 200 0 0 0.2 0.2 {}
