@@ -10,7 +10,7 @@ rdrive drive a 1k
 
 xshift vdd vddd 0 a y level_down
 
-* standard-cell input and wire
+* one flop D input (1.5 fF in the kit's slow library) and its wire
 cload y 0 3f
 
 .control

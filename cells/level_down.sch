@@ -32,11 +32,3 @@ C {lab_pin.sym} 800 -30 0 0 {name=l17 lab=Y}
 C {lab_pin.sym} 760 0 0 0 {name=l18 lab=AB}
 C {lab_pin.sym} 800 30 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 800 0 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1040 0 0 0 {name=CW1 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1040 -30 0 0 {name=l21 lab=AB}
-C {lab_pin.sym} 1040 30 0 0 {name=l22 lab=VSS}
-T {about 5 um} 1080 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 0 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 0 {name=l23 lab=Y}
-C {lab_pin.sym} 1300 30 0 0 {name=l24 lab=VSS}
-T {about 10 um to the port} 1340 40 0 0 0.2 0.2 {}
