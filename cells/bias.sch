@@ -90,42 +90,6 @@ C {lab_pin.sym} 240 320 0 0 {name=l55 lab=VBF}
 C {lab_pin.sym} 280 350 0 0 {name=l56 lab=VSS}
 C {lab_pin.sym} 280 320 0 0 {name=l57 lab=VSS}
 T {follower sink master, 0.4 ibias} 300 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 320 0 0 {name=CW1 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 520 290 0 0 {name=l58 lab=S1}
-C {lab_pin.sym} 520 350 0 0 {name=l59 lab=VSS}
-T {short source wire} 560 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 320 0 0 {name=CW2 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 780 290 0 0 {name=l60 lab=S2}
-C {lab_pin.sym} 780 350 0 0 {name=l61 lab=VSS}
-T {short source wire} 820 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 320 0 0 {name=CW3 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1040 290 0 0 {name=l62 lab=X1}
-C {lab_pin.sym} 1040 350 0 0 {name=l63 lab=VSS}
-T {short stack wire} 1080 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 320 0 0 {name=CW4 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1300 290 0 0 {name=l64 lab=X2}
-C {lab_pin.sym} 1300 350 0 0 {name=l65 lab=VSS}
-T {short stack wire} 1340 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 480 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 450 0 0 {name=l66 lab=VBN}
-C {lab_pin.sym} 0 510 0 0 {name=l67 lab=VSS}
-T {about 20 um to the port} 40 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 480 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 260 450 0 0 {name=l68 lab=VBNC}
-C {lab_pin.sym} 260 510 0 0 {name=l69 lab=VSS}
-T {about 20 um to the port} 300 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 480 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 520 450 0 0 {name=l70 lab=VBPC}
-C {lab_pin.sym} 520 510 0 0 {name=l71 lab=VSS}
-T {about 20 um to the port} 560 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 480 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 780 450 0 0 {name=l72 lab=VCG}
-C {lab_pin.sym} 780 510 0 0 {name=l73 lab=VSS}
-T {about 20 um to the port} 820 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 480 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1040 450 0 0 {name=l74 lab=VBF}
-C {lab_pin.sym} 1040 510 0 0 {name=l75 lab=VSS}
-T {about 20 um to the port} 1080 520 0 0 0.2 0.2 {}
 T {unit sinks carry ibias} -400 -700 0 0 0.2 0.2 {}
 T {vbnc keeps s2 above 0.7 v and under 0.9 v} -400 -670 0 0 0.2 0.2 {}
 T {vbpc drop exceeds m7 vsg plus 0.3 v} -400 -640 0 0 0.2 0.2 {}
