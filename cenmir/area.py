@@ -202,22 +202,24 @@ def drawn_area(paths):
     return found
 
 
-def drawn_report(cells, top, paths):
+def drawn_report(cells, top, paths, apart=()):
     """Lines of 'name = number' for the drawn cells' summed cell area, each cell counted as often as the
-    top cell holds it, and how many of the top cell's leaf cells are not drawn yet."""
+    top cell holds it, and how many of the top cell's leaf cells are not drawn yet. A drawn cell that is
+    printed apart gets its own cell area and stays out of the sum."""
     parts = breakdown(top, cells)
     areas = drawn_area(paths)
     lines = []
     total = 0.0
     for name, area in sorted(areas.items()):
+        lines.append(f"{name}_cell_um2 = {area:.6g}")
+        if name in apart:
+            continue
         if name not in parts:
             raise AreaError(f"drawn cell {name} is not in {top}")
-        count = parts[name][0]
-        total += count * area
-        lines.append(f"{name}_cell_um2 = {area:.6g}")
+        total += parts[name][0] * area
     leaves = [name for name in parts if not name.endswith("_own")]
     lines.append(f"drawn_cells_um2 = {total:.6g}")
-    lines.append(f"drawn_cells = {len(areas)}")
+    lines.append(f"drawn_cells = {len([name for name in areas if name not in apart])}")
     lines.append(f"undrawn_cells = {len([name for name in leaves if name not in areas])}")
     return lines
 
@@ -241,7 +243,7 @@ def main(arguments):
     for line in report(cells, options["--top"][0], options["--apart"]):
         print(line)
     if options["--drawn"]:
-        for line in drawn_report(cells, options["--top"][0], options["--drawn"]):
+        for line in drawn_report(cells, options["--top"][0], options["--drawn"], options["--apart"]):
             print(line)
 
 

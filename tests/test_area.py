@@ -128,6 +128,17 @@ class DrawnCells(unittest.TestCase):
             with self.assertRaises(area.AreaError):
                 area.drawn_report(read("area_cells.spice", "area_top.spice"), "top", drawn)
 
+    def test_drawn_cell_printed_apart_stays_out_of_the_sum(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            drawn = [write_gds(Path(folder) / "unit.gds", "unit", 4.0, 2.5),
+                     write_gds(Path(folder) / "column.gds", "column", 3.0, 2.0)]
+            lines = area.drawn_report(read("area_cells.spice", "area_top.spice"), "top", drawn, apart=["column"])
+        values = dict(line.split(" = ") for line in lines)
+        self.assertAlmostEqual(float(values["column_cell_um2"]), 6.0)
+        self.assertAlmostEqual(float(values["drawn_cells_um2"]), 20.0)
+        self.assertEqual(values["drawn_cells"], "1")
+
     def test_missing_or_garbled_layout_fails(self):
         import tempfile
         with tempfile.TemporaryDirectory() as folder:
