@@ -69,7 +69,7 @@ def check(sizes):
                 draw.refuse(f"bias: {name} must be a straight rppd")
             piece = device["l"] * 1e6 / SEGMENTS[name]
             if piece > SEGMENT_MAX or not on_grid(piece, 0.005) or not on_grid(device["w"] * 1e6, 0.005):
-                draw.refuse(f"bias: {name} does not split into {SEGMENTS[name]} segments on the grid")
+                draw.refuse(f"bias: {name} does not split into {SEGMENTS[name]} segments of at most {SEGMENT_MAX:g} um on the grid")
             continue
         if device["ng"] != fingers:
             draw.refuse(f"bias: {name} is drawn with {fingers} fingers, the netlist has {device['ng']}")
