@@ -27,4 +27,4 @@ shifter.check("level_up", sizes, EXPECTED)
 
 Path(OUTPUT).parent.mkdir(parents=True, exist_ok=True)
 shifter.draw_shifter("level_up", sizes, [("MI2", "MI1"), ("MN1", "MP1"), ("MN2", "MP2"), ("MN3", "MP3")],
-                     ["A", "AB", "Q", "QB", "Y"], ["A", "Y"], OUTPUT)
+                     [("A", "Y"), "AB", "Q", "QB"], ["A", "Y"], OUTPUT)

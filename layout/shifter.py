@@ -18,7 +18,7 @@ TRACK_CLEAR = 0.60
 TAP_CLEAR = 1.00
 COLUMN_GAP = 0.60
 OXIDE_GAP = 1.40
-WELL_GAP = 3.40
+WELL_GAP = 2.80
 OXIDE_RIM = 0.70
 
 
@@ -104,12 +104,16 @@ def runs(columns, key):
 
 def draw_shifter(name, sizes, pairs, tracks, ports, output, through=()):
     """pairs: (NMOS, PMOS) names, one column each, left to right. tracks: the Metal2 nets of the
-    channel between the rows, bottom to top. through: port rails that no device uses."""
+    channel between the rows, bottom to top, a tuple for nets that share one height side by side.
+    through: port rails that no device uses."""
     canvas = draw.Canvas(name)
     rect, label, tap = canvas.rect, canvas.label, canvas.tap
-    track_y = {net: TRACK_CLEAR + k * TRACK_PITCH for k, net in enumerate(tracks)}
+    track_y = {}
+    for k, entry in enumerate(tracks):
+        for net in (entry if isinstance(entry, tuple) else (entry,)):
+            track_y[net] = TRACK_CLEAR + k * TRACK_PITCH
     pmos_bottom = max(track_y.values()) + TRACK_CLEAR
-    xs = {net: [] for net in tracks}
+    xs = {net: [] for net in track_y}
 
     # columns, each with its drains on one Metal1 column through the channel
     columns = []
@@ -169,10 +173,10 @@ def draw_shifter(name, sizes, pairs, tracks, ports, output, through=()):
         tap(group[0]["left"] - 0.3, group[-1]["right"] + 0.3, ptap_y, p_type=True)
     well_top = ntap_y + 0.2 + 0.62
     for well in runs(columns, "well"):
-        well_left, well_right = well[0]["left"] - 0.3, well[-1]["right"] + 0.3
+        well_left, well_right = well[0]["left"], well[-1]["right"]
         rect("Metal1", well_left, ntap_y - 0.2, well_right, ntap_y + 0.2)
         for group in runs(well, "thick"):
-            tap(group[0]["left"] - 0.3, group[-1]["right"] + 0.3, ntap_y, p_type=False)
+            tap(group[0]["left"], group[-1]["right"], ntap_y, p_type=False)
         rim = 0.62 if any(column["thick"] for column in well) else 0.31
         rect("NWell", well_left - rim, pmos_bottom - 0.62, well_right + rim, well_top)
         label("Metal1", well[0]["well"], well_left, ntap_y - 0.2, well_left + 0.6, ntap_y + 0.2)
@@ -195,6 +199,10 @@ def draw_shifter(name, sizes, pairs, tracks, ports, output, through=()):
     for net, y in track_y.items():
         if not xs[net]:
             draw.refuse(f"{name}: track {net} has no connection")
+        for other, other_y in track_y.items():
+            if other != net and other_y == y and xs[other] and \
+                    min(xs[net]) - 0.9 < max(xs[other]) and min(xs[other]) - 0.9 < max(xs[net]):
+                draw.refuse(f"{name}: tracks {net} and {other} overlap at one height")
         start = min(xs[net]) - 0.3
         rect("Metal2", start, y - TRACK / 2, max(xs[net]) + 0.3, y + TRACK / 2)
         if net in ports:
