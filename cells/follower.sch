@@ -28,11 +28,3 @@ C {lab_pin.sym} 460 0 0 0 {name=l10 lab=RST}
 C {lab_pin.sym} 500 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 500 0 0 0 {name=l12 lab=VSS}
 T {about 90 ua at the reset level} 520 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 0 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 0 {name=l13 lab=OUT}
-C {lab_pin.sym} 720 30 0 0 {name=l14 lab=VSS}
-T {10 um to the output} 760 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 0 0 0 {name=CW2 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 960 -30 0 0 {name=l15 lab=IN}
-C {lab_pin.sym} 960 30 0 0 {name=l16 lab=VSS}
-T {5 um gate stub} 1000 40 0 0 0.2 0.2 {}
