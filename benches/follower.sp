@@ -56,7 +56,7 @@ meas tran v_supply avg v(vdd) from=51n to=101n
 let return_mv = abs(out_fall - out_settled) * 1000
 let power_uw = -i_frame * v_supply * 1e6
 print return_mv power_uw
-wrdata /tmp/branch/follower_wave.txt v(n) v(out)
+wrdata follower_wave.txt v(n) v(out)
 save v(g) v(outg)
 dc VG 1.05 1.15 0.05
 let gain = (v(outg)[2] - v(outg)[0]) / (v(g)[2] - v(g)[0])
