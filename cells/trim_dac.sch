@@ -115,14 +115,6 @@ C {lab_pin.sym} 700 400 0 0 {name=l67 lab=B0}
 C {lab_pin.sym} 740 430 0 0 {name=l68 lab=D}
 C {lab_pin.sym} 740 400 0 0 {name=l69 lab=VSS}
 T {dummy on d, cancels the dump switch's kick} 760 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 400 0 0 {name=CW0 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 960 370 0 0 {name=l70 lab=X0}
-C {lab_pin.sym} 960 430 0 0 {name=l71 lab=VSS}
-T {steering node} 1000 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=CWB0 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1200 370 0 0 {name=l72 lab=B0_B}
-C {lab_pin.sym} 1200 430 0 0 {name=l73 lab=VSS}
-T {inverter output} 1240 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 400 0 0 {name=M16 l=20u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 370 0 0 {name=l74 lab=X1}
 C {lab_pin.sym} 1420 400 0 0 {name=l75 lab=VB}
@@ -154,14 +146,6 @@ C {lab_pin.sym} 740 570 0 0 {name=l94 lab=D}
 C {lab_pin.sym} 700 600 0 0 {name=l95 lab=B1}
 C {lab_pin.sym} 740 630 0 0 {name=l96 lab=D}
 C {lab_pin.sym} 740 600 0 0 {name=l97 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 600 0 0 {name=CW1 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 960 570 0 0 {name=l98 lab=X1}
-C {lab_pin.sym} 960 630 0 0 {name=l99 lab=VSS}
-T {steering node} 1000 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=CWB1 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1200 570 0 0 {name=l100 lab=B1_B}
-C {lab_pin.sym} 1200 630 0 0 {name=l101 lab=VSS}
-T {inverter output} 1240 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 600 0 0 {name=M22 l=20u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 570 0 0 {name=l102 lab=X2}
 C {lab_pin.sym} 1420 600 0 0 {name=l103 lab=VB}
@@ -193,14 +177,6 @@ C {lab_pin.sym} 740 770 0 0 {name=l122 lab=D}
 C {lab_pin.sym} 700 800 0 0 {name=l123 lab=B2}
 C {lab_pin.sym} 740 830 0 0 {name=l124 lab=D}
 C {lab_pin.sym} 740 800 0 0 {name=l125 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 800 0 0 {name=CW2 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 960 770 0 0 {name=l126 lab=X2}
-C {lab_pin.sym} 960 830 0 0 {name=l127 lab=VSS}
-T {steering node} 1000 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 800 0 0 {name=CWB2 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1200 770 0 0 {name=l128 lab=B2_B}
-C {lab_pin.sym} 1200 830 0 0 {name=l129 lab=VSS}
-T {inverter output} 1240 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 800 0 0 {name=M28 l=20u w=4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 770 0 0 {name=l130 lab=X3}
 C {lab_pin.sym} 1420 800 0 0 {name=l131 lab=VB}
@@ -232,14 +208,6 @@ C {lab_pin.sym} 740 970 0 0 {name=l150 lab=D}
 C {lab_pin.sym} 700 1000 0 0 {name=l151 lab=B3}
 C {lab_pin.sym} 740 1030 0 0 {name=l152 lab=D}
 C {lab_pin.sym} 740 1000 0 0 {name=l153 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 1000 0 0 {name=CW3 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 960 970 0 0 {name=l154 lab=X3}
-C {lab_pin.sym} 960 1030 0 0 {name=l155 lab=VSS}
-T {steering node} 1000 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1000 0 0 {name=CWB3 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1200 970 0 0 {name=l156 lab=B3_B}
-C {lab_pin.sym} 1200 1030 0 0 {name=l157 lab=VSS}
-T {inverter output} 1240 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1000 0 0 {name=M34 l=20u w=8u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 970 0 0 {name=l158 lab=X4}
 C {lab_pin.sym} 1420 1000 0 0 {name=l159 lab=VB}
@@ -271,14 +239,6 @@ C {lab_pin.sym} 740 1170 0 0 {name=l178 lab=D}
 C {lab_pin.sym} 700 1200 0 0 {name=l179 lab=B4}
 C {lab_pin.sym} 740 1230 0 0 {name=l180 lab=D}
 C {lab_pin.sym} 740 1200 0 0 {name=l181 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 1200 0 0 {name=CW4 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 960 1170 0 0 {name=l182 lab=X4}
-C {lab_pin.sym} 960 1230 0 0 {name=l183 lab=VSS}
-T {steering node} 1000 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=CWB4 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1200 1170 0 0 {name=l184 lab=B4_B}
-C {lab_pin.sym} 1200 1230 0 0 {name=l185 lab=VSS}
-T {inverter output} 1240 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1200 0 0 {name=M40 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 1170 0 0 {name=l186 lab=XH}
 C {lab_pin.sym} 1420 1200 0 0 {name=l187 lab=VB}
@@ -315,27 +275,3 @@ C {lab_pin.sym} 980 1370 0 0 {name=l210 lab=D}
 C {lab_pin.sym} 940 1400 0 0 {name=l211 lab=HALF}
 C {lab_pin.sym} 980 1430 0 0 {name=l212 lab=D}
 C {lab_pin.sym} 980 1400 0 0 {name=l213 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 1400 0 0 {name=CWH model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1200 1370 0 0 {name=l214 lab=XH}
-C {lab_pin.sym} 1200 1430 0 0 {name=l215 lab=VSS}
-T {steering node} 1240 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1440 1400 0 0 {name=CWHB model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1440 1370 0 0 {name=l216 lab=HALF_B}
-C {lab_pin.sym} 1440 1430 0 0 {name=l217 lab=VSS}
-T {inverter output} 1480 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 1400 0 0 {name=CWM model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1680 1370 0 0 {name=l218 lab=XM}
-C {lab_pin.sym} 1680 1430 0 0 {name=l219 lab=VSS}
-T {series node} 1720 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=CWP model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 1570 0 0 {name=l220 lab=P}
-C {lab_pin.sym} 0 1630 0 0 {name=l221 lab=VSS}
-T {mirror node} 40 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 240 1600 0 0 {name=CWV model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 240 1570 0 0 {name=l222 lab=VB}
-C {lab_pin.sym} 240 1630 0 0 {name=l223 lab=VSS}
-T {15 um along the sinks} 280 1640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 480 1600 0 0 {name=CWD model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 480 1570 0 0 {name=l224 lab=D}
-C {lab_pin.sym} 480 1630 0 0 {name=l225 lab=VSS}
-T {dump node, 10 um} 520 1640 0 0 0.2 0.2 {}
