@@ -17,7 +17,7 @@ ACTIV_GAP = 0.50
 UNIT_GAP = 0.60
 GATE_PAD = 0.46
 SEGMENT_PITCH = 1.40
-SPINE_PITCH = 0.80
+SPINE_PITCH = 1.20
 
 canvas = draw.Canvas("trim_dac")
 layout, top = canvas.layout, canvas.top
@@ -166,21 +166,28 @@ unit_rail_y = segment_ys[0] + 2.0
 unit_bottom = unit_rail_y + 1.0
 unit_top = unit_bottom + unit_long
 unit_middle = snap((unit_bottom + unit_top) / 2)
+bar_y = snap(unit_top + 0.35)
 
-bundle1_nets = ["VB", "X0", "X1", "X2", "X3", "X4", "XH", "VSS", "S", "D", "P", "T0", "VDD"]
+# after a code step the dump node drifts for tens of ns and the steering nodes switched to it
+# follow; any capacitance from them to a steering node switched to S shows up as output current,
+# so a VSS shield runs between the steering tracks; VB stays out of the bundle, since the master's
+# two halves join through the gate poly and take M7 from a spine at the left
+bundle1_nets = ["VSS", "X0", "VSS:1", "X1", "VSS:2", "X2", "VSS:3", "X3", "VSS:4", "X4", "VSS:5",
+                "XH", "VSS:6", "D", "T0", "P", "VDD"]
 bundle1 = {net: unit_top + 0.9 + k * TRACK_PITCH for k, net in enumerate(bundle1_nets)}
 
 switch_order = [(f"M{k + 1}", sizes[f"M{k + 1}"], chain[k], chain[k + 1]) for k in range(5)]
-switch_order.append(("M9", sizes["M9"], "VDD", "D"))
-for bit, gate, node, first in groups:
-    switch_order += [(f"M{first + 1}", sizes[f"M{first + 1}"], "D", node),
-                     (f"M{first}", sizes[f"M{first}"], node, "S"),
-                     (f"M{first + 4}", sizes[f"M{first + 4}"], "D", "D")]
+switch_order.append(("M9", sizes["M9"], "D", "VDD"))
+for index, (bit, gate, node, first) in enumerate(groups):
+    group = [(f"M{first}", sizes[f"M{first}"], "S", node),
+             (f"M{first + 1}", sizes[f"M{first + 1}"], node, "D"),
+             (f"M{first + 4}", sizes[f"M{first + 4}"], "D", "D")]
+    switch_order += group if index % 2 == 0 else [(name, device, right, left) for name, device, left, right in group[::-1]]
 switch_tall = max(device["w"] / device["ng"] for _, device, _, _ in switch_order) * 1e6
 middle_ptap_y = max(bundle1.values()) + 1.0
 switch_top = snap(middle_ptap_y + 1.0 + switch_tall)
 
-bundle2_nets = ["VBN", "VBNC"] + [gate for _, gate, _, _ in groups] + [f"{gate}_B" for _, gate, _, _ in groups] + ["P"]
+bundle2_nets = ["S", "VBNC", "P", "VBN", "VSS"] + [gate for _, gate, _, _ in groups] + [f"{gate}_B" for _, gate, _, _ in groups]
 bundle2 = {net: switch_top + GATE_PAD + 0.9 + k * TRACK_PITCH for k, net in enumerate(bundle2_nets)}
 
 pmos_order = [("M6", sizes["M6"], "VDD", "P")] * sizes["M6"]["ng"] + [("M7", sizes["M7"], "VDD", "VB")]
@@ -191,7 +198,7 @@ for bit, gate, node, first in groups:
 inverter_bottom = snap(max(bundle2.values()) + 1.1 + GATE_PAD)
 inverter_tall = max(device["w"] / device["ng"] for _, device, _, _ in pmos_order + nmos_order) * 1e6
 
-bundle3_nets = ["P", "VB"] + [f"{gate}_B" for _, gate, _, _ in groups]
+bundle3_nets = ["VB", "P", "VDD"] + [f"{gate}_B" for _, gate, _, _ in groups]
 bundle3 = {net: inverter_bottom + inverter_tall + 0.9 + k * TRACK_PITCH for k, net in enumerate(bundle3_nets)}
 top_vss_y = max(bundle3.values()) + 0.9
 top_vdd_y = top_vss_y + 1.0
@@ -218,12 +225,19 @@ for left, right in zip(units, units[1:]):
         x = snap((left["activ"].right + right["activ"].left) / 2)
         rect("Cont", x - CONT / 2, unit_middle - CONT / 2, x + CONT / 2, unit_middle + CONT / 2)
         rect("Metal1", x - 0.15, unit_middle - 0.15, x + 0.15, unit_middle + 0.15)
-        rect("Metal1", x - 0.1, unit_middle, x + 0.1, bundle1["VB"])
-        via1(x, bundle1["VB"])
-        tracks_xs.setdefault((id(bundle1), "VB"), (bundle1, "VB", []))[2].append(x)
+        rect("Metal1", x - 0.1, unit_middle, x + 0.1, bar_y)
+
+# VSS shields between the drain stubs of neighbouring sinks
+for left, right in zip(units, units[1:]):
+    if "DUMMY" in (left["name"], right["name"]) or left["name"] == right["name"] == "M8":
+        continue
+    x = snap((left["activ"].right + right["activ"].left) / 2)
+    rect("Metal1", x - 0.1, left["top"].bottom - 0.1, x + 0.1, bundle1["VSS:6"] + 0.15)
+    via1(x, bundle1["VSS"])
+    tracks_xs.setdefault((id(bundle1), "VSS"), (bundle1, "VSS", []))[2].append(x)
 
 # drains up to bundle 1, sources down to the rail; the half cell's series node under bit 0
-top_nets = {"M8": "VB", "M41": "VSS", "M40": "XH"}
+top_nets = {"M41": "VSS", "M40": "XH"}
 top_nets.update({f"M{first}": f"X{bit}" for bit, first in BITS})
 for record in units:
     x = snap(record["activ"].center().x)
@@ -239,22 +253,37 @@ for record in units:
         rect("Metal1", min(outer, strip.left), strip.bottom, max(outer, strip.right), strip.top)
         rect("Metal1", x - 0.15, unit_rail_y, x + 0.15, record["bottom"].top)
         continue
-    stub(x, record["top"].bottom, bundle1, top_nets[record["name"]], high=False)
+    if record["name"] == "M8":
+        rect("Metal1", x - 0.15, record["top"].bottom, x + 0.15, bar_y + 0.15)
+    else:
+        stub(x, record["top"].bottom, bundle1, top_nets[record["name"]], high=False)
     if record["name"] in ("M40", "M41"):
         via1(x, record["bottom"].center().y)
     else:
         rect("Metal1", x - 0.15, unit_rail_y, x + 0.15, record["bottom"].top)
 series = [snap(record["activ"].center().x) for record in units if record["name"] in ("M40", "M41")]
+masters = [snap(record["activ"].center().x) for record in units if record["name"] == "M8"]
+for half in (masters[:len(masters) // 2], masters[len(masters) // 2:]):
+    rect("Metal1", min(half) - 0.15, bar_y - 0.15, max(half) + 0.15, bar_y + 0.15)
 y = units[0]["bottom"].center().y
 rect("Metal2", min(series) - 0.15, y - 0.15, max(series) + 0.15, y + 0.15)
 
-# row S: gates up to bundle 2, sources and drains down to bundle 1 on Metal3
+# row S: gates up to bundle 2, sources and drains down to bundle 1 on Metal3; S alone leaves
+# upward past the gate pad, away from the dump and steering nodes that drift after a code step
 switches = mos_row(switch_order, unit_x, switch_top, gate_up=True)
+jog_y = switch_top + 0.75
 for record in switches:
     middle = gate_contact(record, switch_top + GATE_PAD)
     stub(middle, switch_top + GATE_PAD, bundle2, record["gate_net"], high=False)
-    for strip, net in record["strips"]:
+    for side, (strip, net) in zip((-1, 1), record["strips"]):
         if net.startswith("NS"):
+            continue
+        if net == "S":
+            x = snap(strip.center().x + side * 0.4)
+            rect("Metal1", strip.left, strip.bottom, strip.right, jog_y + 0.3)
+            rect("Metal1", min(x - 0.155, strip.left), jog_y, max(x + 0.155, strip.right), bundle2["S"] + 0.155)
+            via1(x, bundle2["S"])
+            tracks_xs.setdefault((id(bundle2), "S"), (bundle2, "S", []))[2].append(x)
             continue
         stub(strip.center().x, strip.bottom + 0.2, bundle1, net, high=True)
 for left, right in zip(switches, switches[1:]):
@@ -273,9 +302,8 @@ for record in pmos + nmos:
     stub(middle, inverter_bottom - GATE_PAD, bundle2, record["gate_net"], high=True)
     for strip, net in record["strips"]:
         x = strip.center().x
-        if net in ("VDD", "VSS"):
-            end = top_vdd_y if net == "VDD" else top_vss_y
-            rect("Metal1", strip.left, strip.top - 0.1, strip.right, end)
+        if net == "VSS":
+            rect("Metal1", strip.left, strip.top - 0.1, strip.right, top_vss_y)
         else:
             stub(x, strip.top, bundle3, net, high=False)
 nmos_left = min(record["activ"].left for record in nmos)
@@ -299,15 +327,31 @@ last = heads[-1][1] if len(heads) % 2 == 1 else heads[-1][0]
 
 # spines on Metal3 beyond the devices, one net each
 right_edge = max(unit_right, switch_right, nmos_right, resistor_right) + 0.6
-spine_nets = ["VSS", "VDD", "P", "VB"] + [f"{gate}_B" for _, gate, _, _ in groups]
+spine_nets = [f"{gate}_B" for _, gate, _, _ in groups] + ["VSS", "VDD"]
 spine_x = {net: snap(right_edge + 0.6 + k * SPINE_PITCH) for k, net in enumerate(spine_nets)}
+
+# P and VB, whose devices sit at the left, on spines of their own there
+spine_x["VB"] = snap(unit_left - 2.0 - SPINE_PITCH)
+spine_x["P"] = snap(unit_left - 2.0 - 2 * SPINE_PITCH)
+spine_nets += ["VB", "P"]
+# shields from the left end to the VSS spine
+tracks_xs[(id(bundle2), "VSS")] = (bundle2, "VSS", [unit_x])
+for key in bundle1:
+    if key.startswith("VSS:"):
+        tracks_xs[(id(bundle1), key)] = (bundle1, key, [unit_left - 0.3])
 spine_ys = {net: [] for net in spine_nets}
 for bundle in (bundle1, bundle2, bundle3):
-    for net in spine_nets:
-        if net in bundle and (id(bundle), net) in tracks_xs:
-            via2(spine_x[net], bundle[net])
-            tracks_xs[(id(bundle), net)][2].append(spine_x[net])
-            spine_ys[net].append(bundle[net])
+    for key in bundle:
+        net = key.split(":")[0]
+        if net in spine_x and (id(bundle), key) in tracks_xs:
+            via2(spine_x[net], bundle[key])
+            tracks_xs[(id(bundle), key)][2].append(spine_x[net])
+            spine_ys[net].append(bundle[key])
+
+via1(masters[0], bar_y)
+rect("Metal2", spine_x["VB"] - 0.2, bar_y - 0.15, masters[0] + 0.2, bar_y + 0.15)
+via2(spine_x["VB"], bar_y)
+spine_ys["VB"].append(bar_y)
 
 # substrate ties and well ties, each rail to its spine
 vss_x = spine_x["VSS"]
