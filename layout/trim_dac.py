@@ -80,10 +80,6 @@ for k in range(1, 6):
 tracks_xs = {}
 
 
-def fingers(name):
-    return [(name, sizes[name])] * sizes[name]["ng"]
-
-
 def stub(x, y_from, bundle, net, high):
     """A vertical from y_from to the net's track: Metal1 from a row below the bundle, Metal3
     from a row above it, since both kinds cross the same tracks."""
@@ -136,17 +132,13 @@ def gate_contact(record, y_pad):
     return middle
 
 
-def halves(name, count):
-    return [name] * (count // 2)
-
-
 # unit row: the bits interleaved on a ruler sequence mirrored about bit 0, the half cell beside it,
 # M8 split over both ends and a dummy at each end
 ruler = []
 for k in range(1, 16):
     zeros = (k & -k).bit_length() - 1
     ruler.append({0: "M34", 1: "M28", 2: "M22", 3: "M16"}[zeros])
-master = halves("M8", sizes["M8"]["ng"])
+master = ["M8"] * (sizes["M8"]["ng"] // 2)
 unit_order = ["DUMMY"] + master + ruler + ["M41", "M10", "M40"] + ruler[::-1] + master + ["DUMMY"]
 counts = {name: unit_order.count(name) for name in set(unit_order)}
 for name in ["M8", "M10", "M16", "M22", "M28", "M34"]:
@@ -166,14 +158,15 @@ unit_rail_y = segment_ys[0] + 2.0
 unit_bottom = unit_rail_y + 1.0
 unit_top = unit_bottom + unit_long
 unit_middle = snap((unit_bottom + unit_top) / 2)
-bar_y = snap(unit_top + 0.35)
 
 # after a code step the dump node drifts for tens of ns and the steering nodes switched to it
-# follow; any capacitance from them to a steering node switched to S shows up as output current,
-# so a VSS shield runs between the steering tracks; VB stays out of the bundle, since the master's
-# two halves join through the gate poly and take M7 from a spine at the left
-bundle1_nets = ["VSS", "X0", "VSS:1", "X1", "VSS:2", "X2", "VSS:3", "X3", "VSS:4", "X4", "VSS:5",
-                "XH", "VSS:6", "D", "T0", "P", "VDD"]
+# follow; any capacitance from them to a steering node switched to S shows up as output current.
+# VSS shields run between the steering tracks, and bit 4 takes the lowest track: every other sink
+# is bit 4, so neighbouring drain stubs run side by side no further than bit 4's short stubs.
+# VB stays out of the bundle, since the master's two halves join through the gate poly and take M7
+# from a spine at the left
+bundle1_nets = ["X4", "VSS", "XH", "VSS:1", "X3", "VSS:2", "X2", "VSS:3", "X1", "VSS:4", "X0", "VSS:5",
+                "D", "T0", "P", "VDD"]
 bundle1 = {net: unit_top + 0.9 + k * TRACK_PITCH for k, net in enumerate(bundle1_nets)}
 
 switch_order = [(f"M{k + 1}", sizes[f"M{k + 1}"], chain[k], chain[k + 1]) for k in range(5)]
@@ -225,16 +218,9 @@ for left, right in zip(units, units[1:]):
         x = snap((left["activ"].right + right["activ"].left) / 2)
         rect("Cont", x - CONT / 2, unit_middle - CONT / 2, x + CONT / 2, unit_middle + CONT / 2)
         rect("Metal1", x - 0.15, unit_middle - 0.15, x + 0.15, unit_middle + 0.15)
-        rect("Metal1", x - 0.1, unit_middle, x + 0.1, bar_y)
-
-# VSS shields between the drain stubs of neighbouring sinks
-for left, right in zip(units, units[1:]):
-    if "DUMMY" in (left["name"], right["name"]) or left["name"] == right["name"] == "M8":
-        continue
-    x = snap((left["activ"].right + right["activ"].left) / 2)
-    rect("Metal1", x - 0.1, left["top"].bottom - 0.1, x + 0.1, bundle1["VSS:6"] + 0.15)
-    via1(x, bundle1["VSS"])
-    tracks_xs.setdefault((id(bundle1), "VSS"), (bundle1, "VSS", []))[2].append(x)
+        strip, other = left["top"], right["top"]
+        rect("Metal1", x - 0.1, unit_middle, x + 0.1, strip.top)
+        rect("Metal1", strip.left, strip.bottom, other.right, strip.top)
 
 # drains up to bundle 1, sources down to the rail; the half cell's series node under bit 0
 top_nets = {"M41": "VSS", "M40": "XH"}
@@ -253,18 +239,13 @@ for record in units:
         rect("Metal1", min(outer, strip.left), strip.bottom, max(outer, strip.right), strip.top)
         rect("Metal1", x - 0.15, unit_rail_y, x + 0.15, record["bottom"].top)
         continue
-    if record["name"] == "M8":
-        rect("Metal1", x - 0.15, record["top"].bottom, x + 0.15, bar_y + 0.15)
-    else:
+    if record["name"] != "M8":
         stub(x, record["top"].bottom, bundle1, top_nets[record["name"]], high=False)
     if record["name"] in ("M40", "M41"):
         via1(x, record["bottom"].center().y)
     else:
         rect("Metal1", x - 0.15, unit_rail_y, x + 0.15, record["bottom"].top)
 series = [snap(record["activ"].center().x) for record in units if record["name"] in ("M40", "M41")]
-masters = [snap(record["activ"].center().x) for record in units if record["name"] == "M8"]
-for half in (masters[:len(masters) // 2], masters[len(masters) // 2:]):
-    rect("Metal1", min(half) - 0.15, bar_y - 0.15, max(half) + 0.15, bar_y + 0.15)
 y = units[0]["bottom"].center().y
 rect("Metal2", min(series) - 0.15, y - 0.15, max(series) + 0.15, y + 0.15)
 
@@ -337,8 +318,8 @@ spine_nets += ["VB", "P"]
 # shields from the left end to the VSS spine
 tracks_xs[(id(bundle2), "VSS")] = (bundle2, "VSS", [unit_x])
 for key in bundle1:
-    if key.startswith("VSS:"):
-        tracks_xs[(id(bundle1), key)] = (bundle1, key, [unit_left - 0.3])
+    if key.startswith("VSS"):
+        tracks_xs.setdefault((id(bundle1), key), (bundle1, key, []))[2].append(unit_left - 0.3)
 spine_ys = {net: [] for net in spine_nets}
 for bundle in (bundle1, bundle2, bundle3):
     for key in bundle:
@@ -348,10 +329,13 @@ for bundle in (bundle1, bundle2, bundle3):
             tracks_xs[(id(bundle), key)][2].append(spine_x[net])
             spine_ys[net].append(bundle[key])
 
-via1(masters[0], bar_y)
-rect("Metal2", spine_x["VB"] - 0.2, bar_y - 0.15, masters[0] + 0.2, bar_y + 0.15)
-via2(spine_x["VB"], bar_y)
-spine_ys["VB"].append(bar_y)
+# the master's drains and gates meet at its drain strips, kept low so that no track runs close
+leftmost = next(record for record in units if record["name"] == "M8")
+x, y = snap(leftmost["activ"].center().x), leftmost["top"].center().y
+via1(x, y)
+rect("Metal2", spine_x["VB"] - 0.2, y - 0.15, x + 0.2, y + 0.15)
+via2(spine_x["VB"], y)
+spine_ys["VB"].append(y)
 
 # substrate ties and well ties, each rail to its spine
 vss_x = spine_x["VSS"]
