@@ -6,7 +6,7 @@ import pya
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "layout"))
-from cenmir.netlist import devices  # noqa: E402
+from cenmir.netlist import NetlistError, devices  # noqa: E402
 import draw  # noqa: E402
 
 NETLIST = globals().get("netlist", str(ROOT / "build/netlist/follower.spice"))
@@ -26,16 +26,16 @@ CONT = draw.CONT
 
 sizes = devices(NETLIST, "follower")
 if sorted(sizes) != sorted(name for name, *_ in ROW):
-    raise SystemExit(f"follower: devices {sorted(sizes)} are not M1, M2 and M3")
+    raise NetlistError(f"follower: devices {sorted(sizes)} are not M1, M2 and M3")
 for name, left, gate, right in ROW:
     device = sizes[name]
     drain, gate_net, source, body = device["nets"]
     if device["model"] != "sg13_hv_nmos" or device["ng"] != 1:
-        raise SystemExit(f"follower: {name} must be one finger of sg13_hv_nmos")
+        raise NetlistError(f"follower: {name} must be one finger of sg13_hv_nmos")
     if gate_net != gate or body != "VSS" or {drain, source} != {left, right}:
-        raise SystemExit(f"follower: {name} is not connected as drawn ({device['nets']})")
+        raise NetlistError(f"follower: {name} is not connected as drawn ({device['nets']})")
     if abs(device["w"] * 1e8 - round(device["w"] * 1e8)) > 1e-6:
-        raise SystemExit(f"follower: {name} width is off the 10 nm grid")
+        raise NetlistError(f"follower: {name} width is off the 10 nm grid")
 
 tall = max(sizes[name]["w"] for name, *_ in ROW) * 1e6
 

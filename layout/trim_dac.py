@@ -6,7 +6,7 @@ import pya
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "layout"))
-from cenmir.netlist import devices  # noqa: E402
+from cenmir.netlist import NetlistError, devices  # noqa: E402
 import draw  # noqa: E402
 
 NETLIST = globals().get("netlist", str(ROOT / "build/netlist/trim_dac.spice"))
@@ -52,30 +52,30 @@ for bit, gate, node, first in groups:
 
 sizes = devices(NETLIST, "trim_dac")
 if sorted(sizes) != sorted(expected):
-    raise SystemExit(f"trim_dac: devices {sorted(set(sizes) ^ set(expected))} differ from the drawn netlist")
+    raise NetlistError(f"trim_dac: devices {sorted(set(sizes) ^ set(expected))} differ from the drawn netlist")
 for name, (model, nets) in expected.items():
     device = sizes[name]
     if device["model"] != model or device["nets"] != nets:
-        raise SystemExit(f"trim_dac: {name} is not a {model} on {nets}")
+        raise NetlistError(f"trim_dac: {name} is not a {model} on {nets}")
     finger = device["w"] / device["ng"] * 1e8
     if abs(finger - round(finger)) > 1e-6:
-        raise SystemExit(f"trim_dac: {name} finger width is off the 10 nm grid")
+        raise NetlistError(f"trim_dac: {name} finger width is off the 10 nm grid")
 
 # every sink is a whole number of the unit finger, the binary weights included
 unit = sizes["M41"]
 for name in ["M8", "M40"] + [f"M{first}" for _, first in BITS]:
     device = sizes[name]
     if abs(device["w"] / device["ng"] - unit["w"]) > 1e-12 or abs(device["l"] - unit["l"]) > 1e-12:
-        raise SystemExit(f"trim_dac: {name} fingers differ from the unit finger")
+        raise NetlistError(f"trim_dac: {name} fingers differ from the unit finger")
 for bit, first in BITS:
     if sizes[f"M{first}"]["ng"] != 2 ** int(bit):
-        raise SystemExit(f"trim_dac: M{first} must have {2 ** int(bit)} unit fingers")
+        raise NetlistError(f"trim_dac: M{first} must have {2 ** int(bit)} unit fingers")
 if sizes["M40"]["ng"] != 1 or sizes["M41"]["ng"] != 1 or sizes["M8"]["ng"] % 2:
-    raise SystemExit("trim_dac: the half cell needs one finger each, M8 an even count")
+    raise NetlistError("trim_dac: the half cell needs one finger each, M8 an even count")
 for k in range(1, 6):
     device = sizes[f"R{k}"]
     if device["b"] != 0 or device["l"] > 40e-6 or abs(device["l"] * 1e8 - round(device["l"] * 1e8)) > 1e-6:
-        raise SystemExit(f"trim_dac: R{k} must be one straight rppd segment of at most 40 um")
+        raise NetlistError(f"trim_dac: R{k} must be one straight rppd segment of at most 40 um")
 
 tracks_xs = {}
 
@@ -143,7 +143,7 @@ unit_order = ["DUMMY"] + master + ruler + ["M41", "M10", "M40"] + ruler[::-1] + 
 counts = {name: unit_order.count(name) for name in set(unit_order)}
 for name in ["M8", "M10", "M16", "M22", "M28", "M34"]:
     if counts[name] != sizes[name]["ng"]:
-        raise SystemExit(f"trim_dac: the unit row holds {counts[name]} fingers of {name}")
+        raise NetlistError(f"trim_dac: the unit row holds {counts[name]} fingers of {name}")
 
 unit_cell = layout.create_cell("nmosHV", "SG13_dev", {"w": um(unit["w"]), "l": um(unit["l"]), "ng": "1"})
 unit_activ = extent(boxes(unit_cell, "Activ"))
@@ -358,7 +358,7 @@ rect("NWell", pmos_left - 1.0, inverter_bottom - 0.9, pmos_right + 1.0, top_vdd_
 rect("pSD", pmos_left - 0.18, inverter_bottom - 0.4, pmos_right + 0.18, inverter_bottom + inverter_tall + 0.4)
 for net, ys in spine_ys.items():
     if len(ys) < 2:
-        raise SystemExit(f"trim_dac: {net} spine joins nothing")
+        raise NetlistError(f"trim_dac: {net} spine joins nothing")
     rect("Metal3", spine_x[net] - 0.15, min(ys), spine_x[net] + 0.15, max(ys))
 
 # the resistor chain's top climbs to bundle 1 left of everything
@@ -376,7 +376,7 @@ ports = {"S", "VBN", "VBNC", "B0", "B1", "B2", "B3", "B4", "HALF"}
 for bundle, net, xs in tracks_xs.values():
     y = bundle[net]
     if len(xs) < 2 and net not in ports:
-        raise SystemExit(f"trim_dac: {net} has one connection only")
+        raise NetlistError(f"trim_dac: {net} has one connection only")
     rect("Metal2", min(xs) - 0.3, y - TRACK / 2, max(xs) + 0.3, y + TRACK / 2)
     if net in ports:
         label("Metal2", net, min(xs) - 0.3, y - TRACK / 2, min(xs), y + TRACK / 2)
