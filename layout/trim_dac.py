@@ -315,6 +315,7 @@ spine_x = {net: snap(right_edge + 0.6 + k * SPINE_PITCH) for k, net in enumerate
 spine_x["VB"] = snap(unit_left - 2.0 - SPINE_PITCH)
 spine_x["P"] = snap(unit_left - 2.0 - 2 * SPINE_PITCH)
 spine_nets += ["VB", "P"]
+
 # shields from the left end to the VSS spine
 tracks_xs[(id(bundle2), "VSS")] = (bundle2, "VSS", [unit_x])
 for key in bundle1:
@@ -329,7 +330,7 @@ for bundle in (bundle1, bundle2, bundle3):
             tracks_xs[(id(bundle), key)][2].append(spine_x[net])
             spine_ys[net].append(bundle[key])
 
-# the master's drains and gates meet at its drain strips, kept low so that no track runs close
+# M7 reaches the master at the level of its drain strips, clear of the steering tracks
 leftmost = next(record for record in units if record["name"] == "M8")
 x, y = snap(leftmost["activ"].center().x), leftmost["top"].center().y
 via1(x, y)
