@@ -125,6 +125,8 @@ drc-%: build/layout/%.gds
 	  --mp 1 --density_thr 1 --no_density > build/drc/$*/run.log 2>&1 || true
 	@grep -h "Number of DRC errors" build/drc/$*/*.log || { echo "drc: no error count in build/drc/$*" >&2; exit 1; }
 	@grep -q "Number of DRC errors for maximum rule set: 0$$" build/drc/$*/*.log || { echo "drc: $* has violations, see build/drc/$*" >&2; exit 1; }
+	@! grep -h "Violated rules" build/drc/$*/run.log || { echo "drc: $* has violations, see build/drc/$*" >&2; exit 1; }
+	@grep -q "DRC Check Passed" build/drc/$*/run.log || { echo "drc: no pass line in build/drc/$*/run.log" >&2; exit 1; }
 
 # run_lvs.py exits 0 on a mismatch, so its outcome line is read instead
 lvs-%: build/layout/%.gds build/netlist/%.spice
