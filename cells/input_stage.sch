@@ -31,10 +31,6 @@ C {lab_pin.sym} 380 0 0 0 {name=l10 lab=VBNC}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=S2}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VSS}
 T {shared drain keeps pd small} 340 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l13 lab=PD}
-C {lab_pin.sym} 600 30 0 0 {name=l14 lab=VSS}
-T {photodiode strap, 10 um} 540 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MCAP l=8u w=54u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l15 lab=VCG}
 C {lab_pin.sym} 820 -30 0 0 {name=l16 lab=VSS}
