@@ -71,18 +71,6 @@ C {lab_pin.sym} 580 200 0 0 {name=l38 lab=VBN}
 C {lab_pin.sym} 620 230 0 0 {name=l39 lab=PKR}
 C {lab_pin.sym} 620 200 0 0 {name=l40 lab=VSS}
 T {3 units at unit density} 540 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=CW1 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 800 170 0 0 {name=l41 lab=GR}
-C {lab_pin.sym} 800 230 0 0 {name=l42 lab=VSS}
-T {5 um} 740 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1000 170 0 0 {name=l43 lab=PR}
-C {lab_pin.sym} 1000 230 0 0 {name=l44 lab=VSS}
-T {10 um} 940 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1200 170 0 0 {name=l45 lab=RSTB}
-C {lab_pin.sym} 1200 230 0 0 {name=l46 lab=VSS}
-T {10 um} 1140 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=RGI w=0.5u l=3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 170 0 0 {name=l90 lab=GKR}
 C {lab_pin.sym} 1400 230 0 0 {name=l91 lab=VSS}
