@@ -259,7 +259,11 @@ class Stack:
         next_right = right_edge + 1.0
         rail_reach = {}
         self.joins = {}
-        for net, found in where.items():
+        # paired nets take the columns nearest the rows, in step on both sides
+        paired = [net for pair in pairs for net in pair]
+        ordered = [net for net in paired if net in where] + [net for net in where if net not in paired]
+        for net in ordered:
+            found = where[net]
             if len(found) < 2:
                 continue
             if net in left:
