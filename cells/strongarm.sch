@@ -208,59 +208,3 @@ C {lab_pin.sym} 800 770 0 0 {name=l133 lab=Q}
 C {lab_pin.sym} 800 830 0 0 {name=l134 lab=VSS}
 C {lab_pin.sym} 760 800 0 0 {name=l135 lab=QB}
 C {lab_pin.sym} 800 800 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1040 800 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1040 770 0 0 {name=l137 lab=STROBEB}
-C {lab_pin.sym} 1040 830 0 0 {name=l138 lab=VSS}
-T {about 20 um of wire} 1080 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 800 0 0 {name=CW13 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1300 770 0 0 {name=l139 lab=DELAY}
-C {lab_pin.sym} 1300 830 0 0 {name=l140 lab=VSS}
-T {about 5 um of wire} 1340 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 960 0 0 {name=CW14 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 0 930 0 0 {name=l141 lab=BOOSTB}
-C {lab_pin.sym} 0 990 0 0 {name=l142 lab=VSS}
-T {about 5 um of wire} 40 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 960 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 260 930 0 0 {name=l143 lab=TAIL}
-C {lab_pin.sym} 260 990 0 0 {name=l144 lab=VSS}
-T {about 10 um of wire} 300 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 960 0 0 {name=CW3 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 520 930 0 0 {name=l145 lab=DP}
-C {lab_pin.sym} 520 990 0 0 {name=l146 lab=VSS}
-T {about 5 um of wire} 560 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 960 0 0 {name=CW4 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 780 930 0 0 {name=l147 lab=DN}
-C {lab_pin.sym} 780 990 0 0 {name=l148 lab=VSS}
-T {about 5 um of wire} 820 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 960 0 0 {name=CW5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1040 930 0 0 {name=l149 lab=XP}
-C {lab_pin.sym} 1040 990 0 0 {name=l150 lab=VSS}
-T {about 10 um of wire} 1080 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 960 0 0 {name=CW6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1300 930 0 0 {name=l151 lab=XN}
-C {lab_pin.sym} 1300 990 0 0 {name=l152 lab=VSS}
-T {about 10 um of wire} 1340 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1120 0 0 {name=CW7 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 0 1090 0 0 {name=l153 lab=SETB}
-C {lab_pin.sym} 0 1150 0 0 {name=l154 lab=VSS}
-T {about 5 um of wire} 40 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 1120 0 0 {name=CW8 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 260 1090 0 0 {name=l155 lab=RESET}
-C {lab_pin.sym} 260 1150 0 0 {name=l156 lab=VSS}
-T {about 5 um of wire} 300 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1120 0 0 {name=CW9 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 520 1090 0 0 {name=l157 lab=SET}
-C {lab_pin.sym} 520 1150 0 0 {name=l158 lab=VSS}
-T {about 5 um of wire} 560 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 1120 0 0 {name=CW10 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 780 1090 0 0 {name=l159 lab=RESETB}
-C {lab_pin.sym} 780 1150 0 0 {name=l160 lab=VSS}
-T {about 5 um of wire} 820 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 1120 0 0 {name=CW11 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1040 1090 0 0 {name=l161 lab=QB}
-C {lab_pin.sym} 1040 1150 0 0 {name=l162 lab=VSS}
-T {about 5 um of wire} 1080 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 1120 0 0 {name=CW12 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1300 1090 0 0 {name=l163 lab=Q}
-C {lab_pin.sym} 1300 1150 0 0 {name=l164 lab=VSS}
-T {about 10 um of wire} 1340 1160 0 0 0.2 0.2 {}
