@@ -4,6 +4,8 @@ Each row has its gates on one side and its sources and drains on the other, and 
 band of tracks, one track per net. A net found in more than one band, or on a rail as well, is
 joined by a Metal3 column beyond the rows."""
 
+import sys
+
 import pya
 
 import draw
@@ -19,13 +21,20 @@ BODY = {"nmosHV": "VSS", "pmosHV": "VDD"}
 MODEL = {"nmosHV": "sg13_hv_nmos", "pmosHV": "sg13_hv_pmos"}
 
 
+def refuse(message):
+    """Stops the drawing with a message. KLayout's -r drops the text of a SystemExit and exits 0 on it,
+    so the message goes to stderr and the exit status is 1."""
+    sys.stderr.write(f"{message}\n")
+    raise SystemExit(1)
+
+
 def fingers(sizes, name, count=None):
     """A device as count fingers of equal width, its own finger count unless told."""
     device = dict(sizes[name])
     device["ng"] = count or device["ng"]
     width = device["w"] / device["ng"] * 1e6
     if abs(width - draw.snap(width)) > 1e-6 or abs(width * 100 - round(width * 100)) > 1e-6:
-        raise SystemExit(f"{name}: a finger of {width:g} um is off the 10 nm grid")
+        refuse(f"{name}: a finger of {width:g} um is off the 10 nm grid")
     return [(name, device)] * device["ng"]
 
 
@@ -33,7 +42,7 @@ def shared_drains(sizes, name):
     """A device as PCells of two fingers each, the drain between them."""
     order = fingers(sizes, name)
     if len(order) % 2:
-        raise SystemExit(f"{name}: {len(order)} fingers do not pair up around shared drains")
+        refuse(f"{name}: {len(order)} fingers do not pair up around shared drains")
     device = dict(order[0][1], per_cell=2)
     return [(name, device)] * (len(order) // 2)
 
@@ -41,7 +50,7 @@ def shared_drains(sizes, name):
 def common_centroid(sizes, first, second, count=2):
     """Fingers in ABBA order, so both devices share one centre."""
     if count % 2:
-        raise SystemExit(f"{first} and {second} need an even finger count for a common centroid")
+        refuse(f"{first} and {second} need an even finger count for a common centroid")
     a, b = fingers(sizes, first, count), fingers(sizes, second, count)
     order = []
     for k in range(count // 2):
@@ -81,16 +90,16 @@ class Stack:
             if not name:
                 continue
             if device["model"] != MODEL[kind]:
-                raise SystemExit(f"{name}: {device['model']} does not belong in a {kind} row")
+                refuse(f"{name}: {device['model']} does not belong in a {kind} row")
             if device["nets"][3] != BODY[kind]:
-                raise SystemExit(f"{name}: body on {device['nets'][3]}, the {kind} row ties it to {BODY[kind]}")
+                refuse(f"{name}: body on {device['nets'][3]}, the {kind} row ties it to {BODY[kind]}")
         self.items.append(("row", kind, order, gates_up))
 
     def resistors(self, names):
         for name in names:
             device = self.sizes[name]
             if device["model"] != "rppd" or device["nets"][1:] != ["VSS", "VSS"] or device["b"] != 0:
-                raise SystemExit(f"{name} must be a straight rppd from its net to VSS")
+                refuse(f"{name} must be a straight rppd from its net to VSS")
         self.items.append(("resistors", names))
 
     def cell(self, kind, device):
@@ -151,7 +160,7 @@ class Stack:
         for index, item in enumerate(self.items):
             if item[0] == "rail":
                 if previous == "rail":
-                    raise SystemExit("two rails in a row")
+                    refuse("two rails in a row")
                 y -= 0.0 if previous is None else RAIL_GAP
                 self.rails.append((item[1], y))
                 y -= RAIL_GAP - BAND_GAP
@@ -181,7 +190,7 @@ class Stack:
                 bottom = top - tall
                 following = self.items[index + 1] if index + 1 < len(self.items) else None
                 if not following or following[0] != "rail":
-                    raise SystemExit("a row with its gates up needs a rail below it")
+                    refuse("a row with its gates up needs a rail below it")
                 sd_nets = arrange([net for net in sd_nets if net != following[1]], pairs, above=False)
                 sd_band = [bottom - BAND_GAP - k * TRACK_PITCH for k in range(len(sd_nets))]
                 records = self.place_row(kind, order, True, top, x)
@@ -294,7 +303,7 @@ class Stack:
                 where[net].append(("rail", net, y))
         for key in self.tracks:
             if key not in points:
-                raise SystemExit(f"{key[2]} has a track but no connection")
+                refuse(f"{key[2]} has a track but no connection")
         spans = {key: [min(xs) - 0.3, max(xs) + 0.3] for key, xs in points.items()}
 
         # a track that enters a group of fingers crosses all of it, so both halves of a pair in the
@@ -393,7 +402,7 @@ class Stack:
                 labelled.add(net)
         missing = set(ports) - labelled
         if missing:
-            raise SystemExit(f"ports with nothing to label: {sorted(missing)}")
+            refuse(f"ports with nothing to label: {sorted(missing)}")
         return rows
 
     def reach(self, number, side, net, start, partner):
@@ -445,7 +454,7 @@ class Stack:
                     if free(left, middle - offset) and free(right, middle + offset):
                         break
                 else:
-                    raise SystemExit(f"{left} and {right}: no room for their columns")
+                    refuse(f"{left} and {right}: no room for their columns")
                 take(left, middle - offset)
                 take(right, middle + offset)
         for net, (x, _, _, _) in sorted(wanted.items(), key=lambda item: item[1][0]):
@@ -456,12 +465,12 @@ class Stack:
                 if free(net, candidate):
                     break
             else:
-                raise SystemExit(f"{net}: no room for its column")
+                refuse(f"{net}: no room for its column")
             take(net, candidate)
         return chosen
 
     def rail_y(self, net, edge, below):
         found = [y for name, y in self.rails if name == net and (y < edge if below else y > edge)]
         if not found:
-            raise SystemExit(f"no {net} rail {'below' if below else 'above'} the row at {edge:.2f}")
+            refuse(f"no {net} rail {'below' if below else 'above'} the row at {edge:.2f}")
         return max(found) if below else min(found)

@@ -39,18 +39,18 @@ PAIRS = [("INP", "INN"), ("DP", "DN"), ("XP", "XN"), ("SETB", "RESETB"), ("SET",
 sizes = devices(NETLIST, "strongarm")
 known = set(SHARED) | {name for half in HALVES for name in half[:2]}
 if set(sizes) != known:
-    raise SystemExit(f"strongarm: devices {sorted(sizes)}, the drawing knows {sorted(known)}")
+    bands.refuse(f"strongarm: devices {sorted(sizes)}, the drawing knows {sorted(known)}")
 for name, nets in SHARED.items():
     if sizes[name]["nets"] != nets or sizes[name]["ng"] != 1:
-        raise SystemExit(f"strongarm: {name} is not the single finger on {nets} that is drawn")
+        bands.refuse(f"strongarm: {name} is not the single finger on {nets} that is drawn")
 for left, right, left_nets, right_nets in HALVES:
     first, second = sizes[left], sizes[right]
     if first["nets"] != left_nets or second["nets"] != right_nets:
-        raise SystemExit(f"strongarm: {left} and {right} are not the halves on {left_nets} and {right_nets}")
+        bands.refuse(f"strongarm: {left} and {right} are not the halves on {left_nets} and {right_nets}")
     if (first["model"], first["w"], first["l"], first["ng"]) != (second["model"], second["w"], second["l"], second["ng"]):
-        raise SystemExit(f"strongarm: {left} and {right} differ, so they can't be drawn as mirror images")
+        bands.refuse(f"strongarm: {left} and {right} differ, so they can't be drawn as mirror images")
     if first["ng"] != 1:
-        raise SystemExit(f"strongarm: {left} has {first['ng']} fingers, the drawing splits single fingers")
+        bands.refuse(f"strongarm: {left} has {first['ng']} fingers, the drawing splits single fingers")
 
 canvas = draw.Canvas("strongarm")
 stack = bands.Stack(canvas, sizes)
