@@ -1,8 +1,4 @@
-"""Rows of MOS fingers between straight Metal2 tracks, for the input stage, reset clamp and comparator.
-
-Each row has its gates on one side and its sources and drains on the other, and each side has a
-band of tracks, one track per net. A net found in more than one band, or on a rail as well, is
-joined by a Metal3 column beyond the rows."""
+"""Rows of MOS fingers between straight Metal2 tracks, one track per net and band, joined by Metal3 columns."""
 
 import sys
 
@@ -45,17 +41,6 @@ def shared_drains(sizes, name):
         refuse(f"{name}: {len(order)} fingers do not pair up around shared drains")
     device = dict(order[0][1], per_cell=2)
     return [(name, device)] * (len(order) // 2)
-
-
-def common_centroid(sizes, first, second, count=2):
-    """Fingers in ABBA order, so both devices share one centre."""
-    if count % 2:
-        refuse(f"{first} and {second} need an even finger count for a common centroid")
-    a, b = fingers(sizes, first, count), fingers(sizes, second, count)
-    order = []
-    for k in range(count // 2):
-        order += [a[k], b[k], b[k], a[k]]
-    return order
 
 
 def arrange(nets, pairs, above):
@@ -137,10 +122,10 @@ class Stack:
             x += activ.width() + ACTIV_GAP
         return records
 
-    def build(self, ports, left=(), pairs=(), centred=False, inside=False, x0=0.0):
+    def build(self, ports, left=(), pairs=(), inside=False, x0=0.0):
         """Places every item, wires every terminal to its track and joins the bands.
         Nets in left are joined on the left side; each pair of nets gets tracks of one span.
-        Rows start at x0, or are centred on the widest one. With inside, each column of a net not in
+        Rows start at x0. With inside, each column of a net not in
         left stands over the rows near the middle of its net's connections instead of beyond them."""
         canvas, rect = self.canvas, self.canvas.rect
         points = {}
@@ -176,8 +161,6 @@ class Stack:
             kind, order, gates_up = item[1:]
             tall = max(device["w"] / device["ng"] for name, device in order if name) * 1e6
             x = x0
-            if centred:
-                x += draw.snap((span - widths[len([r for r in rows if r[0] == "row"])]) / 2)
             gate_nets = list(dict.fromkeys(device["nets"][1] for name, device in order if name))
             rail_above = self.rails[-1][0]
             sd_nets = list(dict.fromkeys(net for name, device in order if name
@@ -215,7 +198,6 @@ class Stack:
                 if net:
                     self.tracks[(len(rows), "sd", net)] = ty
             previous = "row"
-        self.bottom = y
 
         # rows: gates to their band, sources and drains to theirs or to the rail; a pair's verticals
         # all reach the farther of its two tracks, so both halves cross the same tracks
@@ -269,7 +251,6 @@ class Stack:
                         rect("pSD", run[0].left - 0.18, bottom - 0.4, run[-1].right + 0.18, top + 0.4)
                 rect("NWell", min(activ_left - WELL_MARGIN, left_edge - 1.3), bottom - WELL_MARGIN,
                      max(activ_right + WELL_MARGIN, right_edge + 1.3), rail_y + 1.3)
-                self.well = (activ_left, activ_right, bottom - WELL_MARGIN)
 
         # resistors lie along x, the live end on the right
         resistor_right = right_edge
@@ -290,8 +271,6 @@ class Stack:
             self.tracks[(number, "sd", net)] = tail.center().y
             points.setdefault((number, "sd", net), []).append(tail.center().x)
             resistor_right = max(resistor_right, tail.right)
-        if any(entry[0] == "resistor" for entry in rows):
-            self.resistor_box = (left_edge - 0.5, resistor_right + 0.5)
         right_edge = max(right_edge, resistor_right)
 
         # joins: one Metal3 column per net found in two places
@@ -322,7 +301,6 @@ class Stack:
         next_left = left_edge - 1.4
         next_right = right_edge + 1.0
         rail_reach = {}
-        self.joins = {}
         # paired columns stand in mirror order, the first pair in the middle, so each half of a pair
         # has its partner's neighbours
         present = [pair for pair in pairs if all(len(where.get(net, [])) > 1 for net in pair)]
@@ -341,7 +319,6 @@ class Stack:
             else:
                 x = next_right
                 next_right += JOIN_PITCH
-            self.joins[net] = x
             ys = [y for _, _, y in found]
             rect("Metal3", x - 0.15, min(ys), x + 0.15, max(ys))
             for what, key, y in found:
@@ -383,8 +360,6 @@ class Stack:
         lowest = min(entry[6] for entry in mos)
         last_rail = max(y for _, y in self.rails if y < lowest)
         canvas.rect("ThickGateOx", left_edge - 1.3, last_rail - 0.9, x0 + span + 1.3, self.rails[0][1] + 0.9)
-        self.left, self.right = min(spine, next_left), max(next_right, right_edge + 0.3)
-        self.top_y = self.rails[0][1] + 1.0
 
         # labels: rails at their left end, the rest at the left end of their first track
         labelled = set()

@@ -54,8 +54,6 @@ for left, right, left_nets, right_nets in HALVES:
 
 canvas = draw.Canvas("strongarm")
 stack = bands.Stack(canvas, sizes)
-single = lambda name: bands.fingers(sizes, name)  # noqa: E731
-
 
 GAP = 1.5
 
@@ -89,8 +87,8 @@ def mirrored(*halves):
     return left + right + gap()
 
 
-# Each group is its own mirror image, and every finger faces its neighbour with the same net, its
-# partner's net or a supply, so the two halves of a pair see like loads; the groups stand 1.5 um apart.
+# Each group is its own mirror image, and inside a group every finger faces its neighbour with the same
+# net, its partner's net or a supply. The groups stand 1.5 um apart.
 pmos = ([finger(name, "SD", 1) for name in ("MS1", "MD1", "MD3", "MT", "MB")] + gap()
         + mirrored(("MK3", "MK1", "DS")) + mirrored(("MSP", "MRP", "DS"))
         + centroid(("MQP", "SD"), ("MBP", "DS")) + centroid(("MSU", "DS"), ("MRU", "SD"))
