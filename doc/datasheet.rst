@@ -7,7 +7,7 @@ kit's 1.2 V standard cells. The photocurrent, plus an injected bias current, is 
 mirror into integration branches of 10, 50 and 100 fF, so one exposure gives three conversion gains
 (single-shot HDR). Each branch withdraws the bias current again through a matched NMOS mirror. The 10 fF
 branch carries a 5-bit current trim DAC and a half-LSB cell, which a successive-approximation search
-sets over five dark frames with an in-pixel StrongARM comparator. While the reset is asserted, a clamp
+sets over ten dark frames with an in-pixel StrongARM comparator. While the reset is asserted, a clamp
 holds the mirror gate (GP) and the photodiode node (PD) at local replicas of their dark levels, so a
 frame bright enough to use the HDR branches leaves no charge for the next one.
 
@@ -92,7 +92,8 @@ PWL photocurrent with 1 ns edges.
 Frame timing
 ------------
 
-A frame lasts 50 ns. Every bench reads these times from ``benches/timing.spice``.
+A frame lasts 50 ns at the specification's 20 Mfps. Every bench reads these times from
+``benches/timing.spice``, which also holds the other frame-rate modes (below).
 
 .. list-table::
    :header-rows: 1
@@ -108,20 +109,63 @@ A frame lasts 50 ns. Every bench reads these times from ``benches/timing.spice``
      - 0.2 ns
      - resets N10, N50 and N100 to VRST and clamps GP and PD
    * - STROBE
-     - 47.0 ns
+     - 47.0 ns, in trim frames only
      - 1.9 ns
      - 0.2 ns
      - the comparator decides, integration has run for 44 ns
    * - FCLK
-     - 49.0 ns at trim_sar's registers
+     - 51.0 ns at trim_sar's registers, 1 ns into the next frame
      - 2.1 ns
      - 0.1 ns
-     - trim_sar takes DECISION and applies the next code
+     - trim_sar takes the decision of the frame that ended and applies the next code
 
-The outputs must be read before STROBE rises. The comparator's regeneration lifts OUTR by about 0.44 V
-within 1.2 ns of STROBE, and OUT10 with it, in every frame (waveform of the ``frames`` bench at tt in
-``make plots``), and the next reset follows at 50 ns. The routed trim_sar's clock tree takes about
-0.35 ns at the slow corner, so the column drives the FCLK pin that much ahead of 49.0 ns.
+STROBE is held low in imaging frames, so the comparator draws only leakage and kicks neither output.
+In a trim frame the comparator's regeneration lifts OUTR by about 0.44 V within 1.2 ns of STROBE, and
+OUT10 with it (waveform of the ``frames`` bench at tt, which strobes every frame), so an output is
+always sampled before STROBE rises. The routed trim_sar's clock tree takes about 0.35 ns at the slow
+corner, so the column drives the FCLK pin that much ahead of 51.0 ns.
+
+Frame-rate modes
+~~~~~~~~~~~~~~~~
+
+The source pixel's frame rate is set by IBIAS. Since the trim LSB is a fixed share of IBIAS and the
+untrimmed spread a fixed share of the mirror current, keeping IBIAS times the integration time about
+constant keeps the conversion gain, the spread and the LSB in volts where they are. Each mode keeps
+STROBE 3 ns before the frame ends and FCLK 1 ns into the next frame. The benches scale their
+photocurrents so that each frame takes the charge it takes at 20 Mfps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Frame
+     - RST width
+     - STROBE
+     - FCLK
+     - IBIAS
+   * - 10 Mfps
+     - 100 ns
+     - 6 ns
+     - 97 ns
+     - 101 ns
+     - 2.5 uA
+   * - 20 Mfps
+     - 50 ns
+     - 3 ns
+     - 47 ns
+     - 51 ns
+     - 6 uA
+   * - 50 Mfps
+     - 20 ns
+     - 1.2 ns
+     - 17 ns
+     - 21 ns
+     - 15 uA
+
+IBIAS of each mode was chosen from lag and noise runs at tt (design notes). A code trimmed in one mode
+does not serve another, because the systematic dark offset moves with the mode (about 4 LSB between
+20 and 50 Mfps) and the mirrors' current mismatch grows as IBIAS falls, so each mode is trimmed in that
+mode.
 
 Normal operation
 ----------------
@@ -155,12 +199,14 @@ Trim
 ----
 
 Raw mismatch leaves about 200 mV rms of dark offset at OUT10, mostly from M10a against M9 and M6a against
-M2. A rising TRIM starts a search at the next FCLK edge with the code at 10000. Each of the next five
-frames is a dark frame at a trial code, one bit from the top down, and the bit is kept while DECISION is
-high (OUT10 above OUTR, so the code sinks too little). After the fifth trial DONE goes high and switches
-on the half-LSB cell, which moves the final error from between 0 and 1 LSB on one side to within half an
-LSB either way. The code is held until the next rising TRIM. One LSB is IBIAS/250 (24 nA), about 50 mV at
-OUT10.
+M2. A rising TRIM starts a search at the next FCLK edge with the code at 10000. Each trial, one bit from
+the top down, takes two dark frames. The code set at an FCLK edge settles through the rest of that
+frame (the settle frame), whose decision trim_sar ignores, and the decision of the next frame (the
+compare frame) keeps the bit while DECISION is high (OUT10 above OUTR, so the code sinks too little).
+A search is ten frames. After the fifth compare frame DONE goes high from the eleventh frame on and
+switches on the half-LSB cell, which moves the final error from between 0 and 1 LSB on one side to
+within half an LSB either way. The code is held until the next rising TRIM. One LSB is IBIAS/250
+(24 nA), about 50 mV at OUT10.
 
 .. figure:: plots/trim_search.png
 
