@@ -13,7 +13,7 @@ NETLIST = globals().get("netlist", str(ROOT / "build/netlist/strongarm.spice"))
 OUTPUT = globals().get("output", str(ROOT / "build/layout/strongarm.gds"))
 
 TRACK, LANE = 0.30, 0.60
-ACTIV_GAP = 0.50
+ACTIV_GAP = 0.34
 GATE_PAD = 0.46
 COLUMN_PITCH = 0.70
 KIND = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV"}
@@ -35,7 +35,7 @@ NETS = {
     "MBP": "QB RESETB VDD VDD", "MBN": "QB SET VSS VSS",
     "MK1": "QB Q VDD VDD", "MK2": "QB Q VSS VSS", "MK3": "Q QB VDD VDD", "MK4": "Q QB VSS VSS",
 }
-PAIRS = [("XP", "XN"), ("DP", "DN"), ("SET", "RESET"), ("SETB", "RESETB"), ("Q", "QB")]
+PAIRS = [("XP", "XN"), ("DP", "DN"), ("INP", "INN"), ("SET", "RESET"), ("SETB", "RESETB"), ("Q", "QB")]
 
 
 def piece(name, pieces=1, fingers=1, mirror=False):
@@ -44,9 +44,12 @@ def piece(name, pieces=1, fingers=1, mirror=False):
     return {"name": name, "pieces": pieces, "fingers": fingers, "mirror": mirror}
 
 
-def halves(left, right, pieces=1):
-    """A pair split about the middle: left's pieces outside, right's inside, the right half mirrored."""
-    return ([piece(left, pieces), piece(right, pieces)], [piece(right, pieces, mirror=True), piece(left, pieces, mirror=True)])
+def centroid(first, second):
+    """Four pieces each as ABBA BAAB, the right half mirrored, so both centroids sit on zero and the
+    mirror image of every piece is a piece of the partner."""
+    left = [piece(first, 4), piece(second, 4), piece(second, 4), piece(first, 4)]
+    right = [piece(second, 4, mirror=True), piece(first, 4, mirror=True), piece(first, 4, mirror=True), piece(second, 4, mirror=True)]
+    return left, right
 
 
 def mirrored(*names):
@@ -54,21 +57,26 @@ def mirrored(*names):
     return [piece(left) for left, _ in names], [piece(right, mirror=True) for _, right in reversed(names)]
 
 
-# rows from the top: input pair and latch, its resets, the set/reset stage, its pull-ups
-m3, m3_end = halves("M3", "M4", 2)
-m1, m1_end = [piece("M1", 2, 2), piece("M2", 2, 2)], [piece("M2", 2, 2), piece("M1", 2, 2)]
-m5, m5_end = halves("M5", "M6", 2)
-resets, resets_end = mirrored(("MR1", "MR2"), ("MR3", "MR4"))
-lower, lower_end = mirrored(("MQN", "MBN"), ("MK4", "MK2"), ("MSN", "MRN"), ("MSD", "MRD"))
-upper, upper_end = mirrored(("MQP", "MBP"), ("MK3", "MK1"), ("MSP", "MRP"), ("MSU", "MRU"))
+# rows from the top: input pair, latch pull-ups, latch pull-downs and resets, set/reset stage, its pull-ups
+pair, pair_end = centroid("M1", "M2")
+cross, cross_end = centroid("M3", "M4")
+down, down_end = centroid("M5", "M6")
+resets, resets_end = mirrored(("MR1", "MR2"), ("MSD", "MRD"), ("MR3", "MR4"))
+lower, lower_end = mirrored(("MRN", "MSN"), ("MQN", "MBN"), ("MK4", "MK2"))
+upper, upper_end = mirrored(("MSP", "MRP"), ("MQP", "MBP"), ("MK3", "MK1"))
 
 ROWS = [
-    ("core", "pmosHV", m3 + m1 + [piece("MT"), piece("MB", 1, 2)] + m1_end + m3_end, "down", "VDD"),
-    ("reset", "nmosHV", m5 + resets + resets_end + m5_end, "up", "VSS"),
-    ("setreset", "nmosHV", lower + [piece("MS2", 1, 2), piece("MD2"), piece("MD4")] + lower_end, "down", "VSS"),
-    ("pullup", "pmosHV", upper + [piece("MS1", 1, 2), piece("MD1"), piece("MD3")] + upper_end, "up", "VDD"),
+    ("core", "pmosHV", pair + [piece("MB", 2), piece("MT", 1, 2), piece("MB", 2, mirror=True)] + pair_end, "down", "VDD"),
+    ("latch", "pmosHV", [piece("MRU")] + cross + cross_end + [piece("MSU", mirror=True)], "up", None),
+    ("reset", "nmosHV", resets + down + down_end + resets_end, "up", "VSS"),
+    ("setreset", "nmosHV", lower + [piece("MD2"), piece("MS2", 1, 2), piece("MD4", mirror=True)] + lower_end, "down", "VSS"),
+    ("pullup", "pmosHV", upper + [piece("MD1"), piece("MS1", 1, 2), piece("MD3", mirror=True)] + upper_end, "up", "VDD"),
 ]
-PORTS = {"INP": "core.gate", "INN": "core.gate", "STROBE": "pullup.gate", "Q": "setreset.sd"}
+PLAN = ["VDD", "core.sd", "core", "core.gate", "latch.gate", "latch", "latch.sd", "reset.gate", "reset", "reset.sd",
+        "VSS", "setreset.sd", "setreset", "setreset.gate", "pullup.gate", "pullup", "pullup.sd", "VDD"]
+PORTS = {"INP": "core.gate", "INN": "core.gate", "STROBE": "pullup.gate", "Q": "pullup.sd"}
+CENTRED = ["STROBEB"]
+TWIN = ["BOOSTB"]
 
 # netlist check
 sizes = devices(NETLIST, "strongarm")
@@ -100,7 +108,7 @@ cells = {}
 
 def pcell(kind, entry):
     device = sizes[entry["name"]]
-    width = device["w"] / entry["pieces"] / entry["fingers"] * entry["fingers"]
+    width = device["w"] / entry["pieces"]
     key = (kind, round(width * 1e9), round(device["l"] * 1e9), entry["fingers"])
     if key not in cells:
         cell = canvas.pcell(kind, {"w": draw.um(width), "l": draw.um(device["l"]), "ng": str(entry["fingers"])})
@@ -108,155 +116,224 @@ def pcell(kind, entry):
     return cells[key]
 
 
+def strip_net(entry, k):
+    drain, _, source, _ = sizes[entry["name"]]["nets"]
+    return drain if (k % 2 == 1) != entry["mirror"] else source
+
+
 # placement along x, each row centred on zero
-rows = []
+rows = {}
 for row_name, kind, order, gates, rail in ROWS:
     placed = []
     x = 0.0
     for entry in order:
         cell, activ = pcell(kind, entry)
-        placed.append((entry, cell, activ, snap(x - activ.left)))
+        placed.append((entry, cell, activ, x - activ.left))
         x += activ.width() + ACTIV_GAP
-    shift = snap(-(x - ACTIV_GAP) / 2)
-    rows.append({"name": row_name, "kind": kind, "gates": gates, "rail": rail,
-                 "placed": [(entry, cell, activ, dx + shift) for entry, cell, activ, dx in placed],
-                 "tall": max(activ.height() for _, _, activ, _ in placed)})
+    shift = -(x - ACTIV_GAP) / 2
+    rows[row_name] = {"kind": kind, "gates": gates, "rail": rail,
+                      "placed": [(entry, cell, activ, snap(dx + shift)) for entry, cell, activ, dx in placed],
+                      "tall": max(activ.height() for _, _, activ, _ in placed)}
 
 # terminals: gates to the row's gate channel, sources and drains to its rail or its sd channel
-terminals = {}
-for row in rows:
-    for entry, cell, activ, dx in row["placed"]:
-        drain, gate, source, _ = sizes[entry["name"]]["nets"]
-        strips = canvas.boxes(cell, "Metal1", pya.DTrans(dx, 0))
-        for k, strip in enumerate(strips):
-            net = drain if (k % 2 == 1) != entry["mirror"] else source
-            channel = "rail" if net == row["rail"] else "sd"
-            terminals.setdefault((row["name"], channel), []).append((net, strip.center().x))
-        for poly in canvas.boxes(cell, "GatPoly", pya.DTrans(dx, 0)):
-            terminals.setdefault((row["name"], "gate"), []).append((gate, snap(poly.center().x)))
-
-CHANNELS = [("core", "sd"), ("core", "gate"), ("reset", "gate"), ("reset", "sd"),
-            ("setreset", "sd"), ("setreset", "gate"), ("pullup", "gate"), ("pullup", "sd")]
+CHANNELS = [item for item in PLAN if "." in item]
+channel_of = {item: index for index, item in enumerate(CHANNELS)}
 where = {}
-for index, channel in enumerate(CHANNELS):
-    for net, x in terminals.get(channel, []):
-        where.setdefault(net, {}).setdefault(index, []).append(x)
+for row_name, row in rows.items():
+    for entry, cell, activ, dx in row["placed"]:
+        gate = sizes[entry["name"]]["nets"][1]
+        for k, strip in enumerate(canvas.boxes(cell, "Metal1", pya.DTrans(dx, 0))):
+            net = strip_net(entry, k)
+            if net != row["rail"]:
+                where.setdefault(net, {}).setdefault(channel_of[f"{row_name}.sd"], []).append(strip.center().x)
+            elif net in ("VDD", "VSS") and row["rail"] is None:
+                draw.refuse(f"strongarm: {entry['name']} needs a rail that the {row_name} row does not have")
+        for poly in canvas.boxes(cell, "GatPoly", pya.DTrans(dx, 0)):
+            where.setdefault(gate, {}).setdefault(channel_of[f"{row_name}.gate"], []).append(snap(poly.center().x))
+for net in ("VDD", "VSS"):
+    if net in where:
+        draw.refuse(f"strongarm: {net} reaches a channel instead of its rail")
 
-# columns: one Metal3 column for each net that is found in two channels, near the median of its
-# terminals and clear of the other columns; a pair's columns stand mirrored about zero
-columns = {}
+# segments: a net of a pair has one track on each side of the middle in every channel, so that the
+# left track of one net and the right track of its partner are mirror images and share a lane
+partner = {**dict(PAIRS), **{right: left for left, right in PAIRS}}
 
 
-def median(net):
-    xs = sorted(x for found in where[net].values() for x in found)
-    return xs[len(xs) // 2]
+def side(net, x):
+    if net not in partner:
+        return "whole"
+    if abs(x) < 0.3:
+        draw.refuse(f"strongarm: {net} has a terminal on the middle")
+    return "left" if x < 0 else "right"
 
 
-def free(net, x):
-    low, high = min(where[net]), max(where[net])
-    for other, ox in columns.items():
-        if abs(ox - x) < COLUMN_PITCH and min(where[other]) <= high and low <= max(where[other]):
+segments = {}
+for net, found in where.items():
+    for index, xs in found.items():
+        for x in xs:
+            segments.setdefault((index, net, side(net, x)), []).append(x)
+
+# columns: Metal3, one for each side of a net found in two channels or on both sides; a pair's columns
+# stand mirrored, a centred net's on the middle and a twin's at both mirror positions
+columns = []
+
+
+def reach(net, own):
+    found = [index for index, name, where_side in segments if name == net and where_side == own]
+    every = [index for index, name, _ in segments if name == net]
+    return min(every), max(found)
+
+
+def free(net, own, x, stacked=False):
+    low, high = reach(net, own)
+    for _, _, ox, olow, ohigh in columns:
+        if abs(ox - x) < COLUMN_PITCH and olow <= high and low <= ohigh:
             return False
-    return all(abs(x - via) >= 0.45 for found in where[net].values() for via in found)
+    vias = [via for (index, name, _), xs in segments.items() if name == net for via in xs]
+    return stacked or all(abs(x - via) >= 0.45 for via in vias)
 
 
-joined = [net for net in where if len(where[net]) > 1]
-for left, right in PAIRS:
-    if left in joined and right in joined:
-        middle = snap((median(left) - median(right)) / 2)
-        for step in range(400):
-            offset = (step + 1) // 2 * 0.05 * (1 if step % 2 else -1)
-            apart = abs(middle + offset) >= COLUMN_PITCH / 2
-            if apart and free(left, middle + offset) and free(right, -(middle + offset)):
-                break
-        else:
-            draw.refuse(f"strongarm: no room for the columns of {left} and {right}")
-        columns[left] = snap(middle + offset)
-        columns[right] = -snap(middle + offset)
-for net in sorted(joined, key=median):
-    if net in columns:
+def take(net, own, x):
+    columns.append((net, own, snap(x)) + reach(net, own))
+
+
+def nearest(start, test):
+    for step in range(800):
+        x = snap(start + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1))
+        if test(x):
+            return x
+    draw.refuse(f"strongarm: no room for a column near {start:.2f}")
+
+
+def sides(net):
+    return sorted({own for _, name, own in segments if name == net})
+
+
+def joined(net):
+    return len({index for index, name, _ in segments if name == net}) > 1 or len(sides(net)) > 1
+
+
+for net in CENTRED:
+    if not joined(net) or not free(net, "whole", 0.0, stacked=True):
+        draw.refuse(f"strongarm: {net} can't have its column on the middle")
+    take(net, "whole", 0.0)
+for net in TWIN:
+    start = -abs(sorted(x for (_, name, _), xs in segments.items() if name == net for x in xs)[0])
+    x = nearest(start / 2, lambda x: x <= -COLUMN_PITCH / 2 and free(net, "whole", x) and free(net, "whole", -x))
+    take(net, "whole", x)
+    take(net, "whole", -x)
+for first, second in PAIRS:
+    if not (joined(first) or joined(second)):
         continue
-    for step in range(400):
-        x = snap(median(net) + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1))
-        if free(net, x):
-            break
-    else:
-        draw.refuse(f"strongarm: no room for the column of {net}")
-    columns[net] = x
+    mirror = {"left": "right", "right": "left"}
+    if sides(first) != sorted(mirror[own] for own in sides(second)):
+        draw.refuse(f"strongarm: {first} and {second} are not drawn as mirror images")
+    for own in sides(first):
+        xs = sorted(abs(x) for (_, name, where_side), found in segments.items()
+                    if name == first and where_side == own for x in found)
+        sign = -1 if own == "left" else 1
+        x = nearest(sign * xs[len(xs) // 2], lambda x: x * sign >= COLUMN_PITCH / 2
+                    and free(first, own, x) and free(second, mirror[own], -x))
+        take(first, own, x)
+        take(second, mirror[own], -x)
+for net in sorted({name for _, name, _ in segments}):
+    if joined(net) and not any(column[0] == net for column in columns):
+        xs = sorted(x for (_, name, _), found in segments.items() if name == net for x in found)
+        take(net, "whole", nearest(xs[len(xs) // 2], lambda x: free(net, "whole", x)))
 
-# lanes: each net's track spans its own terminals and column only, and tracks that do not overlap
-# share a lane
+# lanes: each track spans its own terminals and columns; a pair's mirrored tracks share a lane
 lanes = {}
 lane_count = {}
-for index, channel in enumerate(CHANNELS):
-    spans = []
-    for net, found in where.items():
-        if index in found:
-            xs = found[index] + ([columns[net]] if net in columns else [])
-            spans.append((min(xs) - 0.3, max(xs) + 0.3, net))
-    ends = []
-    for low, high, net in sorted(spans):
-        for lane, end in enumerate(ends):
-            if low >= end + 0.3:
+for index in range(len(CHANNELS)):
+    spans = {}
+    for (channel, net, own), xs in segments.items():
+        if channel == index:
+            xs = xs + [column[2] for column in columns if column[0] == net and column[1] == own]
+            spans[(net, own)] = (min(xs) - 0.2, max(xs) + 0.2)
+    units = []
+    for net, own in sorted(spans):
+        if own == "whole":
+            units.append([(net, own)])
+        elif net < partner[net]:
+            mate = (partner[net], "right" if own == "left" else "left")
+            if mate not in spans:
+                draw.refuse(f"strongarm: {net} has no mirror image in {CHANNELS[index]}")
+            if min(spans[(net, own)][1], spans[mate][1]) + 0.21 > max(spans[(net, own)][0], spans[mate][0]):
+                draw.refuse(f"strongarm: the tracks of {net} and {partner[net]} in {CHANNELS[index]} meet on the middle")
+            units.append([(net, own), mate])
+    units.sort(key=lambda unit: (min(spans[key][0] for key in unit), unit))
+    taken = []
+    for unit in units:
+        for lane, used in enumerate(taken + [[]]):
+            if all(high + 0.3 <= spans[key][0] or spans[key][1] + 0.3 <= low for key in unit for low, high in used):
                 break
-        else:
-            lane = len(ends)
-            ends.append(0.0)
-        ends[lane] = high
-        lanes[(index, net)] = (lane, low, high)
-    lane_count[index] = max(len(ends), 1)
+        if lane == len(taken):
+            taken.append([])
+        for key in unit:
+            taken[lane].append(spans[key])
+            lanes[(index,) + key] = (lane,) + spans[key]
+    lane_count[index] = max(len(taken), 1)
 
-# vertical plan from the top rail down
-y = 0.0
-rails = [("VDD", y)]
+# vertical plan, top down
 lane_y = {}
-
-
-def channel_lanes(index, start, step):
-    for key, (lane, _, _) in lanes.items():
-        if key[0] == index:
-            lane_y[key] = snap(start + step * lane * LANE)
-    return start + step * (lane_count[index] - 1) * LANE
-
-
-last = channel_lanes(0, y - 0.7, -1)
-rows[0]["top"] = snap(last - 0.5)
-rows[0]["bottom"] = rows[0]["top"] - rows[0]["tall"]
-rows[0]["anchor"] = rows[0]["bottom"]
-last = channel_lanes(1, rows[0]["bottom"] - GATE_PAD - 0.6, -1)
-last = channel_lanes(2, last - LANE, -1)
-rows[1]["top"] = snap(last - 0.6 - GATE_PAD)
-rows[1]["anchor"] = rows[1]["top"]
-rows[1]["bottom"] = rows[1]["top"] - rows[1]["tall"]
-last = channel_lanes(3, rows[1]["bottom"] - 0.5, -1)
-rails.append(("VSS", snap(last - 0.7)))
-last = channel_lanes(4, rails[-1][1] - 0.7, -1)
-rows[2]["top"] = snap(last - 0.5)
-rows[2]["bottom"] = rows[2]["top"] - rows[2]["tall"]
-rows[2]["anchor"] = rows[2]["bottom"]
-last = channel_lanes(5, rows[2]["bottom"] - GATE_PAD - 0.6, -1)
-last = channel_lanes(6, last - LANE, -1)
-rows[3]["top"] = snap(last - 0.6 - GATE_PAD)
-rows[3]["anchor"] = rows[3]["top"]
-rows[3]["bottom"] = rows[3]["top"] - rows[3]["tall"]
-last = channel_lanes(7, rows[3]["bottom"] - 0.5, -1)
-rails.append(("VDD", snap(last - 0.7)))
-rail_of = {"core": rails[0][1], "reset": rails[1][1], "setreset": rails[1][1], "pullup": rails[2][1]}
-channel_of = {channel: index for index, channel in enumerate(CHANNELS)}
+rails = []
+y = None
+for number, item in enumerate(PLAN):
+    before = PLAN[number - 1] if number else None
+    if item in ("VDD", "VSS"):
+        y = 0.0 if y is None else snap(y - 0.7)
+        rails.append((item, y))
+        continue
+    if item in rows:
+        row = rows[item]
+        if row["gates"] == "down":
+            row["top"] = snap(y - 0.5)
+            row["bottom"] = row["top"] - row["tall"]
+            row["anchor"] = row["bottom"]
+            row["pad"] = row["bottom"] - GATE_PAD
+            y = row["pad"]
+        else:
+            row["pad"] = snap(y - 0.6)
+            row["top"] = row["pad"] - GATE_PAD
+            row["anchor"] = row["top"]
+            row["bottom"] = row["top"] - row["tall"]
+            y = row["bottom"]
+        continue
+    index = channel_of[item]
+    if before in ("VDD", "VSS"):
+        first = y - 0.7
+    elif before in rows:
+        first = y - (0.6 if item.endswith(".gate") else 0.5)
+    else:
+        first = y - LANE
+    for (channel, net, own), (lane, _, _) in lanes.items():
+        if channel == index:
+            lane_y[(channel, net, own)] = snap(first - lane * LANE)
+    y = first - (lane_count[index] - 1) * LANE
+rail_y = {}
+for row_name, row in rows.items():
+    if row["rail"]:
+        spot = PLAN.index(row_name)
+        step = -1 if row["gates"] == "down" else 1
+        while PLAN[spot] != row["rail"]:
+            spot += step
+            if spot < 0 or spot >= len(PLAN) or PLAN[spot] in rows:
+                draw.refuse(f"strongarm: the {row_name} row has no {row['rail']} rail on its source side")
+        rail_y[row_name] = rails[sum(1 for item in PLAN[:spot] if item in ("VDD", "VSS"))][1]
 
 # devices, gate contacts and the wires to lanes and rails
-left_edge = min(activ.left + dx for row in rows for _, _, activ, dx in row["placed"]) - 0.3
-right_edge = max(activ.right + dx for row in rows for _, _, activ, dx in row["placed"]) + 0.3
-for row in rows:
+left_edge = min(activ.left + dx for row in rows.values() for _, _, activ, dx in row["placed"]) - 0.3
+right_edge = max(activ.right + dx for row in rows.values() for _, _, activ, dx in row["placed"]) + 0.3
+for row_name, row in rows.items():
     down = row["gates"] == "down"
-    pad = row["anchor"] - GATE_PAD if down else row["anchor"] + GATE_PAD
-    gate_channel = channel_of[(row["name"], "gate")]
-    sd_channel = channel_of[(row["name"], "sd")]
+    pad = row["pad"]
+    gate_channel = channel_of[f"{row_name}.gate"]
+    sd_channel = channel_of[f"{row_name}.sd"]
     for entry, cell, activ, dx in row["placed"]:
         dy = snap(row["anchor"] - activ.bottom) if down else snap(row["anchor"] - activ.top)
         trans = pya.DTrans(dx, dy)
         canvas.place(cell, trans)
-        drain, gate, source, _ = sizes[entry["name"]]["nets"]
+        gate = sizes[entry["name"]]["nets"][1]
         for poly in canvas.boxes(cell, "GatPoly", trans):
             if down:
                 rect("GatPoly", poly.left, pad - 0.15, poly.right, poly.bottom + 0.01)
@@ -265,45 +342,75 @@ for row in rows:
             middle = snap(poly.center().x)
             rect("Cont", middle - CONT / 2, pad - CONT / 2, middle + CONT / 2, pad + CONT / 2)
             rect("Metal1", middle - 0.15, pad - 0.16, middle + 0.15, pad + 0.16)
-            target = lane_y[(gate_channel, gate)]
+            target = lane_y[(gate_channel, gate, side(gate, middle))]
             rect("Metal1", middle - 0.1, min(pad, target), middle + 0.1, max(pad, target))
             via1(middle, target)
         for k, strip in enumerate(canvas.boxes(cell, "Metal1", trans)):
-            net = drain if (k % 2 == 1) != entry["mirror"] else source
+            net = strip_net(entry, k)
             start = strip.top if down else strip.bottom
             if net == row["rail"]:
-                target = rail_of[row["name"]]
+                target = rail_y[row_name]
             else:
-                target = lane_y[(sd_channel, net)]
+                target = lane_y[(sd_channel, net, side(net, strip.center().x))]
                 via1(strip.center().x, target)
             rect("Metal1", strip.left, min(start, target), strip.right, max(start, target))
 
-    # wells, implants and oxide
-    activ_left = min(activ.left + dx for _, _, activ, dx in row["placed"])
-    activ_right = max(activ.right + dx for _, _, activ, dx in row["placed"])
+    # implants; wells below
     if row["kind"] == "pmosHV":
+        activ_left = min(activ.left + dx for _, _, activ, dx in row["placed"])
+        activ_right = max(activ.right + dx for _, _, activ, dx in row["placed"])
         rect("pSD", activ_left - 0.18, row["bottom"] - 0.4, activ_right + 0.18, row["top"] + 0.4)
-        rail_y = rail_of[row["name"]]
-        if down:
-            rect("NWell", left_edge - 0.9, row["bottom"] - 1.0, right_edge + 0.9, rail_y + 0.9)
-        else:
-            rect("NWell", left_edge - 0.9, rail_y - 0.9, right_edge + 0.9, row["top"] + 1.0)
 
-# tracks and their columns
-for (index, net), (_, low, high) in lanes.items():
-    y = lane_y[(index, net)]
+# one n-well over each run of pmos rows, reaching its VDD rail
+runs = []
+for number, item in enumerate(PLAN):
+    if item in rows and rows[item]["kind"] == "pmosHV":
+        if runs and all(PLAN[k] not in rows or rows[PLAN[k]]["kind"] == "pmosHV" for k in range(runs[-1][-1], number)):
+            runs[-1].append(number)
+        else:
+            runs.append([number])
+for run in runs:
+    names = [PLAN[k] for k in run]
+    high = max(rows[name]["top"] for name in names) + 1.0
+    low = min(rows[name]["bottom"] for name in names) - 1.0
+    for name in names:
+        if rows[name]["rail"]:
+            high = max(high, rail_y[name] + 0.9)
+            low = min(low, rail_y[name] - 0.9)
+    rect("NWell", left_edge - 0.9, low, right_edge + 0.9, high)
+
+# tracks, columns, and the Metal4 bridge that joins the two columns of a net with both sides
+for (index, net, own), (_, low, high) in lanes.items():
+    y = lane_y[(index, net, own)]
     rect("Metal2", low, y - TRACK / 2, high, y + TRACK / 2)
-for net, x in columns.items():
-    ys = [lane_y[(index, net)] for index in where[net]]
-    rect("Metal3", x - 0.2, min(ys), x + 0.2, max(ys))
+bridges = {}
+for net in sorted({column[0] for column in columns if column[1] != "whole"}):
+    xs = [column[2] for column in columns if column[0] == net]
+    if len(xs) == 2:
+        top = max(y for (index, name, _), y in lane_y.items() if name == net)
+        y = top + 0.35 if net < partner[net] else top - 0.35
+        while any(abs(y - other) < 0.7 and min(xs) - 0.6 < high and low < max(xs) + 0.6
+                  for other, low, high in bridges.values()):
+            y += 0.05 if net < partner[net] else -0.05
+        bridges[net] = (snap(y), min(xs), max(xs))
+for net, own, x, _, _ in columns:
+    ys = sorted(y for (index, name, where_side), y in lane_y.items() if name == net and where_side == own)
     for y in ys:
         via2(x, y)
-    ys.sort()
     for low, high in zip(ys, ys[1:]):
         if high - low < 1.0:
             rect("Metal2", x - 0.2, low, x + 0.2, high)
+    if net in bridges:
+        ys = sorted(ys + [bridges[net][0]])
+    rect("Metal3", x - 0.2, ys[0], x + 0.2, ys[-1])
+for net, (y, low, high) in bridges.items():
+    rect("Metal4", low, y - 0.15, high, y + 0.15)
+    for x in (low, high):
+        rect("Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        rect("Via3", x - draw.VIA / 2, y - draw.VIA / 2, x + draw.VIA / 2, y + draw.VIA / 2)
+        rect("Metal4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
-# rails, the two VDD rails joined by a Metal2 spine on the left
+# rails, the VDD rails joined by a Metal2 spine on the left
 spine = left_edge - 0.8
 for net, y in rails:
     canvas.tap(left_edge, right_edge, y, p_type=net == "VSS")
@@ -315,18 +422,25 @@ rect("Metal2", spine - 0.15, min(vdd) - 0.15, spine + 0.15, max(vdd) + 0.15)
 rect("ThickGateOx", spine - 1.2, rails[-1][1] - 1.0, right_edge + 1.2, rails[0][1] + 1.0)
 
 # port labels
-canvas.label("Metal1", "VDD", left_edge, rails[0][1] - 0.2, left_edge + 0.6, rails[0][1] + 0.2)
-canvas.label("Metal1", "VSS", left_edge, rails[1][1] - 0.2, left_edge + 0.6, rails[1][1] + 0.2)
-for net, place in PORTS.items():
-    row_name, side = place.split(".")
-    index = channel_of[(row_name, side)]
-    if (index, net) not in lanes:
-        draw.refuse(f"strongarm: port {net} has no track in {place}")
-    _, low, _ = lanes[(index, net)]
-    y = lane_y[(index, net)]
+for net in ("VDD", "VSS"):
+    y = dict((name, y) for name, y in reversed(rails))[net]
+    canvas.label("Metal1", net, left_edge, y - 0.2, left_edge + 0.6, y + 0.2)
+for net, channel in PORTS.items():
+    index = channel_of[channel]
+    found = sorted((own, key) for key in lanes for own in ("left", "whole") if key[:2] == (index, net) and key[2] == own)
+    if not found:
+        draw.refuse(f"strongarm: port {net} has no track in {channel}")
+    key = found[0][1]
+    low, y = lanes[key][1], lane_y[key]
     canvas.label("Metal2", net, low, y - TRACK / 2, low + 0.3, y + TRACK / 2)
 
 Path(OUTPUT).parent.mkdir(parents=True, exist_ok=True)
 canvas.write(OUTPUT)
 box = canvas.top.dbbox()
 print(f"strongarm: {box.width():.2f} x {box.height():.2f} um, {OUTPUT}")
+if globals().get("debug"):
+    print("columns", [(net, own, x) for net, own, x, _, _ in columns])
+    for index, channel in enumerate(CHANNELS):
+        print(channel, lane_count[index], sorted((lane, net, own, round(low, 1), round(high, 1))
+                                                 for (i, net, own), (lane, low, high) in lanes.items() if i == index))
+    print(rails)
