@@ -76,6 +76,7 @@ PLAN = ["VDD", "core.sd", "core", "core.gate", "latch.gate", "latch", "latch.sd"
         "VSS", "setreset.sd", "setreset", "setreset.gate", "pullup.gate", "pullup", "pullup.sd", "VDD"]
 PORTS = {"INP": "core.gate", "INN": "core.gate", "STROBE": "pullup.gate", "Q": "pullup.sd"}
 CENTRED = ["STROBEB"]
+BRIDGED = {"core": [("XP", "XN"), ("DP", "DN"), ("INP", "INN")], "pullup": [("Q", "QB")]}
 TWIN = ["BOOSTB"]
 
 # netlist check
@@ -178,10 +179,16 @@ for net, found in where.items():
 columns = []
 
 
+bridge_row = {net: row for row, pairs in BRIDGED.items() for pair in pairs for net in pair}
+
+
 def reach(net, own):
     found = [index for index, name, where_side in segments if name == net and where_side == own]
-    every = [index for index, name, _ in segments if name == net]
-    return min(every), max(found)
+    if len(sides(net)) > 1:
+        if net not in bridge_row:
+            draw.refuse(f"strongarm: {net} has tracks on both sides and no bridge over a row")
+        found += [channel_of[f"{bridge_row[net]}.sd"], channel_of[f"{bridge_row[net]}.gate"]]
+    return min(found), max(found)
 
 
 def free(net, own, x, stacked=False):
@@ -383,16 +390,28 @@ for run in runs:
 for (index, net, own), (_, low, high) in lanes.items():
     y = lane_y[(index, net, own)]
     rect("Metal2", low, y - TRACK / 2, high, y + TRACK / 2)
+# bridges lie over a row, where the Metal1 below them is the same for both halves of a pair; the
+# pairs nest between two VDD strips, so that each net has its partner's neighbours
+BRIDGE_PITCH = 0.60
 bridges = {}
-for net in sorted({column[0] for column in columns if column[1] != "whole"}):
-    xs = [column[2] for column in columns if column[0] == net]
-    if len(xs) == 2:
-        top = max(y for (index, name, _), y in lane_y.items() if name == net)
-        y = top + 0.35 if net < partner[net] else top - 0.35
-        while any(abs(y - other) < 0.7 and min(xs) - 0.6 < high and low < max(xs) + 0.6
-                  for other, low, high in bridges.values()):
-            y += 0.05 if net < partner[net] else -0.05
-        bridges[net] = (snap(y), min(xs), max(xs))
+shields = []
+for row_name, pairs in BRIDGED.items():
+    order = ["VDD"] + [first for first, _ in reversed(pairs)] + [second for _, second in pairs] + ["VDD"]
+    middle = (rows[row_name]["top"] + rows[row_name]["bottom"]) / 2
+    for k, net in enumerate(order):
+        y = snap(middle + ((len(order) - 1) / 2 - k) * BRIDGE_PITCH)
+        if net == "VDD":
+            shields.append(y)
+            continue
+        xs = [column[2] for column in columns if column[0] == net]
+        if len(xs) != 2:
+            draw.refuse(f"strongarm: {net} has {len(xs)} columns, a bridge joins two")
+        bridges[net] = (y, min(xs), max(xs))
+    # every column runs across all the bridges of its row, so that each net's column crosses its
+    # partner's neighbours as often as theirs cross its own
+    reaches = [snap(middle + ((len(order) - 1) / 2 - k) * BRIDGE_PITCH) for k in (1, len(order) - 2)]
+    for net in order[1:-1]:
+        bridges[net] += tuple(reaches)
 for net, own, x, _, _ in columns:
     ys = sorted(y for (index, name, where_side), y in lane_y.items() if name == net and where_side == own)
     for y in ys:
@@ -401,9 +420,9 @@ for net, own, x, _, _ in columns:
         if high - low < 1.0:
             rect("Metal2", x - 0.2, low, x + 0.2, high)
     if net in bridges:
-        ys = sorted(ys + [bridges[net][0]])
+        ys = sorted(ys + [bridges[net][0]] + list(bridges[net][3:]))
     rect("Metal3", x - 0.2, ys[0], x + 0.2, ys[-1])
-for net, (y, low, high) in bridges.items():
+for net, (y, low, high, *_) in bridges.items():
     rect("Metal4", low, y - 0.15, high, y + 0.15)
     for x in (low, high):
         rect("Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
@@ -417,6 +436,11 @@ for net, y in rails:
     if net == "VDD":
         rect("Metal1", spine - 0.2, y - 0.2, left_edge, y + 0.2)
         via1(spine, y)
+for y in shields:
+    rect("Metal4", spine - 0.2, y - 0.15, -spine, y + 0.15)
+    via2(spine, y)
+    rect("Via3", spine - draw.VIA / 2, y - draw.VIA / 2, spine + draw.VIA / 2, y + draw.VIA / 2)
+    rect("Metal4", spine - 0.2, y - 0.2, spine + 0.2, y + 0.2)
 vdd = [y for net, y in rails if net == "VDD"]
 rect("Metal2", spine - 0.15, min(vdd) - 0.15, spine + 0.15, max(vdd) + 0.15)
 rect("ThickGateOx", spine - 1.2, rails[-1][1] - 1.0, right_edge + 1.2, rails[0][1] + 1.0)
