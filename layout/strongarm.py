@@ -16,6 +16,7 @@ TRACK, LANE = 0.30, 0.60
 ACTIV_GAP = 0.34
 GATE_PAD = 0.46
 COLUMN_PITCH = 0.70
+BRIDGE_PITCH = 0.60
 KIND = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV"}
 
 NETS = {
@@ -177,8 +178,6 @@ for net, found in where.items():
 # columns: Metal3, one for each side of a net found in two channels or on both sides; a pair's columns
 # stand mirrored, a centred net's on the middle and a twin's at both mirror positions
 columns = []
-
-
 bridge_row = {net: row for row, pairs in BRIDGED.items() for pair in pairs for net in pair}
 
 
@@ -362,7 +361,7 @@ for row_name, row in rows.items():
                 via1(strip.center().x, target)
             rect("Metal1", strip.left, min(start, target), strip.right, max(start, target))
 
-    # implants; wells below
+    # pmos implant
     if row["kind"] == "pmosHV":
         activ_left = min(activ.left + dx for _, _, activ, dx in row["placed"])
         activ_right = max(activ.right + dx for _, _, activ, dx in row["placed"])
@@ -386,13 +385,13 @@ for run in runs:
             low = min(low, rail_y[name] - 0.9)
     rect("NWell", left_edge - 0.9, low, right_edge + 0.9, high)
 
-# tracks, columns, and the Metal4 bridge that joins the two columns of a net with both sides
+# tracks
 for (index, net, own), (_, low, high) in lanes.items():
     y = lane_y[(index, net, own)]
     rect("Metal2", low, y - TRACK / 2, high, y + TRACK / 2)
-# bridges lie over a row, where the Metal1 below them is the same for both halves of a pair; the
-# pairs nest between two VDD strips, so that each net has its partner's neighbours
-BRIDGE_PITCH = 0.60
+
+# bridges lie over a row, where the Metal1 below is alike for both halves of a pair; the pairs nest
+# between two VDD strips, so that each net has its partner's neighbours
 bridges = {}
 shields = []
 for row_name, pairs in BRIDGED.items():
@@ -412,6 +411,8 @@ for row_name, pairs in BRIDGED.items():
     reaches = [snap(middle + ((len(order) - 1) / 2 - k) * BRIDGE_PITCH) for k in (1, len(order) - 2)]
     for net in order[1:-1]:
         bridges[net] += tuple(reaches)
+
+# columns and bridges
 for net, own, x, _, _ in columns:
     ys = sorted(y for (index, name, where_side), y in lane_y.items() if name == net and where_side == own)
     for y in ys:
@@ -462,9 +463,3 @@ Path(OUTPUT).parent.mkdir(parents=True, exist_ok=True)
 canvas.write(OUTPUT)
 box = canvas.top.dbbox()
 print(f"strongarm: {box.width():.2f} x {box.height():.2f} um, {OUTPUT}")
-if globals().get("debug"):
-    print("columns", [(net, own, x) for net, own, x, _, _ in columns])
-    for index, channel in enumerate(CHANNELS):
-        print(channel, lane_count[index], sorted((lane, net, own, round(low, 1), round(high, 1))
-                                                 for (i, net, own), (lane, low, high) in lanes.items() if i == index))
-    print(rails)
