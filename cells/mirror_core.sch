@@ -68,7 +68,7 @@ C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R2 w=0.5u l=36u model=rppd body=VSS spice
 C {lab_pin.sym} 0 170 0 0 {name=l33 lab=R2}
 C {lab_pin.sym} 0 230 0 0 {name=l34 lab=VSS}
 T {unit degeneration, 19 kohm} -60 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M6A l=4u w=1.90u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=M6A l=4u w=1.88u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l35 lab=S6A}
 C {lab_pin.sym} 180 200 0 0 {name=l36 lab=VBN}
 C {lab_pin.sym} 220 230 0 0 {name=l37 lab=R6A}
