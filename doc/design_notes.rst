@@ -357,7 +357,7 @@ matched in the kit's LVS deck.
 The figures below are from the first drawing, by ``make layout drc lvs pex`` and ``signoff run signoff/mirror_core.toml``
 on the extracted layout.
 
-======================================  ============================================
+======================================  ==========================================================
 Check                                   Result
 ======================================  ==========================================================
 KLayout DRC, one thread, no density     0 errors
@@ -584,3 +584,169 @@ Logic bench
    ``within`` is a SystemVerilog keyword, so a function of that name stopped iverilog with a syntax error.
    The first header of the ``done_early`` test bug said only that DONE rose a frame early, but DONE also
    falls again when the search ends, and the header now says both.
+
+Two-frame trim trials
+---------------------
+
+Code slack caught the next edge's code
+   The first ``trim_corner`` run after FCLK moved to 1 ns into the frame printed a code slack of -0.37 ns
+   at tt. Each edge's window ran to its deadline, 1 ns before the reset of the following frame ends,
+   and so took in the BIT lines that the next FCLK edge switches at the start of that frame. Each edge
+   now looks for its BIT crossings only up to the next edge.
+
+``before`` is a keyword
+   A task argument named ``before`` stopped iverilog with a syntax error in the logic bench, as
+   ``within`` did earlier. It is named ``previous``.
+
+DAC step judged in its compare frame
+   The ``dac`` bench now steps the code at every second FCLK and judges each code 1 ns before its
+   compare frame's reset ends, 51 ns after the step. The step row falls from 0.84 LSB to 0.22 LSB at
+   ss_cold and is met. The mean over the compare frame is 0.21 LSB against 0.1 LSB, and the two
+   figures are nearly equal, so what is left is a slow tail, not the step's settling. It comes from the
+   first step of the sequence (00000 to 11111 right after the operating point); the later steps leave
+   0.005 to 0.13 LSB. The window row stays on the pending list with its figure.
+
+Comparator budget with the later FCLK
+   The comparator-to-logic budget of 1 ns was the time that the first frame timing left between STROBE
+   and FCLK. With FCLK 4 ns after STROBE, the budget is that time less the flop's setup and 0.2 ns of
+   margin (3.58 ns, rounded down to 3.5 ns). The bench reads 1.25 ns at ss_cold and the row is met.
+
+Frame-rate modes
+----------------
+
+IBIAS of each mode
+   The modes keep the benches' charges and scale IBIAS with the frame rate. IBIAS was chosen from
+   ``signoff sim signoff/cenmir.toml lag|noise --corner tt --at mode=10 --at ibias=...`` (schematic,
+   mirror_core extracted).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Mode, IBIAS
+        - Lag at tt (%)
+        - Noise estimate at tt (e- rms)
+      * - 10 Mfps, 2 uA
+        - 0.30
+        - 1328
+      * - 10 Mfps, 2.5 uA
+        - 0.08
+        - 1423
+      * - 10 Mfps, 3 uA
+        - 0.07
+        - 1504
+      * - 10 Mfps, 4 uA
+        - 0.14
+        - 1639
+      * - 50 Mfps, 12 uA
+        - 60.8
+        - 928
+      * - 50 Mfps, 15 uA
+        - 34.4
+        - 978
+      * - 50 Mfps, 18 uA
+        - 24.4
+        - 1020
+      * - 50 Mfps, 24 uA
+        - 20.7
+        -
+      * - 50 Mfps, 30 uA
+        - 22.1
+        -
+
+   The plan's 3 uA at 10 Mfps misses the noise row by 4 e-, so 10 Mfps runs at 2.5 uA. At 50 Mfps the
+   lag stays near 20 % however large IBIAS is, so the plan's 15 uA is kept.
+
+Lag at 50 Mfps
+   At 50 Mfps the bright case is 75 uA for the second half of a 20 ns frame. OUT10 is pulled to 0.22 V
+   by the follower's reset sink at the end of the 1.2 ns reset, then rises by 0.6 V within 3 ns of the
+   release (waveform of the ``lag`` bench at tt, 15 uA). The charge that the mirror's gate and the
+   photodiode node still hold returns into N10 after the reset, because the clamp can't restore them
+   within 1.2 ns. The 2 uA case alone reads 0.97 %. A faster clamp is an architecture change and is not
+   built. The lag rows of 50 Mfps stay on the pending list with their figures.
+
+Dark offset at 50 Mfps
+   The null of the ``trim_corner`` search moves from 20.6 codes at 20 Mfps to 24.9 at 50 Mfps (tt),
+   so the systematic dark offset does not scale with IBIAS as the mismatch does. A code found at 20 Mfps
+   leaves 127 to 204 mV at 50 Mfps in two mismatch samples of the ``trim`` bench, against 14 to 19 mV at
+   20 Mfps. Each mode must be trimmed in that mode.
+
+Drawn cells
+-----------
+
+Every leaf cell has a KLayout script of its own in ``layout/``, drawn from its netlist with the kit's
+PCells. The shared modules are ``draw.py`` (primitives), ``branch.py`` (the three branches),
+``shifter.py`` (the two level shifters) and ``bands.py`` (rows of fingers between straight tracks, for
+the input stage and the reset clamp). Figures below are from ``make pex-CELL`` (Magic, couplings
+included) and ``signoff sim`` runs of the cell's own bench or of the pixel.
+
+Refusals that let the build go on
+   A drawing script that met a netlist it could not draw raised ``SystemExit("...")``. Under
+   ``klayout -r`` that exits 0 and prints nothing, so make carried on with an old GDS or none. Every
+   script now stops through ``draw.refuse``, which prints the reason and exits 1, or through an
+   exception, which KLayout reports with exit code 1.
+
+A shared drawing module did not rebuild its cells
+   The GDS rule named only the cell's own script, so an edit of ``branch.py`` left the branch layouts
+   stale. Every non-cell module in ``layout/`` is now a prerequisite of every GDS.
+
+DRC target passed with a violation
+   ``make drc-trim_dac`` read only the deck's error count line and passed while its log named a
+   violated M1.b rule. The target now also fails on a "Violated rules" line and requires the deck's
+   pass line.
+
+Own benches held other cells as schematics
+   A cell's own configuration lists that cell alone, so a bench that also instantiated the follower
+   or the bias cell failed its row with "has no layout yet". Each drawn cell's row runs on a bench
+   that holds that cell alone (``branch_10f.sp``, ``follower_alone.sp``, ``dac_alone.sp``, ``clamp.sp``,
+   ``strongarm.sp``), with kit devices or fixed sources for the rest.
+
+Swing figure one light step lower
+   With branch_10f or the follower extracted the linear swing at ss_cold read 1.16 to 1.19 V against
+   1.21 V. Each light step of the swing bench moves OUT10 by about 50 mV, and the 1 % bound now falls
+   one step earlier. The junction areas of N10 equal the schematic's, and the schematic without the
+   follower's input wire load gives 1.18 V, so the change is the figure's step and not lost
+   linearity.
+
+Branch node wiring
+   N of branch_10f extracts at 2.4 fF against the 1 fF estimate, most of it the MIM's own top-plate
+   edge to Metal5. M8 and M5 are two-finger devices whose shared middle drain is N. The conversion
+   gain at ss_cold moved from 8.53 to 8.60 uV/e-, because the drawn drains are smaller than the
+   schematic's estimate.
+
+Trim DAC steering couplings
+   The first drawing of the trim DAC left 6.0 LSB at the end of the reset and 3.1 LSB over the frame
+   after a code step at ss_cold. The dump node D drifts about 10 mV/ns for tens of ns after a step, and
+   three couplings turned that into output current: the B0_B spine beside the VB spine (4.1 fF, whose
+   diode recovers over about 100 ns), S beside D and the steering nodes (13.5 fF), and neighbouring
+   steering tracks (8 fF). S now leaves its switches upward, VB and P run on spines of their own, and
+   bit 4, which is every second finger, takes the lowest track. VSS shields between every pair of
+   unit fingers helped the step but put 50 fF on X4, and were removed.
+
+Input stage and clamp joins
+   Joining GP and PD at the input stage's far edge gave 14.1 and 7.5 fF. The joins now sit at the
+   signal devices, whose drains are shared, for 6.8 and 5.3 fF. In the reset clamp, MPR's short
+   neighbours in its 12 um row had 12 um drain wires, and MPR moved to a row of its own.
+
+Clamp release with the drawn input stage and clamp
+   The charge that the clamp's release returns into N10 fell from about 1.2 LSB on the schematic to
+   near zero with the two cells extracted, because the extracted GP and PD wiring moved the replica
+   levels. M6A's excess, which was sized to cancel that charge, then pulled the dark offset about
+   1.4 LSB low, and the ``trim_corner`` null fell from 20.6 to 19.4 codes, on the edge of its row.
+   M6A is now 1.88 um instead of 1.90 um.
+
+Level shifter wells and implants
+   The first column placement measured from the wrong edge of the drain strip, so devices overlapped
+   (CntB, Gat.b, M1.b). MN3 and MP3 share gate QB and their contacts sat 0.05 um apart (V1.a). The PMOS
+   PCells' own pSD stood 0.24 um apart (pSD.b), so one pSD covers each run of PMOS, as in the trim DAC.
+
+Comparator wiring
+   The first drawing of the comparator (54.7 x 52.1 um) left 20 to 48 fF on its internal nets against
+   0.5 to 2 fF in the schematic's estimates. Its own bench then gave 5 wrong decisions of 9 at 5 mV
+   at ss_cold, and the set/reset stage missed the strobe even at 60 mV. The comparator was drawn again
+   in five rows (24.0 x 36.2 um) with short local tracks. In the first compact drawing STROBEB's column
+   ran beside XN (5.2 fF against 2.0 fF to XP), and XP won every decision, so the core is now drawn as
+   exact mirror images with STROBEB on the centre line. M1 to M6 are split into four pieces each, the
+   fewest that give a common centroid and mirrored wiring together, and Metal4 bridges join each pair's
+   halves over the input row, every bridged column crossing all the bridges. The halves of each pair
+   agree within 0.01 fF. XP and XN still carry 27 fF, and the decision time at ss_cold is 1.23 ns
+   against the 1 ns budget (0.73 ns on the schematics).
