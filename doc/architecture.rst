@@ -76,3 +76,28 @@ state, the mirror no longer needs to be fast, and its transconductance was cut i
 the quarter devices) go from 0.9u to 1.2u long, and IBIAS from 8 to 6 uA. The trim LSB (IBIAS/250) becomes
 24 nA and the follower sinks 2.4 uA. The clamp releases kT/C noise on PD and GP at the end of the reset,
 which the noise bench adds to its estimate.
+
+Second phase
+------------
+
+Three changes of the plan's second phase are built. Each was read, with the specification and the
+landed netlists, by one reviewer who had no part in the plan (design review findings R19 to R23).
+
+A trim trial spans two frames. The code set at an FCLK edge settles through the rest of that frame,
+whose decision trim_sar ignores, and the next frame's decision is taken. One flop (``compare``) tells the
+two frames apart, so a search takes ten dark frames and DONE applies from the eleventh. FCLK moved from
+49 ns to 51 ns, 1 ns into the next frame, which gives the decision path about 2 ns of slack at ss_cold
+and the code a whole frame. The routed trim_sar now meets its timing without the netlist edit that gave
+each output port a flop of its own.
+
+Imaging frames hold STROBE low. The comparator then draws only leakage and kicks neither output, and the
+pixel's power in a dark imaging frame is printed beside the power row, which keeps a strobe in every
+frame.
+
+Frame-rate modes of 10 and 50 Mfps run beside the specification's 20 Mfps, each with its own frame
+timing and IBIAS (2.5 uA and 15 uA), chosen from lag and noise runs. The benches take the mode as a
+parameter and scale their photocurrents to each frame.
+
+With every cell drawn, the extracted input stage and reset clamp return less charge into N10 at the
+clamp's release than the schematics did, so M6A was narrowed from 1.90 um to 1.88 um to keep the
+mid-code dark offset within 1 LSB (design notes).
