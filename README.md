@@ -175,19 +175,20 @@ crossings of the specification's ranges are recorded in `doc/crossings.rst`.
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice 45 with XSPICE, Verilator,
 Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, KLayout, Magic, Python 3
-(with matplotlib for the plots), and the `signoff` command, which is the project's sign-off. Only a run that ends in
+(with matplotlib for the plots and klayout for the area bench), and the `signoff` command, which is the project's sign-off. Only a run that ends in
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 | Command | What it runs |
 | --- | --- |
-| `make test` | netlists, the Verilator model and the drawn core, the unit tests, `signoff run` on `signoff/cenmir.toml` and `signoff/mirror_core.toml`, then prints `signoff/pending` |
+| `make test` | netlists, the Verilator model and every drawn cell, the unit tests, `signoff run` on `signoff/cenmir.toml` and on each drawn cell's own configuration, then prints `signoff/pending` |
 | `make sim CORNER=tt` | the six-frame `frames` bench at one corner |
 | `make corners` | the `frames`, `gain`, `swing`, `lag` and `trim_corner` benches at the three corners |
 | `make mc SEEDS=40` | the `trim` bench over that many mismatch samples at tt |
 | `make blocks CORNER=tt` | every block bench at one corner |
-| `make layout drc lvs pex` | draws mirror_core from its netlist, checks it with the kit's KLayout DRC (one thread, no density) and LVS decks, and extracts its capacitance with Magic |
-| `make picture` | redraws `doc/mirror_core_layout.png` from the GDS |
+| `make layout drc lvs pex` | draws every cell that has a script in `layout/` from its netlist, checks each with the kit's KLayout DRC (one thread, no density) and LVS decks, and extracts its capacitance with Magic (`make drc-CELL` and so on for one cell) |
+| `make picture` | redraws `doc/mirror_core_layout.png` and `doc/drawn_cells.png` from the GDS |
 | `make crossings` | the pixel and block benches at the crossings of the specification's ranges (see the crossings record), outside CI |
+| `make modes` | the `frames`, `gain`, `swing`, `lag` and `trim_corner` benches at the three corners and `noise` at tt, at 10 and 50 Mfps, into build/modes |
 | `make model CORNER=tt` | the `model` bench at one corner: its block runs, the fit and the transistor gain case |
 | `make records` | the model's longer records at tt from 20 mismatch samples of the `model` and `comparator` benches: dark maps of a 32 x 32 array before and after trim, and the HDR transfer curve, drawn into `doc/plots` |
 | `make logic` | the trim logic's self-checking bench around the model and its reset test, in Icarus, into build/logic |
@@ -203,10 +204,10 @@ Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, KLayou
 | cells | leaf cells as xschem schematics, netlisted into build/netlist by the Makefile |
 | spice | the levels above them: `pixel` and `cenmir` |
 | rtl | `trim_sar` in SystemVerilog |
-| benches | ngspice benches, the frame timing, the photodiode model, the trim and model command benches, the d_cosim wrapper, and the trim logic's testbenches |
+| benches | ngspice benches, the frame timing and operating point of each frame-rate mode, the photodiode model, the trim and model command benches, each drawn cell's own bench, the d_cosim wrapper, and the trim logic's testbenches |
 | cenmir | the pixel model and its records, the trim logic bench's driver, measurement code for the swing, noise, trim and area benches, and the netlist reader of the layout |
 | flow | trim_sar's configuration, constraints and script for the stock OpenROAD flow, and its routed-netlist testbench |
-| layout | the KLayout script that draws mirror_core, its Magic extraction and its picture |
-| signoff | the sign-off configurations, the locked limits, the crossings corners and the pending list |
+| layout | one KLayout script a drawn cell, the drawing modules that they share (`draw`, `branch`, `shifter`, `bands`), the Magic extraction and the picture script |
+| signoff | the pixel's configuration and its parts, each drawn cell's own configuration, the locked limits, the crossings corners and the pending list |
 | tests | unit tests, their inputs in `tests/cases`, and the planted faults in `tests/faults` |
-| doc | datasheet, architecture changes, design review table, port note, design notes, crossings record, trim logic bench, the plots script and its plots, and the layout picture |
+| doc | datasheet, architecture changes, design review table, port note, design notes, crossings record, trim logic bench, the plots script and its plots, and the layout pictures |
