@@ -64,11 +64,14 @@ blocks: corner-check netlists
 	@for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
 # every row is printed, a missed one too, so the summary records the failures
+# at the specification's 20 Mfps; the pixel benches would also run their mode rows without --at
 crossings: all
 	@mkdir -p build/crossings
-	@for bench in frames gain swing lag hdr $(BLOCK_BENCHES); do \
+	@{ for bench in frames gain swing lag hdr; do \
+	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --at mode=20 -j 5 --out build/crossings/$$bench | grep '^row '; \
+	done; for bench in $(BLOCK_BENCHES); do \
 	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings/$$bench | grep '^row '; \
-	done | tee build/crossings/summary.txt
+	done; } | tee build/crossings/summary.txt
 
 # the frame-rate modes' benches at every corner, printed whether met or not
 MODE_BENCHES := frames gain swing lag trim_corner
