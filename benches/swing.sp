@@ -38,7 +38,7 @@ iph pd 0 pwl(0 0
 set num_threads=1
 save v(out10) v(outr)
 let stop = 27 * frame
-tran 50p $&stop 0 0.5n
+tran 50p $&stop 0 0.1n
 let signal = v(out10) - v(outr)
 let when = tstrobe + 1 * frame
 meas tran frame0 find signal at=$&when

@@ -67,12 +67,12 @@ meas tran finaldone find v(done) at={trimmed_at}
 print untrimmed trimmed lit final0 final1 final2 final3 final4 finaldone
 
 * same sample at 85 C, code held, dark frames only
-let bit0 = final0 > {half}
-let bit1 = final1 > {half}
-let bit2 = final2 > {half}
-let bit3 = final3 > {half}
-let bit4 = final4 > {half}
-let bitdone = finaldone > {half}
+let bit0 = final0 gt {half}
+let bit1 = final1 gt {half}
+let bit2 = final2 gt {half}
+let bit3 = final3 gt {half}
+let bit4 = final4 gt {half}
+let bitdone = finaldone gt {half}
 alterparam hold = 1
 alterparam light = 0
 alterparam held0 = $&bit0
