@@ -155,7 +155,7 @@ plots: all
 	signoff sim $(CONFIG) swing --corner $(SWING_CORNERS) --out $(PLOTS)/swing -j 2
 	signoff sim $(CONFIG) lag --corner tt --out $(PLOTS)/lag -j 2
 	signoff sim $(CONFIG) trim_corner --corner tt --out $(PLOTS)/trim_corner -j 2
-	signoff sim $(CONFIG) trim --corner tt --samples $(SEEDS) --out $(PLOTS)/trim -j 2
+	signoff sim $(CONFIG) trim --corner tt --samples $(SEEDS) --out $(PLOTS)/trim -j 6
 	python3 doc/plots.py --out doc/plots --swing-corners $(SWING_CORNERS) --samples $(SEEDS) \
 	  $(PLOTS)/frames $(PLOTS)/swing $(PLOTS)/lag $(PLOTS)/trim_corner $(PLOTS)/trim
 
