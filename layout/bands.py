@@ -1,7 +1,5 @@
 """Rows of MOS fingers between straight Metal2 tracks, one track per net and band, joined by Metal3 columns."""
 
-import sys
-
 import pya
 
 import draw
@@ -17,11 +15,16 @@ BODY = {"nmosHV": "VSS", "pmosHV": "VDD"}
 MODEL = {"nmosHV": "sg13_hv_nmos", "pmosHV": "sg13_hv_pmos"}
 
 
-def refuse(message):
-    """Stops the drawing with a message. KLayout's -r drops the text of a SystemExit and exits 0 on it,
-    so the message goes to stderr and the exit status is 1."""
-    sys.stderr.write(f"{message}\n")
-    raise SystemExit(1)
+refuse = draw.refuse
+
+
+def check(cell, sizes, expected):
+    """Stops unless the netlist holds exactly the devices drawn, each with its model, nets and fingers."""
+    if set(sizes) != set(expected):
+        refuse(f"{cell}: devices {sorted(sizes)}, the drawing knows {sorted(expected)}")
+    for name, (model, nets, count) in expected.items():
+        if (sizes[name]["model"], sizes[name]["nets"], sizes[name]["ng"]) != (model, nets, count):
+            refuse(f"{cell}: {name} is not the {model} on {nets} with {count} fingers that is drawn")
 
 
 def fingers(sizes, name, count=None):

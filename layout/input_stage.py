@@ -21,11 +21,7 @@ EXPECTED = {
 }
 
 sizes = devices(NETLIST, "input_stage")
-if set(sizes) != set(EXPECTED):
-    bands.refuse(f"input_stage: devices {sorted(sizes)}, the drawing knows {sorted(EXPECTED)}")
-for name, (model, nets, count) in EXPECTED.items():
-    if (sizes[name]["model"], sizes[name]["nets"], sizes[name]["ng"]) != (model, nets, count):
-        bands.refuse(f"input_stage: {name} is not the {model} on {nets} with {count} fingers that is drawn")
+bands.check("input_stage", sizes, EXPECTED)
 
 canvas = draw.Canvas("input_stage")
 stack = bands.Stack(canvas, sizes)

@@ -27,11 +27,7 @@ EXPECTED = {
 }
 
 sizes = devices(NETLIST, "reset_clamp")
-if set(sizes) != set(EXPECTED):
-    bands.refuse(f"reset_clamp: devices {sorted(sizes)}, the drawing knows {sorted(EXPECTED)}")
-for name, (model, nets, count) in EXPECTED.items():
-    if (sizes[name]["model"], sizes[name]["nets"], sizes[name]["ng"]) != (model, nets, count):
-        bands.refuse(f"reset_clamp: {name} is not the {model} on {nets} with {count} fingers that is drawn")
+bands.check("reset_clamp", sizes, EXPECTED)
 
 canvas = draw.Canvas("reset_clamp")
 stack = bands.Stack(canvas, sizes)
