@@ -507,16 +507,20 @@ is 4.5 nA, so the three branches span 75 dB.
 Trim logic
 ----------
 
-``trim_sar`` is a 5-bit successive-approximation register in SystemVerilog (``rtl/trim_sar.sv``). Its
-self-checking bench runs the RTL in Icarus against the model's comparator for 104 cases (every null from
-code 0 to 31 placed mid-step, 64 random nulls, 8 beyond the rails, offsets within 3 sigma and the
-pixel's temporal noise at each decision) and makes 5392 checks, among them that the half-LSB cell follows
-DONE. The trim logic bench record describes it. The reset test drives every input unknown, asserts RST_N
-and counts unknown outputs over 17 checks.
+``trim_sar`` is a 5-bit successive-approximation register in SystemVerilog (``rtl/trim_sar.sv``). One
+flop (``compare``) tells each trial's settle frame from its compare frame, so a search takes ten FCLK
+edges after the one that starts it. Its self-checking bench runs the RTL in Icarus against the model's
+comparator for 104 cases (every null from code 0 to 31 placed mid-step, 64 random nulls, 8 beyond the
+rails, offsets within 3 sigma and the pixel's temporal noise at each decision) and makes 8304 checks,
+among them that the code holds at every settle edge, that only the compare frames decide, and that the
+half-LSB cell follows DONE. The trim logic bench record describes it. The reset test drives every input
+unknown, asserts RST_N and counts unknown outputs over 17 checks.
 
 The flow script (``flow/run.py``) takes trim_sar through the stock OpenROAD flow for ihp-sg13g2 at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, with a 5 % derate and the 50 ns frame as the clock
-period, on a 100 um square die. The routed netlist is simulated against the RTL for 4000 random cycles.
+period, on a 100 um square die. The code outputs are a two-cycle path: the code that an edge sets is due
+1 ns before the next frame's reset ends, 51 ns after the edge, less level_up's 2 ns budget and the DAC's
+0.65 ns. The routed netlist is simulated against the RTL for 4000 random cycles.
 
 .. list-table::
    :header-rows: 1
@@ -526,7 +530,7 @@ period, on a 100 um square die. The routed netlist is simulated against the RTL 
      - Result
    * - Failures of the logic bench (RTL)
      - 0
-     - 0 of 5392 checks
+     - 0 of 8304 checks
    * - Unknown outputs after reset (RTL, Icarus)
      - 0
      - 0 of 17 checks
@@ -535,16 +539,14 @@ period, on a 100 um square die. The routed netlist is simulated against the RTL 
      - 0 (routing 0, antenna 0)
    * - Worst setup slack, slow and fast, 5 % derate (routed)
      - at least 0
-     - 0.006 ns at slow, 0.207 ns at fast
+     - 1.795 ns at slow, 2.338 ns at fast, on the decision path
    * - Worst hold slack, slow and fast, 5 % derate (routed)
      - at least 0
-     - 0.271 ns at slow, 0.113 ns at fast
+     - 0.436 ns at slow, 0.179 ns at fast
 
-The setup slack is thin because the code path is given only 0.35 ns from FCLK at the registers to the
-ports: 3 ns to 1 ns before the next reset ends, less the level_up budget of 2 ns and the DAC's 0.65 ns.
-The level_up cell measures 0.94 ns at ss_cold, so the pixel's own code path keeps 0.90 ns of slack
-(``trim_corner`` above). The flow buffers only the inputs, drives each output from a flop of its own, and
-loads each output with one level_up input (about 11 fF).
+The setup slack is that of the decision path, DECISION at 47.25 ns after the edge at ss_cold against the
+next edge at 50 ns. The code outputs keep about 48 ns. Each output is loaded with one level_up input
+(about 11 fF) and buffered by the flow as usual.
 
 Limits not met
 --------------

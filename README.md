@@ -99,36 +99,46 @@ ends and FCLK 1 ns into the next frame.
 
 ## Results
 
-Every figure below is from the `signoff run signoff/cenmir.toml` that `make test` made in a clean
-clone at revision f36b603, which ended in SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives the
-same figures with the model's parameters and the plots. The pixel benches simulate the extracted mirror_core (`signoff/mirror_core.toml`
-draws, checks and extracts it) and the schematics of every other cell, with junction areas and estimated
-wire loads; this view is named "core extracted" below. The corners are tt (3.3 V, 27 C), ss_cold (3.0 V,
-0 C, passives wcs) and ff_hot (3.6 V, 85 C, passives bcs). Mismatch rows use 40 fixed-seed samples at tt.
-The noise figure is an estimate from .noise.
+Every figure below is from the `signoff run` that `make test` made in a clean clone at revision 40767fb,
+whose `.ci/run` exited 0. The pixel's configuration (`signoff/cenmir.toml`) ended in SIGNOFF OPEN, open
+on the rows listed in `signoff/pending`, and every drawn cell's own configuration ended in SIGNOFF PASS.
+The datasheet (`doc/datasheet.rst`) gives the same figures with the model's parameters and the plots.
+Every leaf cell is drawn, and the pixel benches simulate each one extracted (capacitance only, by
+signoff's Magic extraction); this view is named "cells extracted" below. The estimated wire loads between
+cells in `spice/pixel.spice` stay until the pixel's floorplan is drawn. The corners are tt (3.3 V, 27 C),
+ss_cold (3.0 V, 0 C, passives wcs) and ff_hot (3.6 V, 85 C, passives bcs). Mismatch rows use 40
+fixed-seed samples at tt. The noise figure is an estimate from .noise.
 
 | Row of the specification | Limit | View | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| Function: light signal at OUT10, smaller of frames 2 and 4 less dark frame 1 (`frames.light10_v`) | at least 0.8 V | core extracted | 1.330 V | 1.221 V | 1.394 V |
-| Conversion gain of the 10 fF branch at its node (`gain.cg10_uv`) | at least 7 uV/e- | core extracted | 9.12 | 8.53 | 9.68 |
-| The same at OUT10, printed (`gain.cg10_out_uv`) | | core extracted | 7.50 | 6.99 | 7.93 |
-| Linear output swing at OUT10 (`swing.linear10_v`) | at least 1.0 V | core extracted | 1.390 V | 1.212 V | 1.624 V |
-| Lag into the frame after a saturating frame, worse of 2 uA and 30 uA of light (`lag.lag10_pct`) | at most 1 % | core extracted | 0.23 % | 0.25 % | 0.24 % |
-| Dark residual after trim, mean square over 40 samples (`trim.residual2_mv2`) | at most 900 mV2 | core extracted | 450 mV2 (21.2 mV rms) | | |
-| Dark residual before trim, printed (`trim.untrimmed2_mv2`) | | core extracted | 40590 mV2 (201 mV rms) | | |
-| Signed mean of the trimmed residual (`trim.residual_mv`) | | core extracted | +5.1 mV | | |
-| Samples whose final code is 00000 or 11111 (`trim.at_rail`) | | core extracted | 1 of 40 | | |
-| Stretch: mean less and plus 3 sigma of the offset found, as a share of the 16 LSB half range (`trim.spread_share`) | within 0.94 | core extracted | 0.91 | | |
-| PRNU of the 10 fF branch over 40 samples (`trim.response10_v`) | at most 2 % | core extracted | 1.00 % | | |
-| Input-referred noise, estimate from .noise (`noise.input_e`) | at most 1500 e- rms | core extracted | 1275 e- rms | | |
-| Power of the pixel with buffers and comparator (`frames.power_uw`) | at most 300 uW | core extracted | 209 uW | | |
-| Stretch: dark residual at 85 C after a trim at 27 C (`trim.hot_residual2_mv2`) | at most 2500 mV2 | core extracted | 1144 mV2 (33.8 mV rms) | | |
-| Python model against the transistors on the 10 fF conversion gain (`model.cg_error_pct`) | at most 5 % | model, core extracted | 1.13 % | 0.41 % | 1.73 % |
-| Failures of the trim logic's self-checking bench (`logic.failures`) | 0 | RTL | 0 of 5392 checks | | |
+| Function: light signal at OUT10, smaller of frames 2 and 4 less dark frame 1 (`frames.light10_v`) | at least 0.8 V | cells extracted | 1.349 V | 1.230 V | 1.415 V |
+| Conversion gain of the 10 fF branch at its node (`gain.cg10_uv`) | at least 7 uV/e- | cells extracted | 9.27 | 8.70 | 9.80 |
+| The same at OUT10, printed (`gain.cg10_out_uv`) | | cells extracted | 7.63 | 7.14 | 8.03 |
+| Linear output swing at OUT10 (`swing.linear10_v`) | at least 1.0 V | cells extracted | 1.410 V | 1.173 V | **0.647 V, not met** |
+| Lag into the frame after a saturating frame, worse of 2 uA and 30 uA of light (`lag.lag10_pct`) | at most 1 % | cells extracted | 0.37 % | 0.32 % | 0.32 % |
+| Dark residual after trim, mean square over 40 samples (`trim.residual2_mv2`) | at most 900 mV2 | cells extracted | 307 mV2 (17.5 mV rms) | | |
+| Dark residual before trim, printed (`trim.untrimmed2_mv2`) | | cells extracted | 43507 mV2 (209 mV rms) | | |
+| Signed mean of the trimmed residual (`trim.residual_mv`) | | cells extracted | -3.6 mV | | |
+| Samples whose final code is 00000 or 11111 (`trim.at_rail`) | | cells extracted | 0 of 40 | | |
+| Stretch: mean less and plus 3 sigma of the offset found, as a share of the 16 LSB half range (`trim.spread_share`) | within 0.94 | cells extracted | 0.85 | | |
+| PRNU of the 10 fF branch over 40 samples (`trim.response10_v`) | at most 2 % | cells extracted | 1.46 % | | |
+| Input-referred noise, estimate from .noise (`noise.input_e`) | at most 1500 e- rms | cells extracted | 1273 e- rms | | |
+| Power of the pixel with buffers and comparator, strobed every frame (`frames.power_uw`) | at most 300 uW | cells extracted | 227 uW | | |
+| Stretch: dark residual at 85 C after a trim at 27 C (`trim.hot_residual2_mv2`) | at most 2500 mV2 | cells extracted | 1124 mV2 (33.5 mV rms) | | |
+| Python model against the transistors on the 10 fF conversion gain (`model.cg_error_pct`) | at most 5 % | model, cells extracted | 1.38 % | 0.50 % | 2.41 % |
+| Failures of the trim logic's self-checking bench (`logic.failures`) | 0 | RTL | 0 of 8304 checks | | |
 | Unknown outputs after reset in Icarus (`logic.unknown_outputs`) | 0 | RTL | 0 of 17 checks | | |
 | Routing and antenna violations of trim_sar after the stock flow (`flow.violations`) | 0 | routed | 0 | | |
-| Worst setup slack, slow and fast corners, 5 % derate (`flow.setup_slack_ns`) | at least 0 | routed | 0.006 ns (slow) | | |
-| Worst hold slack, slow and fast corners, 5 % derate (`flow.hold_slack_ns`) | at least 0 | routed | 0.113 ns (fast) | | |
+| Worst setup slack, slow and fast corners, 5 % derate (`flow.setup_slack_ns`) | at least 0 | routed | 1.795 ns (slow) | | |
+| Worst hold slack, slow and fast corners, 5 % derate (`flow.hold_slack_ns`) | at least 0 | routed | 0.179 ns (fast) | | |
+
+The linear swing misses at ff_hot. Every span from 0.9 to 1.4 V of the swing bench's ramp lies 1.0 to
+1.2 % off its endpoint line there, because the NMOS followers' body effect raises OUT10's incremental gain
+from 0.78 to 0.85 over the ramp, and a span passes only where the compression at the top of the ramp
+cancels that expansion. With mirror_core drawn alone the same bench gives 1.52 V, and with all cells drawn
+the best span is 1.03 % off its line at 1.57 V. The row stays in `signoff/pending` with this figure, and
+no design attempt on it is recorded yet. The swing bench now runs at a 0.1 ns time step, because at
+0.5 ns its frame steps carried about 2 % of numerical jitter, which had decided the figure before.
 
 The model row compares the model bench's prediction from block runs with the same bench's run of the
 `gain` case on the whole pixel. The logic rows are from Icarus runs of the RTL, and the flow rows from
@@ -139,34 +149,77 @@ The rows of the project's own configuration that gate CI:
 
 | Row | Limit | View | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| OUT50 less OUTR in a frame that fills the 50 fF branch, less dark (`hdr.signal50_v`) | at least 0.8 V | core extracted | 1.308 V | 1.177 V | 1.426 V |
-| OUT100 less OUTR near the top of the 100 fF branch's span, less dark (`hdr.signal100_v`) | at least 0.8 V | core extracted | 1.219 V | 1.076 V | 1.354 V |
-| Trim search with 5 LSB of dark current, no mismatch: final code (`trim_corner.code`) | 19 to 23 | core extracted | 20 | 20 | 21 |
-| Its dark residual (`trim_corner.residual_lsb`) | at most 1 LSB | core extracted | 0.12 LSB | 0.10 LSB | 0.36 LSB |
-| Decision path slack in the pixel (`trim_corner.decision_slack_ns`) | at least 0 | core extracted | 0.69 ns | 0.35 ns | 0.81 ns |
-| Code path slack (`trim_corner.code_slack_ns`) | at least 0 | core extracted | 1.13 ns | 0.90 ns | 1.21 ns |
+| OUT50 less OUTR in a frame that fills the 50 fF branch, less dark (`hdr.signal50_v`) | at least 0.8 V | cells extracted | 1.322 V | 1.194 V | 1.436 V |
+| OUT100 less OUTR near the top of the 100 fF branch's span, less dark (`hdr.signal100_v`) | at least 0.8 V | cells extracted | 1.221 V | 1.081 V | 1.352 V |
+| Trim search with 5 LSB of dark current, no mismatch: final code (`trim_corner.code`) | 19 to 23 | cells extracted | 20 | 20 | 21 |
+| Its dark residual (`trim_corner.residual_lsb`) | at most 1 LSB | cells extracted | 0.34 LSB | 0.36 LSB | 0.34 LSB |
+| Decision path slack in the pixel (`trim_corner.decision_slack_ns`) | at least 0 | cells extracted | 2.39 ns | 1.98 ns | 2.50 ns |
+| Code path slack, to the compare frame's reset (`trim_corner.code_slack_ns`) | at least 0 | cells extracted | 49.07 ns | 48.82 ns | 49.14 ns |
+
+The frame-rate modes run the specification's rows at their own frame timing and IBIAS. Rows met at
+10 Mfps gate CI; the rows missed at 50 Mfps are listed in `signoff/pending`.
+
+| Row (cells extracted) | Limit | 10 Mfps tt | ss_cold | ff_hot | 50 Mfps tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Function (`frames.light10_v`) | at least 0.8 V | 1.529 V | 1.385 V | 1.632 V | 0.814 V | **0.755 V** | 0.821 V |
+| Conversion gain (`gain.cg10_uv`) | at least 7 uV/e- | 9.40 | 8.81 | 10.02 | 8.49 | 8.04 | 8.71 |
+| Linear swing (`swing.linear10_v`) | at least 1.0 V | 1.504 V | 1.318 V | 1.767 V | 1.011 V | **0.844 V** | 1.093 V |
+| Lag, worse of the two cases scaled to the frame (`lag.lag10_pct`) | at most 1 % | 0.18 % | 0.21 % | 0.09 % | **36 %** | **125 %** | **15 %** |
+| Lag of OUT50 and OUT100, printed | | 0.012 %, 0.008 % | 0.012 %, 0.008 % | 0.033 %, 0.023 % | 4.5 %, 7.0 % | 25 %, 26 % | 1.6 %, 2.7 % |
+| Noise estimate (`noise.input_e`) | at most 1500 e- rms | 1420 | | | 975 | | |
+| Power, strobed every frame (`frames.power_uw`) | at most 300 uW | 126 uW | | | **491 uW** | | |
+| Power in a dark imaging frame, printed | | 102 uW | | | 365 uW | | |
+| Trim search residual (`trim_corner.residual_lsb`) | at most 1 LSB | 0.33 | 0.40 | 0.20 | 0.29 | 0.01 | 0.23 |
+| Its null in codes, printed | | 21.2 | 20.9 | 21.3 | 24.8 | 23.5 | 28.7 |
+
+A code found at 20 Mfps leaves 87.8 mV rms (`trim.residual10_mv2`, 7706 mV2) at 10 Mfps and 164 mV rms
+(26796 mV2) at 50 Mfps over the 40 samples, so each mode is trimmed in that mode.
 
 Printed figures:
 
 | Figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| Lag of OUT50 and OUT100 after 30 uA (`lag.lag50_pct`, `lag.lag100_pct`) | 0.003 %, 0.0003 % | 0.001 %, 0.005 % | 0.018 %, 0.015 % |
+| Power in a dark imaging frame, STROBE held low (`frames.imaging_power_uw`) | 176 uW | 149 uW | 201 uW |
 | OUT100 gain ratio between full and half light (`hdr.ratio100`) | 2.03 | 1.98 | 2.08 |
-| Mid-code dark offset at OUT10 (`frames.dark_offset_mv`) | -2.7 mV | -11.0 mV | +26.5 mV |
-| Dark pixel's shift after a 30 uA frame of a pixel on the same bias lines (`neighbor.after_mv`) | 5.6 mV | 5.9 mV | 5.2 mV |
-| The same during the bright frame (`neighbor.during_mv`) | 15.8 mV | 16.2 mV | 18.1 mV |
-| Device area of one pixel, bias cell apart (`area.pixel_um2`), stretch row at 1500 um2 | 1648 um2 | | |
-| Bias cell, printed apart (`bias.bias_power_uw`, IBIAS included) | 43.3 uW | 39.4 uW | 47.1 uW |
+| Mid-code dark offset at OUT10 (`frames.dark_offset_mv`) | +12.2 mV | +18.2 mV | +20.8 mV |
+| Dark pixel's shift after a 30 uA frame of a pixel on the same bias lines (`neighbor.after_mv`) | 6.0 mV | 4.9 mV | 8.5 mV |
+| The same during the bright frame (`neighbor.during_mv`) | 13.4 mV | 13.4 mV | 17.5 mV |
+| Device area of one pixel, bias cell apart (`area.pixel_um2`), stretch row at 1500 um2 | 1667 um2 | | |
+| The drawn cells' bounding boxes, each counted as often as the pixel holds it, bias apart (`area.drawn_cells_um2`) | 11536 um2 | | |
+| Bias cell, printed apart (`bias.bias_power_uw`, IBIAS included) | 43.3 uW | 39.4 uW | 47.0 uW |
 
-The drawn mirror_core (46.2 um by 32.8 um, 1518 um2 of cell area) has no DRC error in the kit's KLayout
-deck and matches its schematic in signoff's LVS (`signoff run signoff/mirror_core.toml`, which ends in
-SIGNOFF PASS). Its layout is shown in `doc/mirror_core_layout.png`.
+## Drawn cells
 
-Five planted faults are caught, each a patch in `tests/faults` that signoff applies to a copy: a
-floating dummy gate in the layout (LVS), M10A drawn with one finger's width (the conversion gain row),
-R6A drawn at R2's length, which moves the model's sink ratio and dark offset and the trim search's null
-(the `trim_corner` code row), a trim search that takes each decision a frame late (the `trim_corner`
-code row), and DONE raised during the last trial (the logic bench's failure count).
+Each leaf cell is drawn by a KLayout script of its own in `layout/` from its netlist, with the kit's
+PCells, and has a configuration of its own in `signoff/` (kind analog) with one row on that cell alone.
+Each has no DRC error in the kit's KLayout deck and matches its schematic in signoff's LVS. The figures
+are from the same clean-clone run, on each cell's extracted layout.
+
+| Cell | Size | Matching | Own row | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- | --- |
+| mirror_core | 46.2 x 32.8 um | M9/M10A and M2/M6A in common centroid, dummies | M6A's excess over M10A, -3 to 45 nA | 20.9 nA | 22.3 nA | 19.5 nA |
+| input_stage, reset_clamp | 31.0 x 55.6 um, 20.6 x 43.2 um | MGR and MPR in the form of M9 and MCG | GP clamped less its dark level, -69 to -29 mV | -49.0 mV | -45.9 mV | -51.0 mV |
+| branch_10f | 9.5 x 12.0 um | shared N drain of M8 and M5, MIM beside a short N bar | node capacitance, at most 21 fF | 16.1 fF | 17.2 fF | 15.0 fF |
+| branch_50f | 11.9 x 10.5 um | as its schematic | node capacitance, at most 89 fF | 55.5 fF | 60.6 fF | 50.5 fF |
+| branch_100f | 14.3 x 11.0 um | as its schematic | node capacitance, at most 156 fF | 106.5 fF | 116.9 fF | 96.4 fF |
+| follower | 8.1 x 9.0 um | one cell for all four outputs | gain, at least 0.80 | 0.827 | 0.823 | 0.828 |
+| trim_dac | 72.0 x 70.7 um | unit fingers in one row about bit 0, each bit's centroid at the centre, dummies | DNL over 10 mismatch samples, at most 0.5 LSB | 0.35 LSB | | |
+| strongarm | 24.0 x 36.2 um | input pair and latch halves in ABBA, mirror-image wiring | wrong decisions of 9 at 5 mV, 0 | 0 | 0 | 0 |
+| level_up | 10.1 x 11.7 um | as its schematic | delay into one DAC bit, at most 2 ns (0 to 85 C) | 0.88 ns | 1.21 ns | 0.69 ns |
+| level_down | 4.7 x 9.2 um | as its schematic | delay, at most 2.5 ns (0 to 85 C) | 0.22 ns | 0.41 ns | 0.15 ns |
+| bias | 43.2 x 37.3 um | as its schematic | unit current, 5.7 to 6.3 uA | 5.96 uA | 5.96 uA | 5.97 uA |
+
+The drawn cells are shown side by side in `doc/drawn_cells.png`, and mirror_core alone in
+`doc/mirror_core_layout.png`.
+
+Eight planted faults are caught, each a patch in `tests/faults` that signoff applies to a copy: a
+floating dummy gate in mirror_core's layout (LVS), M10A drawn with one finger's width (the conversion gain
+row), R6A drawn at R2's length, which moves the model's sink ratio and dark offset and the trim search's
+null (the `trim_corner` code row), a trim search that takes each decision from the previous trial's
+compare frame, two FCLK edges late (the `trim_corner` code row), DONE raised during the last trial (the
+logic bench's failure count), branch_10f's MIM cap drawn 3.16 um a side instead of 2.53 um (its node
+capacitance row), the trim DAC's half cell drawn without the jumper on its series node (LVS), and the
+reset clamp's PD replica drawn with four of its six fingers (LVS).
 
 Rows not met, stretch figures missed and parts not built yet are listed in `signoff/pending`. The
 crossings of the specification's ranges are recorded in `doc/crossings.rst`.
