@@ -159,6 +159,8 @@ plots: all
 	python3 doc/plots.py --out doc/plots --swing-corners $(SWING_CORNERS) --samples $(SEEDS) \
 	  $(PLOTS)/frames $(PLOTS)/swing $(PLOTS)/lag $(PLOTS)/trim_corner $(PLOTS)/trim
 
+# the pixel's cells in signal order, then the column's bias cell
+PICTURE_GDS := $(foreach cell,mirror_core input_stage reset_clamp branch_10f branch_50f branch_100f trim_dac follower strongarm level_up level_down bias,$(filter build/layout/$(cell).gds,$(GDS)))
 picture: $(GDS)
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py -rd gds=$(CORE_GDS) -rd output=doc/mirror_core_layout.png
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py -rd gds=$(subst $(space),$(comma),$(GDS)) -rd output=doc/drawn_cells.png
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py -rd gds=$(subst $(space),$(comma),$(PICTURE_GDS)) -rd output=doc/drawn_cells.png

@@ -226,7 +226,8 @@ within half an LSB either way. The code is held until the next rising TRIM. One 
 Electrical characteristics
 --------------------------
 
-Rows of the specification, core extracted. Mismatch rows use 40 fixed-seed samples at tt.
+Rows of the specification with every cell extracted (``signoff run signoff/cenmir.toml`` in the
+clean-clone run at revision 40767fb). Mismatch rows use 40 fixed-seed samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -238,83 +239,93 @@ Rows of the specification, core extracted. Mismatch rows use 40 fixed-seed sampl
      - ff_hot
    * - Light signal at OUT10, smaller of frames 2 and 4 less dark frame 1
      - at least 0.8 V
-     - 1.330 V
-     - 1.221 V
-     - 1.394 V
+     - 1.349 V
+     - 1.230 V
+     - 1.415 V
    * - Conversion gain of the 10 fF branch at its node
      - at least 7 uV/e-
-     - 9.12
-     - 8.53
-     - 9.68
+     - 9.27
+     - 8.70
+     - 9.80
    * - Conversion gain at OUT10 (printed)
      -
-     - 7.50
-     - 6.99
-     - 7.93
+     - 7.63
+     - 7.14
+     - 8.03
    * - Linear output swing at OUT10
      - at least 1.0 V
-     - 1.390 V
-     - 1.212 V
-     - 1.624 V
+     - 1.410 V
+     - 1.173 V
+     - 0.647 V, not met
    * - Lag after a saturating frame, worse of 2 uA and 30 uA
      - at most 1 %
-     - 0.23 %
-     - 0.25 %
-     - 0.24 %
+     - 0.37 %
+     - 0.32 %
+     - 0.32 %
    * - OUT50 less OUTR in a frame that fills the 50 fF branch
      - at least 0.8 V
-     - 1.308 V
-     - 1.177 V
-     - 1.426 V
+     - 1.322 V
+     - 1.194 V
+     - 1.436 V
    * - OUT100 less OUTR near the top of the 100 fF branch
      - at least 0.8 V
-     - 1.219 V
-     - 1.076 V
-     - 1.354 V
+     - 1.221 V
+     - 1.081 V
+     - 1.352 V
    * - Dark residual after trim, mean square
      - at most 900 mV2
-     - 450 mV2 (21.2 mV rms)
+     - 307 mV2 (17.5 mV rms)
      -
      -
    * - Dark residual before trim (printed)
      -
-     - 40590 mV2 (201 mV rms)
+     - 43507 mV2 (209 mV rms)
      -
      -
    * - PRNU of the 10 fF branch
      - at most 2 %
-     - 1.00 %
+     - 1.46 %
      -
      -
    * - Input-referred noise, estimate from .noise
      - at most 1500 e- rms
-     - 1275 e- rms
+     - 1273 e- rms
      -
      -
-   * - Power of the pixel with followers and comparator
+   * - Power of the pixel with followers and comparator, strobed every frame
      - at most 300 uW
-     - 209 uW
+     - 227 uW
      -
      -
+   * - Power in a dark imaging frame, STROBE held low (printed)
+     -
+     - 176 uW
+     - 149 uW
+     - 201 uW
    * - Dark residual at 85 C after a trim at 27 C (stretch)
      - at most 2500 mV2
-     - 1144 mV2
+     - 1124 mV2
      -
      -
    * - Model against the transistors, 10 fF conversion gain
      - at most 5 %
-     - 1.13 %
-     - 0.41 %
-     - 1.73 %
+     - 1.38 %
+     - 0.50 %
+     - 2.41 %
+
+The linear swing misses at ff_hot, where every span of the swing bench's ramp from 0.9 to 1.4 V lies
+1.0 to 1.2 % off its endpoint line. The NMOS followers' body effect raises OUT10's incremental gain
+from 0.78 to 0.85 over the ramp, and a span passes only where the ramp's compression at the top cancels
+that expansion (1.52 V with mirror_core drawn alone). The row is on the pending list.
 
 The trim search of every corner, with 5 LSB of dark current at PD and no mismatch (``trim_corner``
-bench, core extracted), ends at the code that the null calls for, and its decision and code paths close
+bench, cells extracted), ends at the code that the null calls for, and its decision and code paths close
 inside the frame:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Parameter
      - Limit
      - tt
      - ss_cold
@@ -326,24 +337,71 @@ inside the frame:
      - 21
    * - Dark residual after the search
      - at most 1 LSB
-     - 0.12 LSB
-     - 0.10 LSB
+     - 0.34 LSB
      - 0.36 LSB
+     - 0.34 LSB
    * - Decision path slack (DECISION settled before FCLK, less setup and 0.2 ns)
      - at least 0
-     - 0.69 ns
-     - 0.35 ns
-     - 0.81 ns
-   * - Code path slack (BIT lines and 0.65 ns of DAC settling, 1 ns before the next reset ends)
+     - 2.39 ns
+     - 1.98 ns
+     - 2.50 ns
+   * - Code path slack (BIT lines and 0.65 ns of DAC settling, 1 ns before the compare frame's reset ends)
      - at least 0
-     - 1.13 ns
-     - 0.90 ns
-     - 1.21 ns
+     - 49.07 ns
+     - 48.82 ns
+     - 49.14 ns
 
-Other figures printed by the same run: the mid-code dark offset at OUT10 before trim is -2.7, -11.0 and
-+26.5 mV at tt, ss_cold and ff_hot, the lag of OUT50 and OUT100 after 30 uA stays below 0.02 %, and a dark
-pixel on the same bias lines as a pixel under 30 uA moves by 5.2 to 5.9 mV in the following frame. The bias
-cell, which a column shares, draws 39 to 47 uW with IBIAS included.
+The frame-rate modes run the same rows at their own frame timing and IBIAS (tt, ss_cold and ff_hot
+in each cell, figures in bold missed and on the pending list):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - 10 Mfps
+     - 50 Mfps
+   * - Function
+     - at least 0.8 V
+     - 1.529, 1.385, 1.632 V
+     - 0.814, **0.755**, 0.821 V
+   * - Conversion gain at N10
+     - at least 7 uV/e-
+     - 9.40, 8.81, 10.02
+     - 8.49, 8.04, 8.71
+   * - Linear swing
+     - at least 1.0 V
+     - 1.504, 1.318, 1.767 V
+     - 1.011, **0.844**, 1.093 V
+   * - Lag, worse of 2 uA and 30 uA scaled to the frame
+     - at most 1 %
+     - 0.18, 0.21, 0.09 %
+     - **36, 125, 15 %**
+   * - Noise estimate at tt
+     - at most 1500 e- rms
+     - 1420 e- rms
+     - 975 e- rms
+   * - Power at tt, strobed every frame
+     - at most 300 uW
+     - 126 uW
+     - **491 uW**
+   * - Power at tt in a dark imaging frame (printed)
+     -
+     - 102 uW
+     - 365 uW
+   * - Trim search residual
+     - at most 1 LSB
+     - 0.33, 0.40, 0.20 LSB
+     - 0.29, 0.01, 0.23 LSB
+   * - Residual of a code trimmed at 20 Mfps, 40 samples (printed)
+     -
+     - 87.8 mV rms
+     - 164 mV rms
+
+Other figures printed by the same run: the mid-code dark offset at OUT10 before trim is +12.2, +18.2
+and +20.8 mV at tt, ss_cold and ff_hot, the lag of OUT50 and OUT100 after 30 uA stays below 0.02 %, and
+a dark pixel on the same bias lines as a pixel under 30 uA moves by 4.9 to 8.5 mV in the following
+frame. The bias cell, which a column shares, draws 39 to 47 uW with IBIAS included.
 
 Crossings and mismatch
 ----------------------
@@ -551,30 +609,90 @@ next edge at 50 ns. The code outputs keep about 48 ns. Each output is loaded wit
 Limits not met
 --------------
 
-Every row of the specification is met at this revision. The stretch budgets of the blocks that are still
-missed, and the parts not built, are listed in ``signoff/pending`` with their best figures:
+One row of the specification is missed with every cell drawn: the linear swing at ff_hot (0.647 V against
+1.0 V, above). The rows of the frame-rate modes missed at 50 Mfps (function at ss_cold, linear swing at
+ss_cold, lag at every corner and power), the stretch budgets of the blocks that are still missed, and the
+parts not built are listed in ``signoff/pending`` with their best figures:
 
-* M10a against M9 mismatch, 2.31 % sigma against a budget of 1.65 %;
-* the comparator's offset (11.5 mV sigma against 5 mV), power (38 to 63 uW against 20 uW) and STROBE to
-  the level_down output at ss_cold (1.25 ns against 1 ns, which the frame timing now absorbs);
-* the trim DAC's code-step settling at ss_cold, 0.84 LSB at the end of the reset against 0.5 LSB, and the
-  DAC settling in the code path, which is an estimate;
-* the pixel's device area, 1648 um2 against 1500 um2;
-* the mirror pole and gate-node budgets and the mirror bench's mid-code current, which the reset clamp
-  replaced as the cure for lag;
-* the lag at 10 Mfps, which comes with the frame-rate modes.
+* the mirror pole and gate-node budgets, which the reset clamp replaced as the cure for lag;
+* M6a against M2 mismatch, 0.76 % sigma against 0.7 %;
+* the comparator's offset (6.5 mV sigma against 5 mV), decision time at ss_cold (1.23 ns against 1 ns)
+  and power when strobed every frame (54 to 89 uW against 20 uW);
+* the trim DAC's mean current over the compare frame after its first full-scale step, 0.16 LSB at
+  ss_cold against 0.1 LSB;
+* the pixel's device area, 1667 um2 against 1500 um2;
+* the readout toward a column ADC, which is not built.
 
 Layout
 ------
 
-mirror_core, the matched PMOS and NMOS mirrors, is drawn in a common-centroid layout with dummies
-(``make layout``). It measures 46.2 um by 32.8 um and has no DRC error in the kit's KLayout deck
-(density rules left to the level above), and it matches its schematic in signoff's LVS
-(``signoff run signoff/mirror_core.toml``, which ends in SIGNOFF PASS).
+Every leaf cell is drawn by a KLayout script of its own in ``layout/`` from its netlist with the kit's
+PCells (``make layout``), and has no DRC error in the kit's KLayout deck (density rules left to the level
+above) and matches its schematic in signoff's LVS. Each cell's own configuration in ``signoff/`` holds
+one row on that cell alone and ended in SIGNOFF PASS in the clean-clone run.
 
-.. figure:: mirror_core_layout.png
+.. list-table::
+   :header-rows: 1
 
-   The drawn mirror_core (``make picture``).
+   * - Cell
+     - Size (um)
+     - Matching
+     - Own row
+     - tt, ss_cold, ff_hot
+   * - mirror_core
+     - 46.2 x 32.8
+     - M9/M10A and M2/M6A in common centroid, dummies
+     - M6A's excess over M10A, -3 to 45 nA
+     - 20.9, 22.3, 19.5 nA
+   * - input_stage, reset_clamp
+     - 31.0 x 55.6, 20.6 x 43.2
+     - MGR and MPR drawn in the form of M9 and MCG
+     - GP clamped less its dark level, -69 to -29 mV
+     - -49.0, -45.9, -51.0 mV
+   * - branch_10f
+     - 9.5 x 12.0
+     - N shared by the drains of M8 and M5, MIM beside a short N bar
+     - node capacitance, at most 21 fF
+     - 16.1, 17.2, 15.0 fF
+   * - branch_50f, branch_100f
+     - 11.9 x 10.5, 14.3 x 11.0
+     - as their schematics
+     - node capacitance, at most 89 and 156 fF
+     - 55.5, 60.6, 50.5 fF and 106.5, 116.9, 96.4 fF
+   * - follower
+     - 8.1 x 9.0
+     - one cell for OUT10, OUT50, OUT100 and OUTR
+     - gain at least 0.80
+     - 0.827, 0.823, 0.828
+   * - trim_dac
+     - 72.0 x 70.7
+     - unit fingers in one row, each bit's centroid at the centre, dummies
+     - DNL over 10 mismatch samples at tt, at most 0.5 LSB
+     - 0.35 LSB
+   * - strongarm
+     - 24.0 x 36.2
+     - input pair and latch halves in ABBA with mirror-image wiring
+     - wrong decisions of 9 at 5 mV, 0
+     - 0, 0, 0
+   * - level_up, level_down
+     - 10.1 x 11.7, 4.7 x 9.2
+     - as their schematics
+     - delay at most 2 ns and 2.5 ns, 0 to 85 C
+     - 0.88, 1.21, 0.69 ns and 0.22, 0.41, 0.15 ns
+   * - bias
+     - 43.2 x 37.3
+     - as its schematic
+     - unit current 5.7 to 6.3 uA
+     - 5.96, 5.96, 5.97 uA
 
-The other cells are schematics. The pixel's device area, summed from the netlists with the extracted
-core and the column's bias cell apart, is 1648 um2 (``area`` bench) against a stretch row of 1500 um2.
+.. figure:: drawn_cells.png
+
+   The drawn cells side by side, from the left: mirror_core, input_stage, reset_clamp, branch_10f,
+   branch_50f, branch_100f, trim_dac, follower, strongarm, level_up, level_down and bias
+   (``make picture``).
+
+The pixel's device area, summed from the netlists with the column's bias cell apart, is 1667 um2
+(``area`` bench) against a stretch row of 1500 um2. The drawn cells' bounding boxes, each counted as often
+as the pixel holds it, sum to 11536 um2, the starting figure for the pixel's floorplan, which is the step
+after this one. The trim DAC (5092 um2), the input stage with its 2 pF VCG capacitor (1727 um2) and the
+mirror core (1518 um2) take most of it.
