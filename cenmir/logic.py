@@ -19,13 +19,13 @@ RESET_BENCH = ROOT / "benches" / "logic" / "trim_sar_reset_tb.sv"
 TT_PIXEL = model.Pixel(ibias=6e-6, input_gain=0.98, mirror_gain=0.98, source_ratio=1.0, sink_ratio=0.936,
                        lsb=6e-6 / 250, node_capacitance=17e-15, follower_gain=0.82, integration=44e-9)
 
-# comparator bench, 10 mismatch samples at tt
-OFFSET_SIGMA = 11.5e-3
+# comparator bench, 10 mismatch samples at tt, comparator extracted
+OFFSET_SIGMA = 6.5e-3
 
-# Each decision gets the pixel's temporal noise at OUT10: the noise bench's estimate at tt (1275 e- rms)
-# times the gain bench's 7.50 uV/e- at OUT10. The comparator's own noise and that of OUTR's follower are
+# Each decision gets the pixel's temporal noise at OUT10: the noise bench's estimate at tt (1273 e- rms)
+# times the gain bench's 7.63 uV/e- at OUT10. The comparator's own noise and that of OUTR's follower are
 # not in it, because ngspice devices are silent in a transient and no bench estimates them.
-NOISE_RMS = 1275 * 7.50e-6
+NOISE_RMS = 1273 * 7.63e-6
 
 SEED = 20
 RANDOM_CASES = 64

@@ -572,7 +572,7 @@ comparator for 104 cases (every null from code 0 to 31 placed mid-step, 64 rando
 rails, offsets within 3 sigma and the pixel's temporal noise at each decision) and makes 8304 checks,
 among them that the code holds at every settle edge, that only the compare frames decide, and that the
 half-LSB cell follows DONE. The trim logic bench record describes it. The reset test drives every input
-unknown, asserts RST_N and counts unknown outputs over 17 checks.
+unknown, asserts RST_N and counts unknown outputs over 19 checks.
 
 The flow script (``flow/run.py``) takes trim_sar through the stock OpenROAD flow for ihp-sg13g2 at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, with a 5 % derate and the 50 ns frame as the clock
@@ -591,7 +591,7 @@ period, on a 100 um square die. The code outputs are a two-cycle path: the code 
      - 0 of 8304 checks
    * - Unknown outputs after reset (RTL, Icarus)
      - 0
-     - 0 of 17 checks
+     - 0 of 19 checks
    * - Routing and antenna violations (routed)
      - 0
      - 0 (routing 0, antenna 0)

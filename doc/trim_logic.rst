@@ -25,7 +25,9 @@ sees only the sign of each decision, so the result does not depend on the exact 
 Frames of a case
 ----------------
 
-Frames are 50 ns long, with STROBE at 47 ns and FCLK at 49 ns, read from ``benches/timing.spice``.
+Frames are 50 ns long, with STROBE at 47 ns and FCLK 1 ns into the next frame (51 ns), read from
+``benches/timing.spice``. The FCLK edge early in a frame takes the decision made at the previous frame's
+STROBE, and the pixel decides at each STROBE on the code that the frame's own edge left.
 
 .. list-table::
    :header-rows: 1
@@ -35,21 +37,21 @@ Frames are 50 ns long, with STROBE at 47 ns and FCLK at 49 ns, read from ``bench
      - Logic
    * - 0
      - rises at 10 ns
-     - the search starts at FCLK with code 10000
-   * - 1 to 5
+     - code and DONE held from the last case
+   * - 1
      - high
-     - trials of bits 4 down to 0, DONE rises at the FCLK of frame 5
-   * - 6 to 8
-     - falls in frame 7
-     - code and DONE held
-   * - 9
-     - rises at 10 ns
-     - a fresh search starts at FCLK
-   * - 10 to 14
+     - the edge starts the search with code 10000; frame 1 is the first trial's settle frame
+   * - 2 to 10
      - high
-     - second search
-   * - 15 to 17
-     - falls in frame 16
+     - compare frames 2, 4, 6, 8 and 10 decide bits 4 down to 0, settle frames 3, 5, 7 and 9 are ignored
+   * - 11 to 13
+     - falls in frame 11, rises in frame 13
+     - the edge of frame 11 sets DONE and the final code, held to frame 13
+   * - 14 to 23
+     - high
+     - second search, compare frames 15, 17, 19, 21 and 23
+   * - 24 to 26
+     - falls in frame 24
      - code and DONE held into the next case
 
 Cases
@@ -75,9 +77,10 @@ Cases
      - -3 and +3 sigma in turn
      - one sample a frame
 
-The comparator's offset sigma is 11.5 mV (``comparator`` bench, 10 mismatch samples at tt). Each decision
-gets one sample of 9.6 mV rms, the pixel's temporal noise at OUT10 at tt (the ``noise`` bench's estimate of
-1275 e- rms times 7.50 uV/e- at OUT10 from the ``gain`` bench). The comparator's own noise and the noise
+The comparator's offset sigma is 6.5 mV (``comparator`` bench, 10 mismatch samples at tt, comparator
+extracted). Each decision
+gets one sample of 9.7 mV rms, the pixel's temporal noise at OUT10 at tt (the ``noise`` bench's estimate of
+1273 e- rms times 7.63 uV/e- at OUT10 from the ``gain`` bench). The comparator's own noise and the noise
 of OUTR's follower are not included, because ngspice devices are silent in a transient and no bench
 estimates them. Samples are drawn with a fixed seed.
 
@@ -94,9 +97,11 @@ away from an FCLK edge as a failure.
      - Check
    * - start of each search
      - code 10000, DONE low
-   * - trials 1 to 4
+   * - edges that end a settle frame
+     - DONE low, the code unchanged from the edge before
+   * - edges that end a compare frame, trials 1 to 4
      - DONE low, the trial bit set and every lower bit clear
-   * - end of the fifth trial
+   * - end of the fifth compare frame
      - DONE high, the code equal to the model's ``search`` with the same noise samples, the code within
        the bounds of its null, and the residual with the half-LSB cell within its bound
    * - each held frame
@@ -106,7 +111,7 @@ A mid-step case without noise must end at code n exactly, with a residual within
 decision at trial t is high exactly when t lies below the null plus that decision's noise in LSB. A kept
 trial therefore lies below the null plus the largest noise sample of the search, and a cleared one at or
 above the null less it, so the final code c obeys null - N - 1 <= c < null + N, where N is the largest
-noise sample of the search's five decisions in LSB. The residual with the half-LSB cell is then within
+noise sample of the search's five compare frames in LSB; the settle frames' samples do not count. The residual with the half-LSB cell is then within
 0.5 + N LSB. Rail cases are held to the same code bounds, clamped to 0 and 31, and their residual is not
 bounded.
 
@@ -116,7 +121,7 @@ Reset test
 ``benches/logic/trim_sar_reset_tb.sv`` starts with every input unknown, the clock too, and asserts RST_N.
 It counts the unknown bits of CODE and DONE once RST_N is asserted, twice while the clock swings between
 unknown and high under reset, with the inputs driven under reset, after RST_N is released, and after each
-of 12 FCLK cycles in which TRIM starts a search. It prints ``unknown_outputs`` and ``reset_checks``.
+of 14 FCLK cycles in which TRIM starts a search that runs to DONE. It prints ``unknown_outputs`` and ``reset_checks``.
 
 Figures
 -------
@@ -141,10 +146,10 @@ from the table's, or a bench that made no check is an error, and the command exi
      - 104
    * - ``logic.checks``
      - printed
-     - 5392
+     - 8304
    * - ``logic.reset_checks``
      - printed
-     - 17
+     - 19
 
 The values are from ``signoff sim signoff/cenmir.toml logic --corner tt`` at this revision, on the RTL
 and the pixel model. No schematic or layout takes part.
@@ -153,6 +158,6 @@ Planted fault
 -------------
 
 ``tests/faults/done_early.patch`` makes DONE compare the trial with 00010 instead of 00001, so DONE is
-high in the fifth trial frame alone and the last trial runs with the half-LSB cell on. The ``faults``
-check applies it to a copy and expects row ``logic_bench`` to fail. The bench reported 1161 failures on
-that copy.
+high in the fifth trial's settle and compare frames alone and the last trial runs with the half-LSB cell
+on. The ``faults`` check applies it to a copy and expects row ``logic_bench`` to fail. The bench reported
+1281 failures on that copy (``python3 -m cenmir.logic`` on a patched clone).

@@ -3,7 +3,7 @@
 module trim_sar_reset_tb;
 
     localparam realtime HALF_PERIOD = 25.0;
-    localparam int CYCLES = 12;
+    localparam int CYCLES = 14;
 
     logic       fclk = 1'bx;
     logic       rst_n = 1'bx;

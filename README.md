@@ -127,7 +127,7 @@ fixed-seed samples at tt. The noise figure is an estimate from .noise.
 | Stretch: dark residual at 85 C after a trim at 27 C (`trim.hot_residual2_mv2`) | at most 2500 mV2 | cells extracted | 1124 mV2 (33.5 mV rms) | | |
 | Python model against the transistors on the 10 fF conversion gain (`model.cg_error_pct`) | at most 5 % | model, cells extracted | 1.38 % | 0.50 % | 2.41 % |
 | Failures of the trim logic's self-checking bench (`logic.failures`) | 0 | RTL | 0 of 8304 checks | | |
-| Unknown outputs after reset in Icarus (`logic.unknown_outputs`) | 0 | RTL | 0 of 17 checks | | |
+| Unknown outputs after reset in Icarus (`logic.unknown_outputs`) | 0 | RTL | 0 of 19 checks | | |
 | Routing and antenna violations of trim_sar after the stock flow (`flow.violations`) | 0 | routed | 0 | | |
 | Worst setup slack, slow and fast corners, 5 % derate (`flow.setup_slack_ns`) | at least 0 | routed | 1.795 ns (slow) | | |
 | Worst hold slack, slow and fast corners, 5 % derate (`flow.hold_slack_ns`) | at least 0 | routed | 0.179 ns (fast) | | |
