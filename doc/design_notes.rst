@@ -750,3 +750,30 @@ Comparator wiring
    halves over the input row, every bridged column crossing all the bridges. The halves of each pair
    agree within 0.01 fF. XP and XN still carry 27 fF, and the decision time at ss_cold is 1.23 ns
    against the 1 ns budget (0.73 ns on the schematics).
+
+Pixel with every cell drawn
+---------------------------
+
+Operating point lost in mismatch samples
+   In the first sign-off run with every cell extracted, 7 of the trim bench's 40 mismatch samples lost
+   the operating point: every node went to NaN in the first Newton steps, and gmin and source stepping
+   failed. The same samples converged with the bias cell's schematic in place of its extraction, but so
+   did they with any change that reorders the mismatch draws, so no single device was found at fault.
+   A 1 Tohm shunt on every node (``rshunt=1e12`` in the pixel configuration's options) lets all of them
+   converge. It moves N10 by about 6 uV over a frame.
+
+Swing bench figure set by numerical jitter
+   At the swing bench's 0.5 ns time step, OUT10's steps from frame to frame carried about 2 % of jitter
+   (85.5, 87.6, 86.1, 89.8 mV at ff_hot), which a 0.1 ns step or a reltol of 1e-5 removes. The linear
+   span is the largest span within 1 % of its endpoint line, so the jitter decided whether a span passed.
+   The bench now runs at 0.1 ns. The smooth ramp shows the real shape at ff_hot: the followers' body
+   effect raises OUT10's incremental gain from 0.78 to 0.85 over the ramp, N10's steps grow by about 3 %,
+   and every span from 0.9 to 1.4 V lies 1.0 to 1.2 % off its line. A span passes only where the top's
+   compression cancels that, at 1.52 V with mirror_core drawn alone, at 1.49 to 1.64 V with any one of the
+   trim DAC, the input stage or the reset clamp left as a schematic, and nowhere above 0.65 V with all of
+   them drawn (1.03 % at 1.57 V). The row misses at ff_hot and stays on the pending list.
+
+Hot rerun's held code
+   The trim bench set each held bit with ``let bit0 = final0 > 0.6``. In ngspice's control language ``>``
+   redirects the output to a file named 0.6, so each bit held the code line's voltage and the held code
+   drove 1.44 V at a 1.2 V VDDD. The comparison is now ``gt``.
