@@ -149,12 +149,12 @@ pex-%: build/layout/%.gds
 	  END { if (!count) { print "pex: no capacitance extracted" > "/dev/stderr"; exit 1 } \
 	  for (net in cap) if (net !~ /^a_/ && net !~ /^(w_|m1_)/) printf "$* %-8s %7.2f fF\n", net, cap[net] }' build/pex/$*/$*.spice | sort
 
-# datasheet plots; each bench gets a folder of its own, since --out empties it first
+# datasheet plots at 20 Mfps; each bench gets a folder of its own, since --out empties it first
 plots: all
-	signoff sim $(CONFIG) frames --corner tt --out $(PLOTS)/frames -j 2
-	signoff sim $(CONFIG) swing --corner $(SWING_CORNERS) --out $(PLOTS)/swing -j 2
-	signoff sim $(CONFIG) lag --corner tt --out $(PLOTS)/lag -j 2
-	signoff sim $(CONFIG) trim_corner --corner tt --out $(PLOTS)/trim_corner -j 2
+	signoff sim $(CONFIG) frames --corner tt --at mode=20 --out $(PLOTS)/frames -j 2
+	signoff sim $(CONFIG) swing --corner $(SWING_CORNERS) --at mode=20 --out $(PLOTS)/swing -j 3
+	signoff sim $(CONFIG) lag --corner tt --at mode=20 --out $(PLOTS)/lag -j 2
+	signoff sim $(CONFIG) trim_corner --corner tt --at mode=20 --out $(PLOTS)/trim_corner -j 2
 	signoff sim $(CONFIG) trim --corner tt --samples $(SEEDS) --out $(PLOTS)/trim -j 6
 	python3 doc/plots.py --out doc/plots --swing-corners $(SWING_CORNERS) --samples $(SEEDS) \
 	  $(PLOTS)/frames $(PLOTS)/swing $(PLOTS)/lag $(PLOTS)/trim_corner $(PLOTS)/trim

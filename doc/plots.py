@@ -29,11 +29,12 @@ class PlotError(ValueError):
 # reading the runs
 
 def run_folder(roots, bench, corner):
-    """The first ROOT/spec/BENCH/CORNER folder that exists."""
+    """The first ROOT/spec/BENCH/CORNER folder that exists, or the same run at 20 Mfps named by its mode."""
     for root in roots:
-        folder = Path(root) / "spec" / bench / corner
-        if folder.is_dir():
-            return folder
+        for name in (corner, f"{corner}_mode_20.0"):
+            folder = Path(root) / "spec" / bench / name
+            if folder.is_dir():
+                return folder
     raise PlotError(f"no run of {bench} at {corner} under {', '.join(str(root) for root in roots)}")
 
 

@@ -102,3 +102,17 @@ class Script(unittest.TestCase):
             self.assertEqual(done.returncode, 1)
             self.assertIn("no run of frames", done.stderr)
             self.assertEqual(list(Path(folder).iterdir()), [])
+
+
+class Folders(unittest.TestCase):
+    def test_plain_corner_first_then_the_20_mfps_run(self):
+        with tempfile.TemporaryDirectory() as root:
+            moded = Path(root) / "spec" / "lag" / "tt_mode_20.0"
+            moded.mkdir(parents=True)
+            self.assertEqual(plots.run_folder([root], "lag", "tt"), moded)
+            plain = Path(root) / "spec" / "lag" / "tt"
+            plain.mkdir()
+            self.assertEqual(plots.run_folder([root], "lag", "tt"), plain)
+            (Path(root) / "spec" / "lag" / "ff_hot_mode_10.0").mkdir()
+            with self.assertRaises(plots.PlotError):
+                plots.run_folder([root], "lag", "ff_hot")
