@@ -50,8 +50,12 @@ ss_cold_bcs,ff_hot_wcs`` for each bench and keeps every row it prints in
 Results
 -------
 
-The figures are from the run of ``make crossings`` at this revision, on the schematic with the extracted
-mirror_core. Every locked row of the specification that the benches print holds at every crossing.
+The figures are from the run of ``make crossings`` at revision af8e7a3, with every cell drawn and
+extracted and the pixel benches at 20 Mfps. Every locked row of the specification that the benches print
+holds at every crossing, the linear swing among them. At the sign-off corner ff_hot (3.6 V) the linear
+swing misses (see the pending list), while ff_hot_low and ff_hot_wcs pass, because the span passes only
+where the top of the ramp's compression cancels the followers' expansion, and that balance moves with
+the supply.
 
 .. list-table::
    :header-rows: 1
@@ -63,61 +67,62 @@ mirror_core. Every locked row of the specification that the benches print holds 
      - ss_cold_bcs
      - ff_hot_wcs
    * - ``function`` (V)
-     - 1.255
      - 1.268
-     - 1.264
-     - 1.331
-     - 1.213
+     - 1.277
+     - 1.283
+     - 1.319
+     - 1.251
    * - ``conversion_gain`` (uV/e-)
-     - 9.60
-     - 9.60
-     - 8.59
-     - 9.75
-     - 8.45
+     - 9.70
+     - 9.70
+     - 8.77
+     - 9.80
+     - 8.66
    * - ``linear_swing`` (V)
-     - 1.108
-     - 1.107
-     - 1.687
-     - 1.150
-     - 1.573
+     - 1.050
+     - 1.115
+     - 1.717
+     - 1.156
+     - 1.611
    * - ``lag`` (%)
+     - 0.33
+     - 0.30
+     - 0.45
      - 0.34
-     - 0.52
-     - 0.18
-     - 0.20
-     - 0.19
+     - 0.31
    * - ``hdr_out50`` (V)
-     - 1.350
-     - 1.334
-     - 1.200
-     - 1.385
-     - 1.179
+     - 1.358
+     - 1.342
+     - 1.217
+     - 1.393
+     - 1.195
    * - ``hdr_out100`` (V)
-     - 1.298
-     - 1.272
-     - 1.104
+     - 1.296
+     - 1.271
+     - 1.108
      - 1.293
-     - 1.114
+     - 1.118
    * - ``power`` (uW)
-     - 185
-     - 173
-     - 226
-     - 174
-     - 242
+     - 201
+     - 189
+     - 248
+     - 188
+     - 265
    * - ``dark_offset`` (mV)
-     - 8
-     - -36
-     - 1
-     - -22
-     - 36
+     - 22
+     - -16
+     - 15
+     - 17
+     - 27
 
-The first run of the crossings, before the GP replica's current was doubled and VBNC lowered, found lag
-of 1.19 % at ff_hot_low and 1.49 % at sf_hot_low, and a linear swing of 0.30 V at sf_hot_low. Both were
-mended in the circuit (see the design notes), and the lag and swing rows of the sign-off run keep the
-causes covered at ss_cold and ff_hot.
+The run before every cell was drawn, on the schematics with the extracted mirror_core, gave a lowest
+linear swing of 1.107 V (sf_hot_low) and a lowest OUT100 signal of 1.104 V (ss_cold_high). The first run
+of the crossings, before the GP replica's current was doubled and VBNC lowered, found lag of 1.19 % at
+ff_hot_low and 1.49 % at sf_hot_low, and a linear swing of 0.30 V at sf_hot_low. Both were mended in the
+circuit (see the design notes).
 
 The block benches' stretch rows miss at the crossings where they miss at the corners: the gate-node and
 photodiode-node pole budgets and M9's transconductance, which the reset clamp has replaced as the cure
-for lag, the mirror bench's mid-code current, which M6a now offsets on purpose, the trim DAC's code-step
-settling, and the comparator's power and decision time. They are listed in the pending list. The trim
-search at every corner (``trim_corner``) and the mismatch runs were not run at the crossings.
+for lag, the trim DAC's mean current over the compare frame after its first full-scale step, and the
+comparator's power and decision time. They are listed in the pending list. The trim search at every
+corner (``trim_corner``), the frame-rate modes and the mismatch runs were not run at the crossings.

@@ -409,10 +409,10 @@ Crossings and mismatch
 The specification's ranges also allow five crossings of process, supply, temperature and passives beyond
 the three corners (ff_hot_low, sf_hot_low, ss_cold_high, ss_cold_bcs and ff_hot_wcs). ``make crossings``
 ran every block bench and the ``frames``, ``gain``, ``swing``, ``lag`` and ``hdr`` benches there once,
-outside CI, and every locked row that those benches print held at every crossing. The lowest figures
-were a linear swing of 1.107 V (sf_hot_low), a lag of 0.52 % (sf_hot_low) and an OUT100 signal of
-1.104 V (ss_cold_high). The crossings record keeps the whole table. The trim search and the mismatch runs
-were not run at the crossings.
+outside CI, with every cell extracted, and every locked row that those benches print held at every
+crossing. The lowest figures were a linear swing of 1.050 V (ff_hot_low), a lag of 0.45 % (ss_cold_high)
+and an OUT100 signal of 1.108 V (ss_cold_high). The crossings record keeps the whole table. The trim
+search, the frame-rate modes and the mismatch runs were not run at the crossings.
 
 .. list-table::
    :header-rows: 1
