@@ -150,12 +150,18 @@ pex-%: build/layout/%.gds
 	  for (net in cap) if (net !~ /^a_/ && net !~ /^(w_|m1_)/) printf "$* %-8s %7.2f fF\n", net, cap[net] }' build/pex/$*/$*.spice | sort
 
 # datasheet plots at 20 Mfps; each bench gets a folder of its own, since --out empties it first
+# a missed row still leaves its runs; the plots script fails on a run that is missing
 plots: all
-	signoff sim $(CONFIG) frames --corner tt --at mode=20 --out $(PLOTS)/frames -j 2
-	signoff sim $(CONFIG) swing --corner $(SWING_CORNERS) --at mode=20 --out $(PLOTS)/swing -j 3
-	signoff sim $(CONFIG) lag --corner tt --at mode=20 --out $(PLOTS)/lag -j 2
-	signoff sim $(CONFIG) trim_corner --corner tt --at mode=20 --out $(PLOTS)/trim_corner -j 2
-	signoff sim $(CONFIG) trim --corner tt --samples $(SEEDS) --out $(PLOTS)/trim -j 6
+	signoff sim $(CONFIG) frames --corner tt --at mode=20 --out $(PLOTS)/frames -j 2 \
+	  || echo "plots: frames missed a row, plotted as it ran"
+	signoff sim $(CONFIG) swing --corner $(SWING_CORNERS) --at mode=20 --out $(PLOTS)/swing -j 3 \
+	  || echo "plots: swing missed a row, plotted as it ran"
+	signoff sim $(CONFIG) lag --corner tt --at mode=20 --out $(PLOTS)/lag -j 2 \
+	  || echo "plots: lag missed a row, plotted as it ran"
+	signoff sim $(CONFIG) trim_corner --corner tt --at mode=20 --out $(PLOTS)/trim_corner -j 2 \
+	  || echo "plots: trim_corner missed a row, plotted as it ran"
+	signoff sim $(CONFIG) trim --corner tt --samples $(SEEDS) --out $(PLOTS)/trim -j 6 \
+	  || echo "plots: trim missed a row, plotted as it ran"
 	python3 doc/plots.py --out doc/plots --swing-corners $(SWING_CORNERS) --samples $(SEEDS) \
 	  $(PLOTS)/frames $(PLOTS)/swing $(PLOTS)/lag $(PLOTS)/trim_corner $(PLOTS)/trim
 

@@ -422,17 +422,20 @@ search, the frame-rate modes and the mismatch runs were not run at the crossings
      - Result
    * - ``trim`` bench, the whole pixel with the search through d_cosim
      - 40 at tt
-     - residual 21.2 mV rms after trim from 201 mV rms, one sample at code 00000
+     - residual 17.5 mV rms after trim from 209 mV rms, no sample at code 00000 or 11111
    * - ``comparator`` bench
      - 10 at tt
-     - input offset 11.5 mV sigma (stretch budget 5 mV)
+     - input offset 6.5 mV sigma (stretch budget 5 mV)
    * - ``mirror`` bench
      - 10 at tt
-     - M10a against M9 2.31 % sigma, M6a against M2 0.48 % sigma
+     - M10a against M9 1.22 % sigma, M6a against M2 0.76 % sigma
+   * - ``dac`` bench
+     - 10 at tt
+     - worst DNL 0.28 LSB
    * - ``model`` and ``comparator`` benches (``make records``)
      - 20 at tt
-     - M10a's current 1.61 %, M6a's 0.78 %, the LSB 2.23 %, GP's release 3.5 mV and the comparator
-       11.7 mV sigma
+     - M10a's current 1.86 %, M6a's 0.95 %, the LSB 2.21 %, GP's release 3.6 mV and the comparator
+       6.4 mV sigma
 
 Model
 -----
@@ -483,84 +486,83 @@ that case on the whole pixel itself.
      - 0.9849
      - 0.9733
    * - M6a's current over IBIAS, code 0
-     - 0.9251
-     - 0.9290
-     - 0.9165
+     - 0.9189
+     - 0.9231
+     - 0.9098
    * - LSB (nA)
-     - 24.47
-     - 24.47
+     - 24.46
+     - 24.46
      - 24.37
    * - N10 capacitance C10 (fF)
-     - 17.16
-     - 18.52
-     - 15.86
-   * - N10 output conductance at the mid code (nS)
-     - 6.86
-     - 5.92
-     - 13.81
+     - 16.82
+     - 18.12
+     - 15.54
    * - Follower gain
-     - 0.8403
-     - 0.8356
-     - 0.8423
+     - 0.8415
+     - 0.8373
+     - 0.8434
    * - PD pole (ns)
-     - 1.12
-     - 1.06
+     - 1.11
+     - 1.05
      - 1.26
    * - GP pole (ns)
-     - 1.52
-     - 1.45
-     - 1.69
+     - 1.60
+     - 1.53
+     - 1.79
    * - GP at the clamp's release less settled (mV)
-     - -49.0
-     - -46.1
-     - -50.8
+     - -50.0
+     - -46.9
+     - -52.1
    * - PD at the clamp's release less settled (mV)
-     - 3.6
-     - 4.7
-     - 2.5
+     - 3.8
+     - 4.9
+     - 2.6
    * - Conversion gain, model (uV/e-)
-     - 9.22
-     - 8.56
-     - 9.85
+     - 9.40
+     - 8.75
+     - 10.04
    * - Conversion gain, transistors (uV/e-)
-     - 9.12
-     - 8.53
-     - 9.68
+     - 9.27
+     - 8.70
+     - 9.80
    * - Model error
-     - 1.13 %
-     - 0.41 %
-     - 1.73 %
+     - 1.38 %
+     - 0.50 %
+     - 2.41 %
    * - LSB at OUT10 (mV)
-     - 52.3
-     - 48.2
-     - 55.9
+     - 53.4
+     - 49.4
+     - 57.1
    * - Dark offset at OUT10, mid code (mV)
-     - -14.1
-     - -31.4
-     - 16.5
+     - +75.1
+     - +45.6
+     - +120.5
    * - Lag after a saturating frame
-     - 0.27 %
-     - 0.27 %
-     - 0.45 %
+     - 0.06 %
+     - 0.04 %
+     - 0.23 %
    * - Input-referred noise (e- rms)
-     - 1245
-     - 1206
-     - 1303
+     - 1243
+     - 1205
+     - 1302
    * - Photocurrent that fills OUT50 (uA)
-     - 12.7
-     - 12.2
-     - 13.0
+     - 12.5
+     - 12.0
+     - 12.9
    * - Photocurrent that fills OUT100 (uA)
      - 26.0
-     - 25.2
+     - 25.1
      - 26.7
 
-The model's longer records come from ``make records`` at tt: 20 mismatch samples of the ``model`` and
-``comparator`` benches give the spreads above, and a 32 x 32 array drawn from them reads 220 mV rms of
-dark offset at the mid code and 19.4 mV rms after each pixel's own search, against 201 and 21.2 mV rms in
-the ``trim`` bench's 40 transistor samples. The HDR curve reaches the swing of OUT10, OUT50 and OUT100 at
-0.81, 12.7 and 26.0 uA of photocurrent, and the 10 fF branch's noise of 1245 e- rms over the 44 ns window
-is 4.5 nA, so the three branches span 75 dB.
+The model's longer records come from ``make records`` at tt with every cell extracted: 20 mismatch
+samples of the ``model`` and ``comparator`` benches give the spreads above, and a 32 x 32 array drawn
+from them reads 269 mV rms of dark offset at the mid code and 16.7 mV rms after each pixel's own search
+(one code at a rail), against 209 and 17.5 mV rms in the ``trim`` bench's 40 transistor samples. The HDR
+curve reaches the swing of OUT10, OUT50 and OUT100 at 0.79, 12.5 and 26.0 uA of photocurrent, and the
+10 fF branch's noise of 1243 e- rms over the 44 ns window is 4.5 nA, so the three branches span 75 dB.
+The model's mid-code dark offset (+75 mV at tt) is higher than the ``frames`` bench's +12 mV with the
+drawn cells. The cause was not looked into. The model is compared with the transistors on the conversion
+gain alone.
 
 Trim logic
 ----------
