@@ -6,6 +6,7 @@ cenmir swing: a settling dark frame, then twenty-five frames of rising uniform l
 * 40 nA more in each frame at 20 Mfps, scaled to the same charge in the other modes, changed during
 * the reset
 .param istep={0.04u * light_scale}
+.csparam istep_a={istep}
 iph pd 0 pwl(0 0
 + {2*frame-0.5n} {0*istep} {2*frame+0.5n} {1*istep}
 + {3*frame-0.5n} {1*istep} {3*frame+0.5n} {2*istep}
@@ -94,4 +95,7 @@ let when = tstrobe + 26 * frame
 meas tran frame25 find signal at=$&when
 let top_v = frame25 - frame0
 print top_v
+
+* the light step, which frameK carries K times
+print istep_a
 .endc

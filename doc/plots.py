@@ -94,30 +94,6 @@ def read_params(path):
     return values
 
 
-def read_pwl(path, source):
-    """Times and values of a PWL source in a deck, continuation lines included."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise PlotError(f"{path}: {error.strerror}") from None
-    text = None
-    for line in lines:
-        if text is None and line.lower().startswith(source + " "):
-            text = line
-        elif text is not None and line.startswith("+"):
-            text += " " + line[1:]
-        elif text is not None:
-            break
-    match = re.search(r"pwl\s*\(([^)]*)\)", text or "", re.IGNORECASE)
-    if not match:
-        raise PlotError(f"{path}: no PWL source {source}")
-    words = match.group(1).split()
-    values = [spice.number(word) for word in words]
-    if None in values or len(values) < 4 or len(values) % 2:
-        raise PlotError(f"{path}: {source} is not a list of time and value pairs")
-    return values[0::2], values[1::2]
-
-
 def pwl_at(times, values, when):
     if when <= times[0]:
         return values[0]
@@ -148,9 +124,12 @@ def view(folder):
         lines = (Path(folder) / "cells.spice").read_text().splitlines()
     except OSError as error:
         raise PlotError(f"{folder}/cells.spice: {error.strerror}") from None
-    extracted = [line[2:].split(",")[0] for line in lines if line.startswith("* ") and ", extracted" in line]
+    cells = [line[2:] for line in lines if line.startswith("* ") and not line.startswith("* The cells of")]
+    extracted = [cell.split(",")[0] for cell in cells if ", extracted" in cell]
     if not extracted:
         return "schematic cells"
+    if len(extracted) == len(cells):
+        return "cells extracted"
     return f"schematic cells with {' and '.join(extracted)} extracted"
 
 
@@ -206,13 +185,13 @@ def plot_swing(roots, rev, clock, corners):
     folders = []
     for corner in corners:
         folder = run_folder(roots, "swing", corner)
-        times, currents = read_pwl(folder / "run.sp", "iph")
         frames = read_numbered(folder / "run.log", "frame")
         if sorted(frames) != list(range(len(frames))) or len(frames) < 2:
             raise PlotError(f"{folder}/run.log: frame figures {sorted(frames)} do not run from frame0")
         span = read_figures(folder / "post.log", ["linear10_v"])["linear10_v"]
-        # frameK is read at the strobe of frame K + 1, after the settling frame
-        light = [1e9 * pwl_at(times, currents, (k + 1) * clock["frame"] + clock["tstrobe"]) for k in sorted(frames)]
+        # frameK is read at the strobe of frame K + 1, after the settling frame, with K light steps
+        step = read_figures(folder / "run.log", ["istep_a"])["istep_a"]
+        light = [1e9 * k * step for k in sorted(frames)]
         response = [frames[k] - frames[0] for k in sorted(frames)]
         axis.plot(light, response, marker="o", markersize=3, linewidth=1, label=f"{corner}, linear span {span:.3g} V")
         folders.append(folder)
