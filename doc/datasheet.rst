@@ -13,9 +13,10 @@ frame bright enough to use the HDR branches leaves no charge for the next one.
 
 Every figure below names the run that made it and its view:
 
-* core extracted: the sign-off run of ``make test`` (``signoff run signoff/cenmir.toml``) at revision
-  f36b603, which simulates the Magic extraction of the drawn mirror_core and the schematics of every
-  other cell, with junction areas and estimated wire loads;
+* cells extracted: the sign-off run of ``make test`` (``signoff run signoff/cenmir.toml``) in a clean
+  clone at revision 40767fb, which simulates signoff's Magic extraction (capacitance only) of every
+  drawn cell, with the estimated wire loads between cells, and the plots of ``make plots`` with the same
+  cells, named in each caption;
 * model: the ``model`` bench of the same run, or ``make records`` where a figure says so;
 * RTL or routed: the ``logic`` and ``flow`` benches of the same run.
 
@@ -179,11 +180,11 @@ times the capacitance, so they reach their swing at about 16 and 32 times the li
 
 .. figure:: plots/frames.png
 
-   Six frames at tt, light in frames 2 and 4 (``frames`` bench, core extracted, ``make plots``).
+   Six frames at tt, light in frames 2 and 4 (``frames`` bench, cells extracted, ``make plots``).
 
 .. figure:: plots/swing.png
 
-   OUT10 less OUTR over a ramp of light at the three corners (``swing`` bench, core extracted,
+   OUT10 less OUTR over a ramp of light at the three corners (``swing`` bench, cells extracted,
    ``make plots``).
 
 .. figure:: plots/hdr_curve.png
@@ -192,13 +193,13 @@ times the capacitance, so they reach their swing at about 16 and 32 times the li
 
 .. figure:: plots/lag.png
 
-   A bright frame (30 uA on its second half) and the dark frame after it, at tt (``lag`` bench, core
+   A bright frame (30 uA on its second half) and the dark frame after it, at tt (``lag`` bench, cells
    extracted, ``make plots``).
 
 Trim
 ----
 
-Raw mismatch leaves about 200 mV rms of dark offset at OUT10, mostly from M10a against M9 and M6a against
+Raw mismatch leaves about 210 mV rms of dark offset at OUT10, mostly from M10a against M9 and M6a against
 M2. A rising TRIM starts a search at the next FCLK edge with the code at 10000. Each trial, one bit from
 the top down, takes two dark frames. The code set at an FCLK edge settles through the rest of that
 frame (the settle frame), whose decision trim_sar ignores, and the decision of the next frame (the
@@ -210,12 +211,12 @@ within half an LSB either way. The code is held until the next rising TRIM. One 
 
 .. figure:: plots/trim_search.png
 
-   A search with 5 LSB of dark current and no mismatch at tt (``trim_corner`` bench, core extracted,
+   A search with 5 LSB of dark current and no mismatch at tt (``trim_corner`` bench, cells extracted,
    ``make plots``).
 
 .. figure:: plots/trim_residual.png
 
-   Dark residual at OUT10 before and after trim over 40 mismatch samples at tt (``trim`` bench, core
+   Dark residual at OUT10 before and after trim over 40 mismatch samples at tt (``trim`` bench, cells
    extracted, ``make plots``).
 
 .. figure:: plots/fpn_map.png

@@ -120,7 +120,7 @@ fixed-seed samples at tt. The noise figure is an estimate from .noise.
 | Dark residual before trim, printed (`trim.untrimmed2_mv2`) | | cells extracted | 43507 mV2 (209 mV rms) | | |
 | Signed mean of the trimmed residual (`trim.residual_mv`) | | cells extracted | -3.6 mV | | |
 | Samples whose final code is 00000 or 11111 (`trim.at_rail`) | | cells extracted | 0 of 40 | | |
-| Stretch: mean less and plus 3 sigma of the offset found, as a share of the 16 LSB half range (`trim.spread_share`) | within 0.94 | cells extracted | 0.85 | | |
+| Stretch: mean less and plus 3 sigma of the offset found, as a share of the 16 LSB half range (`trim.spread_share`) | within 0.94 | cells extracted | -0.87 to +0.85 | | |
 | PRNU of the 10 fF branch over 40 samples (`trim.response10_v`) | at most 2 % | cells extracted | 1.46 % | | |
 | Input-referred noise, estimate from .noise (`noise.input_e`) | at most 1500 e- rms | cells extracted | 1273 e- rms | | |
 | Power of the pixel with buffers and comparator, strobed every frame (`frames.power_uw`) | at most 300 uW | cells extracted | 227 uW | | |
