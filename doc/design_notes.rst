@@ -604,7 +604,9 @@ DAC step judged in its compare frame
    ss_cold and is met. The mean over the compare frame is 0.21 LSB against 0.1 LSB, and the two
    figures are nearly equal, so what is left is a slow tail, not the step's settling. It comes from the
    first step of the sequence (00000 to 11111 right after the operating point); the later steps leave
-   0.005 to 0.13 LSB. The window row stays on the pending list with its figure.
+   0.005 to 0.13 LSB. The window row stays on the pending list with its figure. The step row measures
+   the DAC's settling where the code path needs it, so the code path's 0.65 ns is no longer the only
+   figure for it; with the DAC extracted the step reads 0.15 LSB at ss_cold.
 
 Comparator budget with the later FCLK
    The comparator-to-logic budget of 1 ns was the time that the first frame timing left between STROBE
