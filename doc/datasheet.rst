@@ -14,7 +14,7 @@ frame bright enough to use the HDR branches leaves no charge for the next one.
 Every figure below names the run that made it and its view:
 
 * cells extracted: the sign-off run of ``make test`` (``signoff run signoff/cenmir.toml``) in a clean
-  clone at revision 40767fb, which simulates signoff's Magic extraction (capacitance only) of every
+  clone at revision 35a2439, which simulates signoff's Magic extraction (capacitance only) of every
   drawn cell, with the estimated wire loads between cells, and the plots of ``make plots`` with the same
   cells, named in each caption;
 * model: the ``model`` bench of the same run, or ``make records`` where a figure says so;
@@ -228,7 +228,7 @@ Electrical characteristics
 --------------------------
 
 Rows of the specification with every cell extracted (``signoff run signoff/cenmir.toml`` in the
-clean-clone run at revision 40767fb). Mismatch rows use 40 fixed-seed samples at tt.
+clean-clone run at revision 35a2439). Mismatch rows use 40 fixed-seed samples at tt.
 
 .. list-table::
    :header-rows: 1

@@ -99,8 +99,8 @@ ends and FCLK 1 ns into the next frame.
 
 ## Results
 
-Every figure below is from the `signoff run` that `make test` made in a clean clone at revision 40767fb,
-whose `.ci/run` exited 0. The pixel's configuration (`signoff/cenmir.toml`) ended in SIGNOFF OPEN, open
+Every figure below is from the `signoff run` that `make test` made in a clean clone at revision 35a2439,
+whose `.ci/run` exited 0 (a clean-clone run at 40767fb gave the same figures). The pixel's configuration (`signoff/cenmir.toml`) ended in SIGNOFF OPEN, open
 on the rows listed in `signoff/pending`, and every drawn cell's own configuration ended in SIGNOFF PASS.
 The datasheet (`doc/datasheet.rst`) gives the same figures with the model's parameters and the plots.
 Every leaf cell is drawn, and the pixel benches simulate each one extracted (capacitance only, by
