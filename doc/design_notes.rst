@@ -779,3 +779,40 @@ Hot rerun's held code
    The trim bench set each held bit with ``let bit0 = final0 > 0.6``. In ngspice's control language ``>``
    redirects the output to a file named 0.6, so each bit held the code line's voltage and the held code
    drove 1.44 V at a 1.2 V VDDD. The comparison is now ``gt``.
+
+Swing at ff_hot against VRST (attempt 1)
+   A higher reset level raises the followers' source voltage at the bottom of the ramp, where their
+   body effect changes fastest. ``signoff sim signoff/cenmir.toml swing --at mode=20 --at vreset=...``
+   with every cell extracted gave these linear spans:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - VRST (V)
+        - tt (V)
+        - ss_cold (V)
+        - ff_hot (V)
+      * - 1.10
+        - 1.410
+        - 1.172
+        - 0.647
+      * - 1.15
+        - 1.337
+        - 1.104
+        - 1.569
+      * - 1.20
+        - 1.331
+        - 1.097
+        - 1.492
+      * - 1.25
+        - 1.258
+        - 1.028
+        - 1.486
+      * - 1.40
+        - 1.103
+        - 0.883
+        - 1.325
+
+   ss_cold loses span at the top as VRST rises, while the ff_hot figure jumps between 50 mV steps,
+   because every span there stays about 1 % off its line and passes only where the ramp's top happens to
+   cancel it. VRST stays at 1.1 V, since a choice that passes by that balance would not hold margin.

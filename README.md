@@ -136,8 +136,9 @@ The linear swing misses at ff_hot. Every span from 0.9 to 1.4 V of the swing ben
 1.2 % off its endpoint line there, because the NMOS followers' body effect raises OUT10's incremental gain
 from 0.78 to 0.85 over the ramp, and a span passes only where the compression at the top of the ramp
 cancels that expansion. With mirror_core drawn alone the same bench gives 1.52 V, and with all cells drawn
-the best span is 1.03 % off its line at 1.57 V. The row stays in `signoff/pending` with this figure, and
-no design attempt on it is recorded yet. The swing bench now runs at a 0.1 ns time step, because at
+the best span is 1.03 % off its line at 1.57 V. The row stays in `signoff/pending` with this figure. One
+attempt is recorded in the design notes: a VRST of 1.15 V passes at ff_hot (1.57 V) but only by the same
+balance, so VRST stays at 1.1 V until the followers' linearity is mended. The swing bench now runs at a 0.1 ns time step, because at
 0.5 ns its frame steps carried about 2 % of numerical jitter, which had decided the figure before.
 
 The model row compares the model bench's prediction from block runs with the same bench's run of the
