@@ -53,10 +53,6 @@ um, snap, extent = draw.um, draw.snap, draw.extent
 CONT = draw.CONT
 
 
-def on_grid(value_um, step_um):
-    return abs(value_um / step_um - round(value_um / step_um)) < 1e-6
-
-
 def check(sizes):
     if set(sizes) != set(EXPECTED):
         draw.refuse(f"bias: devices {sorted(sizes)}, drawn are {sorted(EXPECTED)}")
@@ -68,13 +64,13 @@ def check(sizes):
             if device["b"] != 0:
                 draw.refuse(f"bias: {name} must be a straight rppd")
             piece = device["l"] * 1e6 / SEGMENTS[name]
-            if piece > SEGMENT_MAX or not on_grid(piece, 0.005) or not on_grid(device["w"] * 1e6, 0.005):
+            if piece > SEGMENT_MAX or not draw.on_grid(piece, 0.005) or not draw.on_grid(device["w"] * 1e6, 0.005):
                 draw.refuse(f"bias: {name} does not split into {SEGMENTS[name]} segments of at most {SEGMENT_MAX:g} um on the grid")
             continue
         if device["ng"] != fingers:
             draw.refuse(f"bias: {name} is drawn with {fingers} fingers, the netlist has {device['ng']}")
         finger = device["w"] / fingers * 1e6
-        if not on_grid(finger, 0.01) or not on_grid(device["l"] * 1e6, 0.01):
+        if not draw.on_grid(finger, 0.01) or not draw.on_grid(device["l"] * 1e6, 0.01):
             draw.refuse(f"bias: {name} finger {finger:g} um by {device['l'] * 1e6:g} um is off the 10 nm grid")
 
 

@@ -27,10 +27,6 @@ DEVICES = {
 }
 
 
-def on_grid(value_um, step_um):
-    return abs(value_um / step_um - round(value_um / step_um)) < 1e-6
-
-
 def refuse(message):
     draw.refuse(f"branch: {message}")
 
@@ -48,10 +44,10 @@ def check(sizes, fingers):
         if device["ng"] != count or count not in (1, 2):
             refuse(f"{name} is drawn with {count} fingers, the netlist has {device['ng']}")
         finger = device["w"] / count * 1e6
-        if not on_grid(finger, 0.01) or not on_grid(device["l"] * 1e6, 0.01):
+        if not draw.on_grid(finger, 0.01) or not draw.on_grid(device["l"] * 1e6, 0.01):
             refuse(f"{name} finger {finger:g} um by {device['l'] * 1e6:g} um is off the 10 nm grid")
     cap = sizes["C1"]
-    if cap["w"] != cap["l"] or not on_grid(cap["w"] * 1e6, 0.005):
+    if cap["w"] != cap["l"] or not draw.on_grid(cap["w"] * 1e6, 0.005):
         refuse("C1 must be a square MIM on the 5 nm grid")
 
 

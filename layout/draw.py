@@ -35,6 +35,10 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
+def on_grid(value_um, step_um):
+    return abs(value_um / step_um - round(value_um / step_um)) < 1e-6
+
+
 def extent(found):
     whole = pya.DBox()
     for box in found:
@@ -95,6 +99,18 @@ class Canvas:
             self.rect("pSD", x1 - 0.2, y - 0.4, x2 + 0.2, y + 0.4)
         self.contacts_along(x1 + 0.1, x2 - 0.1, y)
         self.rect("Metal1", x1, y - 0.2, x2, y + 0.2)
+
+    def gate_contact(self, gate, y_pad):
+        """Extends a finger's poly gate to a contact pad at y_pad, above or below it, and returns the
+        pad's x."""
+        if y_pad > gate.top:
+            self.rect("GatPoly", gate.left, gate.top - 0.01, gate.right, y_pad + 0.15)
+        else:
+            self.rect("GatPoly", gate.left, y_pad - 0.15, gate.right, gate.bottom + 0.01)
+        middle = snap(gate.center().x)
+        self.rect("Cont", middle - CONT / 2, y_pad - CONT / 2, middle + CONT / 2, y_pad + CONT / 2)
+        self.rect("Metal1", middle - 0.15, y_pad - 0.16, middle + 0.15, y_pad + 0.16)
+        return middle
 
     def pcell(self, kind, params):
         """A cell of the kit's SG13_dev library; parameters are strings such as '2u'."""

@@ -24,7 +24,6 @@ layout, top = canvas.layout, canvas.top
 rect, label, boxes, tap = canvas.rect, canvas.label, canvas.boxes, canvas.tap
 via1, via2, finger_cell = canvas.via1, canvas.via2, canvas.finger_cell
 um, snap, extent = draw.um, draw.snap, draw.extent
-CONT = draw.CONT
 
 
 def track(net, y, xs, port):
@@ -73,15 +72,7 @@ def mos_row(order, kind, x0, anchor, gate_above):
 
 
 def gate_contact(record, y_pad):
-    gate = record["gate"]
-    if y_pad > gate.top:
-        rect("GatPoly", gate.left, gate.top - 0.01, gate.right, y_pad + 0.15)
-    else:
-        rect("GatPoly", gate.left, y_pad - 0.15, gate.right, gate.bottom + 0.01)
-    middle = snap(gate.center().x)
-    rect("Cont", middle - CONT / 2, y_pad - CONT / 2, middle + CONT / 2, y_pad + CONT / 2)
-    rect("Metal1", middle - 0.15, y_pad - 0.16, middle + 0.15, y_pad + 0.16)
-    return middle
+    return canvas.gate_contact(record["gate"], y_pad)
 
 
 def is_dummy(record):

@@ -22,10 +22,6 @@ WELL_GAP = 2.80
 OXIDE_RIM = 0.70
 
 
-def on_grid(value_um, step_um):
-    return abs(value_um / step_um - round(value_um / step_um)) < 1e-6
-
-
 def check(name, sizes, expected):
     """Stop on any netlist that this drawing does not show as written: every device of expected,
     with its model and nets, one finger, sizes on the 10 nm grid and no shorter than the kit allows."""
@@ -38,7 +34,7 @@ def check(name, sizes, expected):
         if device["ng"] != 1:
             draw.refuse(f"{name}: {device_name} is drawn with one finger, the netlist has {device['ng']}")
         width, length = device["w"] * 1e6, device["l"] * 1e6
-        if not on_grid(width, 0.01) or not on_grid(length, 0.01) or width < 0.3 or length < SHORTEST[model] - 1e-9:
+        if not draw.on_grid(width, 0.01) or not draw.on_grid(length, 0.01) or width < 0.3 or length < SHORTEST[model] - 1e-9:
             draw.refuse(f"{name}: {device_name} {width:g} um by {length:g} um can't be drawn as one finger")
 
 

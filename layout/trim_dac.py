@@ -121,15 +121,7 @@ def mos_row(order, x0, anchor, gate_up):
 
 
 def gate_contact(record, y_pad):
-    gate = record["gate"]
-    if y_pad > gate.top:
-        rect("GatPoly", gate.left, gate.top - 0.01, gate.right, y_pad + 0.15)
-    else:
-        rect("GatPoly", gate.left, y_pad - 0.15, gate.right, gate.bottom + 0.01)
-    middle = snap(gate.center().x)
-    rect("Cont", middle - CONT / 2, y_pad - CONT / 2, middle + CONT / 2, y_pad + CONT / 2)
-    rect("Metal1", middle - 0.15, y_pad - 0.16, middle + 0.15, y_pad + 0.16)
-    return middle
+    return canvas.gate_contact(record["gate"], y_pad)
 
 
 # unit row: the bits interleaved on a ruler sequence mirrored about bit 0, the half cell beside it,
