@@ -13,9 +13,9 @@ from cenmir import measure, ngspice, search, timing
 
 # search frames 2 to 11, each trial a settle frame and a compare frame; the edge early in frame 12 sets
 # the final code and DONE, and frame 13 is the trimmed dark frame
-SETTLE_FRAMES = (2, 4, 6, 8, 10)
-COMPARE_FRAMES = (3, 5, 7, 9, 11)
 SEARCH_FRAMES = range(2, 12)
+SETTLE_FRAMES = SEARCH_FRAMES[0::2]
+COMPARE_FRAMES = SEARCH_FRAMES[1::2]
 TRIMMED_FRAME = 13
 DARK_LSB = 5
 

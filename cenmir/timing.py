@@ -51,7 +51,7 @@ def read(path=TIMING, rate=None):
     for line in text.splitlines():
         if not line.lower().startswith(".param"):
             continue
-        body = line.split(None, 1)[1] if len(line.split(None, 1)) > 1 else ""
+        body = line[len(".param"):]
         pairs = PAIR.findall(body)
         if not pairs or PAIR.sub("", body).strip():
             raise TimingError(f"{path}: not name=value pairs: {line!r}")

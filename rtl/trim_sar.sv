@@ -13,8 +13,8 @@ module trim_sar (
     logic       trim_last;
     logic       compare;
 
-    // each trial spans two frames: the code set at one edge settles through the next frame, whose
-    // decision is ignored, and the decision of the frame after it (the compare frame) is taken
+    // each trial spans two frames: the code set at one edge settles through the rest of that frame,
+    // whose decision is ignored, and the decision of the next frame (the compare frame) is taken
     always_ff @(posedge fclk or negedge rst_n) begin
         if (!rst_n) begin
             code      <= 5'b10000;
