@@ -14,8 +14,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=2.5u ng=1 m=1 model=sg
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IN}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=OUT}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {vgs 0.79 v at ss_cold, small input load} 40 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=OUT}
+T {body on its source in an isolated p-well, gain near 0.975 at every corner} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 0 0 0 {name=M2 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 0 {name=l5 lab=OUT}
 C {lab_pin.sym} 220 0 0 0 {name=l6 lab=VBF}
@@ -28,3 +28,8 @@ C {lab_pin.sym} 460 0 0 0 {name=l10 lab=RST}
 C {lab_pin.sym} 500 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 500 0 0 0 {name=l12 lab=VSS}
 T {about 90 ua at the reset level} 520 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 720 0 0 0 {name=D1 model=isolbox l=5u w=5u spiceprefix=X}
+C {lab_pin.sym} 720 -60 0 0 {name=l13 lab=OUT}
+C {lab_pin.sym} 720 0 0 0 {name=l14 lab=VDD}
+C {lab_pin.sym} 720 60 0 0 {name=l15 lab=VSS}
+T {m1's p-well over nbulay, ring at vdd} 760 40 0 0 0.2 0.2 {}
