@@ -18,6 +18,9 @@ DRAWN := $(filter $(CELLS),$(basename $(notdir $(wildcard layout/*.py))))
 GDS := $(DRAWN:%=build/layout/%.gds)
 # drawing modules shared by the cell scripts
 LAYOUT_MODULES := $(filter-out $(DRAWN:%=layout/%.py) layout/picture.py,$(wildcard layout/*.py))
+# drawn cells that hold an isolbox, which Magic can't extract
+ISOLBOX_CELLS := follower
+ISOLBOX_NETLISTS := $(ISOLBOX_CELLS:%=build/isolbox/%.spice)
 # the pixel's configuration, then each drawn cell's own; the crossings run outside CI
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) signoff/cenmir.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
@@ -27,7 +30,7 @@ PLOTS := build/plots
 SWING_CORNERS := tt,ss_cold,ff_hot
 
 .PHONY: modes model records flow plots crossings all netlists cosim sim corners mc blocks test unit signoff corner-check layout drc lvs pex picture logic
-all: netlists cosim layout
+all: netlists cosim layout $(ISOLBOX_NETLISTS)
 
 netlists: $(NETLISTS)
 
@@ -110,6 +113,14 @@ signoff: all
 test: all unit signoff
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
+
+# Magic can't extract an isolbox, so a cell with one is simulated from Magic's netlist with the isolboxes
+# that the kit's KLayout deck finds, their tubs on VDD through the PCell's contact ring
+build/isolbox/%.spice: build/layout/%.gds build/netlist/%.spice layout/extract.tcl cenmir/netlist.py
+	$(MAKE) --no-print-directory pex-$* lvs-$*
+	@mkdir -p $(@D)
+	python3 -m cenmir.netlist build/pex/$*/$*.spice --deck build/lvs/$*/$*_extracted.cir --tub VDD > $@.part
+	mv $@.part $@
 
 # drawn cells, each from its own script and netlist
 layout: $(GDS)

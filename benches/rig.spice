@@ -5,6 +5,8 @@
 .include operating_point.spice
 .include timing.spice
 
+* VRST stays at 1.1 V with the body-tied followers: M5a's source sits near 0.7 V, so a lower reset level
+* would squeeze its drain in the dark, and the outputs already leave the follower sinks saturated
 .param vreset=1.1
 
 * photocurrents are given for 20 Mfps and scaled so each mode's frame takes the same charge

@@ -40,7 +40,7 @@ def logical_lines(text):
 def devices(path, subckt):
     """Instances of subckt as {name: {"model", "nets", "w", "l", "ng", "b"}}, sizes in metres.
 
-    Only X instances of the kit's MOS, rppd and cap_cmim are read; any other instance raises
+    Only X instances of the kit's MOS, rppd, cap_cmim and isolbox are read; any other instance raises
     NetlistError, except cparasitic wire loads, which a drawn cell no longer has."""
     try:
         text = Path(path).read_text()
@@ -77,6 +77,9 @@ def devices(path, subckt):
         elif model == "cap_cmim":
             if len(positional) != 3:
                 raise NetlistError(f"{path}: {name}: a cap_cmim needs two nets")
+        elif model == "isolbox":
+            if len(positional) != 4:
+                raise NetlistError(f"{path}: {name}: an isolbox needs three nets")
         else:
             raise NetlistError(f"{path}: {name}: model {model!r} is not drawn by this script")
         if number(params.get("m", "1")) != 1:
@@ -122,17 +125,68 @@ def klayout_source(text):
                 line = line.lstrip()[1:]
                 if line[:1].upper() != "C":
                     line = "C" + line
+            elif model == "isolbox":
+                # the deck finds the tub as a net of its own, because the PCell's diode marker over the
+                # ring keeps its contacts from forming a tap; the source gives the tub a net of its own too
+                name, well, _, substrate = words[:4]
+                name = name[1:] if name[1:2].upper() == "D" else "D" + name[1:]
+                line = f"{name} {well} {name}_tub {substrate} " + " ".join(words[4:])
         lines.append(line)
     return "\n".join(lines) + "\n"
 
 
-if __name__ == "__main__":
-    import sys
+def isolbox_size(area, perimeter):
+    """Length and width of a rectangle from its area and perimeter, the longer first."""
+    half = perimeter / 2
+    square = half * half / 4 - area
+    if area <= 0 or square < -1e-9 * half * half:
+        raise NetlistError(f"no rectangle has an area of {area:g} and a perimeter of {perimeter:g}")
+    root = max(square, 0.0) ** 0.5
+    return half / 2 + root, half / 2 - root
 
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: python3 -m cenmir.netlist NETLIST > LVS_SOURCE")
+
+def with_isolboxes(magic_text, deck_text, tub):
+    """Magic's netlist of a cell with the isolboxes that only the kit's KLayout deck extracts, each sized
+    from its area and perimeter and joined to the deck's p-well and substrate nets, its tub on tub."""
+    boxes = []
+    for line in logical_lines(deck_text):
+        words = line.split()
+        if len(words) > 4 and words[4].lower() == "isolbox":
+            params = {key.lower(): number(value) for key, value in (word.split("=", 1) for word in words[5:] if "=" in word)}
+            if "a" not in params or "p" not in params:
+                raise NetlistError(f"isolbox {words[0]} has no area or perimeter")
+            length, width = isolbox_size(params["a"] * 1e12, params["p"] * 1e6)
+            well, substrate = words[1], words[3]
+            if any(net.lstrip("\\").startswith("$") for net in (well, substrate)):
+                raise NetlistError(f"isolbox {words[0]} has an unnamed p-well or substrate ({well}, {substrate})")
+            boxes.append(f"XD{len(boxes) + 1} {well} {tub} {substrate} isolbox l={length:.4g}u w={width:.4g}u")
+    if not boxes:
+        raise NetlistError("the deck's netlist holds no isolbox")
+    lines = magic_text.splitlines()
+    ends = [k for k, line in enumerate(lines) if line.strip().lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise NetlistError("Magic's netlist must hold one subcircuit")
+    return "\n".join(lines[:ends[0]] + boxes + lines[ends[0]:]) + "\n"
+
+
+if __name__ == "__main__":
+    import argparse
+
+    parser = argparse.ArgumentParser(description="the netlist as the kit's KLayout deck reads it, or Magic's "
+                                     "extraction with the deck's isolboxes")
+    parser.add_argument("netlist")
+    parser.add_argument("--deck", help="the deck's extracted netlist, whose isolboxes are added to NETLIST")
+    parser.add_argument("--tub", default="VDD", help="net of the isolboxes' tubs")
+    arguments = parser.parse_args()
     try:
-        sys.stdout.write(klayout_source(Path(sys.argv[1]).read_text()))
+        text = Path(arguments.netlist).read_text()
+        if arguments.deck:
+            sys_text = with_isolboxes(text, Path(arguments.deck).read_text(), arguments.tub)
+        else:
+            sys_text = klayout_source(text)
     except OSError as error:
-        raise SystemExit(f"{sys.argv[1]}: {error.strerror}")
+        raise SystemExit(f"{error.filename}: {error.strerror}")
+    except NetlistError as error:
+        raise SystemExit(f"netlist: {error}")
+    print(sys_text, end="")
 

@@ -101,3 +101,26 @@ parameter and scale their photocurrents to each frame.
 With every cell drawn, the extracted input stage and reset clamp return less charge into N10 at the
 clamp's release than the schematics did, so M6A was narrowed from 1.90 um to 1.88 um to keep the
 mid-code dark offset within 1 LSB (design notes).
+
+Body-tied followers
+-------------------
+
+With every cell drawn and extracted, the linear swing at ff_hot fell to 0.647 V. M1 of each output
+follower had its body at VSS, so its gain rose from about 0.82 at the reset level to 0.86 at the top of
+the ramp. That bow of about 1 % against the endpoint line had passed before only where the compression at
+the top of the ramp cancelled it.
+
+M1 of each follower now sits in an isolated p-well, the kit's isolbox (a p-well over nBuLay, ringed by an
+n-well tied to VDD), with its body on its source. Its gain is 0.974 at the reset level at every corner and
+moves by about 0.3 % from the reset level to 2.6 V, against about 4 % with the body at VSS (follower
+bench). The isolbox adds the junction of its p-well to its tub, about 12 fF from OUT to VDD at the
+outputs' levels, and that of its tub to the substrate, from VDD to VSS. M1's gate-source voltage at the
+reset level falls from 0.76 V to 0.69 V at ss_cold and from 0.60 V to 0.50 V at ff_hot, so every
+output's dark level rises by 70 to 100 mV (0.41 V at ss_cold, 0.60 V at ff_hot). The conversion gain at
+OUT10 rises with the follower's gain, and so do the trim LSB and the dark spread in volts at OUT10.
+
+The sizes of M1, M2 and M3, the follower bias (0.4 IBIAS) and VRST (1.1 V) stay as they were. The sinks
+stay saturated at the higher dark level, and a lower VRST would squeeze M5a, whose source sits near 0.7 V.
+The comparator's inputs and the readout's read follower see the higher range. For the PMOS read follower
+of the readout, the top of OUT10's linear range at ss_cold rises by about 0.3 V, since the follower no
+longer loses 18 % of the branch node's swing.

@@ -71,3 +71,59 @@ def test_low_voltage_mos_and_mim_capacitor():
     text = netlist.klayout_source((CASES / "core_sizes.spice").read_text())
     assert "\nC1 N VSS cap_cmim w=2.53u l=2.53u" in text
     assert "\nM1 Y A VSS VSS sg13_lv_nmos" in text
+
+
+def test_isolbox_is_read_with_three_nets():
+    found = netlist.devices(CASES / "isolbox_schematic.spice", "follower")
+    assert found["D1"]["model"] == "isolbox"
+    assert found["D1"]["nets"] == ["OUT", "VDD", "VSS"]
+    assert found["D1"]["l"] == pytest.approx(5.48e-6)
+    assert found["D1"]["w"] == pytest.approx(6.12e-6)
+    with pytest.raises(netlist.NetlistError, match="an isolbox needs three nets"):
+        netlist.devices(CASES / "isolbox_schematic.spice", "twopin")
+
+
+def test_klayout_source_gives_the_isolbox_tub_a_net_of_its_own():
+    text = netlist.klayout_source((CASES / "isolbox_schematic.spice").read_text())
+    assert "\nD1 OUT D1_tub VSS isolbox l=5.48u w=6.12u" in text
+
+
+@pytest.mark.parametrize("area, perimeter, sides", [
+    (33.5376, 23.2, (6.12, 5.48)),
+    (16.0, 16.0, (4.0, 4.0)),
+    (2.0, 18.0, (8.772, 0.228)),
+])
+def test_isolbox_size_from_area_and_perimeter(area, perimeter, sides):
+    assert netlist.isolbox_size(area, perimeter) == pytest.approx(sides, abs=1e-3)
+
+
+@pytest.mark.parametrize("area, perimeter", [(40.0, 23.2), (0.0, 10.0), (-1.0, 10.0)])
+def test_isolbox_size_refuses_what_no_rectangle_has(area, perimeter):
+    with pytest.raises(netlist.NetlistError, match="no rectangle"):
+        netlist.isolbox_size(area, perimeter)
+
+
+def test_magic_netlist_gains_the_deck_isolbox():
+    text = netlist.with_isolboxes((CASES / "isolbox_magic.spice").read_text(),
+                                  (CASES / "isolbox_deck.cir").read_text(), "VDD")
+    lines = text.splitlines()
+    assert "XD1 OUT VDD VSS isolbox l=6.12u w=5.48u" in lines
+    assert lines.index("XD1 OUT VDD VSS isolbox l=6.12u w=5.48u") == lines.index(".ends") - 1
+    assert "C0 OUT VSS 1.2f" in lines
+
+
+@pytest.mark.parametrize("deck, words", [
+    ("isolbox_deck_unnamed.cir", "unnamed p-well or substrate"),
+    ("isolbox_deck_no_area.cir", "no area or perimeter"),
+    ("isolbox_magic.spice", "holds no isolbox"),
+])
+def test_bad_deck_netlists_fail(deck, words):
+    with pytest.raises(netlist.NetlistError, match=words):
+        netlist.with_isolboxes((CASES / "isolbox_magic.spice").read_text(), (CASES / deck).read_text(), "VDD")
+
+
+def test_isolbox_command_fails_on_a_missing_deck_netlist():
+    done = subprocess.run([sys.executable, "-m", "cenmir.netlist", str(CASES / "isolbox_magic.spice"),
+                           "--deck", str(CASES / "missing.cir")], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "No such file" in done.stderr
