@@ -25,6 +25,7 @@ ISOLBOX_NETLISTS := $(ISOLBOX_CELLS:%=build/isolbox/%.spice)
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) signoff/cenmir.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
 CROSSINGS := ff_hot_low,sf_hot_low,ss_cold_high,ss_cold_bcs,ff_hot_wcs
+CROSSING_JOBS ?= 5
 
 PLOTS := build/plots
 SWING_CORNERS := tt,ss_cold,ff_hot
@@ -71,9 +72,9 @@ blocks: corner-check netlists
 crossings: all
 	@mkdir -p build/crossings
 	@{ for bench in frames gain swing lag hdr; do \
-	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --at mode=20 -j 5 --out build/crossings/$$bench | grep '^row '; \
+	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --at mode=20 -j $(CROSSING_JOBS) --out build/crossings/$$bench | grep '^row '; \
 	done; for bench in $(BLOCK_BENCHES); do \
-	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 5 --out build/crossings/$$bench | grep '^row '; \
+	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out build/crossings/$$bench | grep '^row '; \
 	done; } | tee build/crossings/summary.txt
 
 # the frame-rate modes' benches at every corner, printed whether met or not

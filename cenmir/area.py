@@ -10,7 +10,8 @@ MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 CAPACITORS = {"cap_cmim", "cap_rfcmim"}
 RESISTORS = {"rppd", "rhigh", "rsil"}
 WIRE_LOADS = {"cparasitic"}
-KINDS = ("gate", "mos_cap", "mim_cap", "resistor")
+WELLS = {"isolbox"}
+KINDS = ("gate", "mos_cap", "mim_cap", "resistor", "isolbox")
 
 
 
@@ -100,6 +101,10 @@ def device_area(nodes, model, parameters):
         return kind, value("w") * value("l") * count * 1e12
     if model in CAPACITORS:
         return "mim_cap", value("w") * value("l") * count * 1e12
+    if model in WELLS:
+        if len(nodes) != 3:
+            raise AreaError(f"{model} with {len(nodes)} nodes")
+        return "isolbox", value("w") * value("l") * count * 1e12
     if model in RESISTORS:
         # each bend adds one more segment of length l
         bends = number(parameters.get("b", "0"))

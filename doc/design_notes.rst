@@ -816,3 +816,36 @@ Swing at ff_hot against VRST (attempt 1)
    ss_cold loses span at the top as VRST rises, while the ff_hot figure jumps between 50 mV steps,
    because every span there stays about 1 % off its line and passes only where the ramp's top happens to
    cancel it. VRST stays at 1.1 V, since a choice that passes by that balance would not hold margin.
+
+Linear swing restored with body-tied followers (attempt 2, adopted)
+   The bow that the swing bench read at ff_hot came from the followers, so M1 of each follower now sits in
+   the kit's isolbox with its body on OUT (architecture changes, body-tied followers). Its gain reads
+   0.974 at the reset level at every corner and moves by 0.27 to 0.30 % from the reset level to 2.6 V in
+   the follower's own bench, against 0.823 to 0.828 and about 4 % with the body at VSS. ``signoff sim
+   signoff/cenmir.toml swing --corner tt,ss_cold,ff_hot --at mode=20`` with every cell extracted, the
+   follower with its isolbox among them, gives 1.545, 1.285 and 1.797 V at tt, ss_cold and ff_hot,
+   against 1.410, 1.172 and 0.647 V before. OUT10's steps still grow by about 5 % over the first 1.5 V at
+   ff_hot (92.5 to 97.8 mV), the branch node's own share, which stays inside the 1 % bound because it is
+   spread evenly over the ramp. VRST stays at 1.1 V.
+
+Isolbox that neither extractor could close
+   Magic extracts M1 in its isolated p-well with its body on OUT, but has no isolbox device, and
+   signoff's LVS reads no isolbox in a schematic. The kit's KLayout deck extracts the isolbox with its
+   area and perimeter, but leaves its tub a net of its own, because the PCell's diode marker over the
+   n-well ring keeps the contacted ring from forming a tap, so no schematic with the tub on VDD matches.
+   The pixel therefore simulates the project's own extraction of the follower (``build/isolbox``):
+   Magic's netlist with the isolbox that the deck finds, its length and width solved from its area and
+   perimeter. ``make lvs-follower`` runs the deck with the tub on a net of its own in the source, and the
+   follower's LVS stays open in the pending list.
+
+Dark offset rose with the body tie
+   After the reset the RST sink lets OUT10 rise by about 0.44 V at tt, from 0.12 V to its dark level,
+   while N10 floats. With the body on OUT, M1's gate couples to that step through its gate-to-body
+   capacitance as well as its gate-source capacitance, and the step is 0.1 V larger, since the dark level
+   no longer carries the body effect. In the ``frames`` bench's netlist at tt, N10 sits 44.6 mV above
+   VRST at the strobe of a dark frame, against 16.0 mV with only M1's body moved back to VSS. The mid-code
+   dark offset (``frames.dark_offset_mv``) reads 52, 51 and 73 mV at tt, ss_cold and ff_hot (0.91, 0.95
+   and 1.22 LSB of ``trim_corner.lsb_mv``), and the trim search's null moved from 20.8 to 21.2 codes to
+   21.4 to 21.9. M6A is drawn as two fingers on the 10 nm grid, so its next width (1.90 um) would move the
+   null by about -1.6 codes, to an offset of the other sign and about the same size. M6A stays at 1.88 um
+   and the trim absorbs the offset.

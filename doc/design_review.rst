@@ -223,6 +223,30 @@ finding, its fix and the bench or row that covers it in this project.
        frame, two FCLK edges late. The trim benches print the settle and compare frames' decisions
        side by side (``trim_corner.trial1_settle`` to ``trial5_compare``).
      - ``trim_corner_code`` at every corner under the fault ``late_decision``.
+   * - F1
+     - With the body-tied followers the top of OUT10's linear range at ss_cold rises from about 1.52 V
+       to 1.78 V (1.81 V at 10 Mfps). A PMOS read follower of 20u/0.45u that settles the 0.7 pF bus
+       to 1 mV in 10 ns needs 1.04 V of source-gate voltage there, 24 mV more than the supply leaves
+       above its 0.2 V current source (54 mV at 10 Mfps). The readout's plan still quotes a 0.34 V
+       dark level.
+     - medium
+     - The read-range row of the readout runs from 0.36 V to 1.81 V at ss_cold in every mode, and the
+       read follower is sized to it (30u/0.45u at 70 uA gives 0.93 V).
+     - The readout bench's read-range row at ss_cold at 20 and 10 Mfps. Not built yet.
+   * - F2
+     - The change quoted no swing figure, and the old follower's own bow (0.36 % of span at a 0.66 V
+       output span at ff_hot) does not alone explain the 1 % miss, so part of it sits on N10.
+     - medium
+     - The swing bench was run with every cell extracted, the follower with its isolbox among them.
+       N10's steps still grow by about 5 % over the first 1.5 V at ff_hot, spread evenly enough to
+       stay within the bound.
+     - ``linear_swing`` at tt, ss_cold and ff_hot (1.545, 1.285 and 1.797 V) and at the crossings.
+       N10's own deviation is not printed.
+   * - F3
+     - The four isolboxes (5.48 um by 6.12 um) add 134 um2 that the device-area sum did not count.
+     - low
+     - The area bench counts each isolbox's outline as a kind of its own.
+     - ``pixel_area`` row (stretch) and ``area.drawn_cells_um2``.
 
 The findings R19 to R23 come from the review of the second phase of the plan, which was given with
 the specification and the landed netlists to one reviewer who had no part in it. R23 is covered
@@ -233,3 +257,13 @@ specification and the changed plan to a reviewer who had no part in it. Its repr
 not kept in the project. The reviewer also found sound the start of the clamp from its idle state,
 the directions of both clamps, the switches' gate drive at 3.0 V, the return of a bright pixel's
 charge through its own supply, and the absence of any loop that needs a stability row.
+
+The findings F1 to F3 come from the review of the body-tied followers, which was given with the
+specification and the changed plan to one reviewer who had no part in it, after the follower's
+schematic had been changed and before the pixel was signed off with it. The reviewer worked the cases
+by hand and with decks of its own, which were not kept in the project. It also found sound the
+followers' return after a saturated frame within the reset at 20 and 10 Mfps, the p-well junction's
+reverse bias in every transient (OUT stays at least 0.5 V below VDD), its leakage at 85 C (18 pA into
+OUT), the comparator's input range at the new dark levels, and the absence of any loop or self-biased
+node. It estimated the follower's release kick on N10 at 0.3 LSB, which the pixel benches measure in the
+design notes (dark offset rose with the body tie).

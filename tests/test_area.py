@@ -60,6 +60,14 @@ class KnownAnswer(unittest.TestCase):
         with self.assertRaises(area.AreaError):
             area.parse(text)
 
+    def test_isolbox_counts_its_outline(self):
+        text = ".subckt one OUT VDD VSS\nXD1 OUT VDD VSS isolbox l=6.12u w=5.48u\nXM1 VDD OUT OUT OUT sg13_hv_nmos w=2.5u l=0.45u\n.ends\n"
+        found = area.cell_area("one", area.parse(text))
+        self.assertAlmostEqual(found["isolbox"], 33.5376)
+        self.assertAlmostEqual(found["gate"], 1.125)
+        with self.assertRaises(area.AreaError):
+            area.cell_area("two", area.parse(".subckt two A B\nXD1 A B isolbox l=6u w=5u\n.ends\n"))
+
     def test_multiplier_on_a_device(self):
         cells = area.parse(".subckt one A\nXM1 A A A A sg13_hv_pmos w=1u l=2u ng=1 m=3\n.ends\n")
         self.assertAlmostEqual(area.cell_area("one", cells)["gate"], 6.0)

@@ -28,7 +28,7 @@ levels, so a frame bright enough to use the HDR branches leaves no charge for th
                           |
                          VSS
 
-  N10  -- follower -- OUT10 --+
+  N10  -- follower -- OUT10 --+          (followers' bodies on their outputs, each in an isolbox)
   VRST -- follower -- OUTR  --+-- strongarm -- level_down -- DECISION (1.2 V)
   N50  -- follower -- OUT50
   N100 -- follower -- OUT100
@@ -132,14 +132,12 @@ fixed-seed samples at tt. The noise figure is an estimate from .noise.
 | Worst setup slack, slow and fast corners, 5 % derate (`flow.setup_slack_ns`) | at least 0 | routed | 1.795 ns (slow) | | |
 | Worst hold slack, slow and fast corners, 5 % derate (`flow.hold_slack_ns`) | at least 0 | routed | 0.179 ns (fast) | | |
 
-The linear swing misses at ff_hot. Every span from 0.9 to 1.4 V of the swing bench's ramp lies 1.0 to
-1.2 % off its endpoint line there, because the NMOS followers' body effect raises OUT10's incremental gain
-from 0.78 to 0.85 over the ramp, and a span passes only where the compression at the top of the ramp
-cancels that expansion. With mirror_core drawn alone the same bench gives 1.52 V, and with all cells drawn
-the best span is 1.03 % off its line at 1.57 V. The row stays in `signoff/pending` with this figure. One
-attempt is recorded in the design notes: a VRST of 1.15 V passes at ff_hot (1.57 V) but only by the same
-balance, so VRST stays at 1.1 V until the followers' linearity is mended. The swing bench now runs at a 0.1 ns time step, because at
-0.5 ns its frame steps carried about 2 % of numerical jitter, which had decided the figure before.
+Each output follower is an NMOS source follower whose transistor sits in the kit's isolbox (an isolated
+p-well over nBuLay, ringed by an n-well on VDD) with its body on its source, so its gain is 0.974 at every
+corner and moves by about 0.3 % over the branch node's span. With the body at VSS the gain rose from 0.82
+to 0.86 over the ramp, and the linear swing at ff_hot fell to 0.647 V once every cell was drawn (design
+notes). The swing bench runs at a 0.1 ns time step, because at 0.5 ns its frame steps carried about 2 % of
+numerical jitter.
 
 The model row compares the model bench's prediction from block runs with the same bench's run of the
 `gain` case on the whole pixel. The logic rows are from Icarus runs of the RTL, and the flow rows from
@@ -193,8 +191,12 @@ Printed figures:
 
 Each leaf cell is drawn by a KLayout script of its own in `layout/` from its netlist, with the kit's
 PCells, and has a configuration of its own in `signoff/` (kind analog) with one row on that cell alone.
-Each has no DRC error in the kit's KLayout deck and matches its schematic in signoff's LVS. The figures
-are from the same clean-clone run, on each cell's extracted layout.
+Each has no DRC error in the kit's KLayout deck and matches its schematic in signoff's LVS, except the
+follower, whose isolbox signoff's LVS can't read. The kit's KLayout deck (`make lvs-follower`) matches the
+follower's devices and nets but for the isolbox's tub, which that deck leaves on a net of its own, and the
+follower is simulated from Magic's netlist with the isolbox that the deck finds (`build/isolbox`). Its LVS
+stands open in `signoff/pending`. The figures are from the same clean-clone run, on each cell's extracted
+layout.
 
 | Cell | Size | Matching | Own row | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -203,7 +205,7 @@ are from the same clean-clone run, on each cell's extracted layout.
 | branch_10f | 9.5 x 12.0 um | shared N drain of M8 and M5, MIM beside a short N bar | node capacitance, at most 21 fF | 16.1 fF | 17.2 fF | 15.0 fF |
 | branch_50f | 11.9 x 10.5 um | as its schematic | node capacitance, at most 89 fF | 55.5 fF | 60.6 fF | 50.5 fF |
 | branch_100f | 14.3 x 11.0 um | as its schematic | node capacitance, at most 156 fF | 106.5 fF | 116.9 fF | 96.4 fF |
-| follower | 8.1 x 9.0 um | one cell for all four outputs | gain, at least 0.80 | 0.827 | 0.823 | 0.828 |
+| follower | 12.1 x 8.5 um | one cell for all four outputs, M1 alone in its isolbox | gain at least 0.95, and its spread from the reset level to 2.6 V at most 1 % | 0.974, 0.27 % | 0.974, 0.29 % | 0.974, 0.30 % |
 | trim_dac | 72.0 x 70.7 um | unit fingers in one row about bit 0, each bit's centroid at the centre, dummies | DNL over 10 mismatch samples, at most 0.5 LSB | 0.35 LSB | | |
 | strongarm | 24.0 x 36.2 um | input pair and latch halves in ABBA, mirror-image wiring | wrong decisions of 9 at 5 mV, 0 | 0 | 0 | 0 |
 | level_up | 10.1 x 11.7 um | as its schematic | delay into one DAC bit, at most 2 ns (0 to 85 C) | 0.88 ns | 1.21 ns | 0.69 ns |
