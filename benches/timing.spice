@@ -4,9 +4,11 @@
 * frame, reset and strobe from the column drivers, edges 0 to 100 %; STROBE rises 3 ns before the
 * frame ends, and the trim clock at VDDD 1 ns into the next frame, during its reset. FCLK takes the
 * decision of the frame that ended, and the code that it sets settles through the rest of its frame.
+* The 50 Mfps reset is 4 ns, not scaled with its frame, because the reset clamp needs about 3 ns to
+* restore GP and PD after a bright frame, and a larger IBIAS does not shorten that.
 .param frame_10=100n treset_10=6n tstrobe_10=97n tfclk_10=101n
 .param frame_20=50n treset_20=3n tstrobe_20=47n tfclk_20=51n
-.param frame_50=20n treset_50=1.2n tstrobe_50=17n tfclk_50=21n
+.param frame_50=20n treset_50=4n tstrobe_50=17n tfclk_50=21n
 .param edge=0.2n fclk_edge=0.1n
 
 .param frame={mode == 10 ? frame_10 : mode == 50 ? frame_50 : frame_20}

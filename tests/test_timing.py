@@ -140,7 +140,7 @@ def test_missing_logic_model_fails():
 def test_each_mode_has_its_own_frame(monkeypatch):
     frames = {rate: timing.read(rate=rate)["frame"] for rate in timing.MODES}
     assert frames == {10: pytest.approx(100e-9), 20: pytest.approx(50e-9), 50: pytest.approx(20e-9)}
-    assert timing.read(rate=50)["treset"] == pytest.approx(1.2e-9)
+    assert timing.read(rate=50)["treset"] == pytest.approx(4e-9)
     monkeypatch.setenv("SIGNOFF_MODE", "10.0")
     assert timing.read()["tstrobe"] == pytest.approx(97e-9)
     monkeypatch.delenv("SIGNOFF_MODE")
