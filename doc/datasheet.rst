@@ -158,12 +158,13 @@ photocurrents so that each frame takes the charge it takes at 20 Mfps.
      - 6 uA
    * - 50 Mfps
      - 20 ns
-     - 1.2 ns
+     - 4 ns
      - 17 ns
      - 21 ns
      - 15 uA
 
-IBIAS of each mode was chosen from lag and noise runs at tt (design notes). A code trimmed in one mode
+IBIAS of each mode was chosen from lag and noise runs at tt (design notes). The 50 Mfps reset is 4 ns,
+since the reset clamp needs about 3 ns to restore GP and PD after a bright frame. A code trimmed in one mode
 does not serve another, because the systematic dark offset moves with the mode (about 4 LSB between
 20 and 50 Mfps) and the mirrors' current mismatch grows as IBIAS falls, so each mode is trimmed in that
 mode.

@@ -658,17 +658,88 @@ IBIAS of each mode
    The plan's 3 uA at 10 Mfps misses the noise row by 4 e-, so 10 Mfps runs at 2.5 uA. At 50 Mfps the
    lag stays near 20 % however large IBIAS is, so the plan's 15 uA is kept.
 
-Lag at 50 Mfps
-   At 50 Mfps the bright case is 75 uA for the second half of a 20 ns frame. OUT10 is pulled to 0.22 V
-   by the follower's reset sink at the end of the 1.2 ns reset, then rises by 0.6 V within 3 ns of the
-   release (waveform of the ``lag`` bench at tt, 15 uA). The charge that the mirror's gate and the
-   photodiode node still hold returns into N10 after the reset, because the clamp can't restore them
-   within 1.2 ns. The 2 uA case alone reads 0.97 %. A faster clamp is an architecture change and is not
-   built. The lag rows of 50 Mfps stay on the pending list with their figures.
+Reset width at 50 Mfps
+   With the 1.2 ns reset the ``lag`` bench read 37.0, 124.6 and 15.1 % at tt, ss_cold and ff_hot (cells
+   extracted, body-tied follower as a schematic, 15 uA). After the bright case, PD ends the frame 0.52 V
+   below its dark level and GP 0.94 V below it at ss_cold, about 110 fC on PD's 211 fF and 59 fC on GP's
+   63 fF. The clamp restores PD with a time constant of about 0.41 ns, and GP only after PD, because MCG
+   draws PD's recharge from GP. One percent of the saturated swing allows about 1 mV on PD, so PD alone
+   needs about 6.3 time constants (2.6 ns). The followers' reset sinks bring OUT10 from 2.13 V to 0.13 V
+   in 2.0 ns, and N50 and N100 are within 15 mV of VRST by then. ``signoff sim signoff/cenmir.toml lag
+   --corner C --at mode=50 --at treset=...`` gave these lags:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Reset (ns)
+        - 1.2
+        - 2.0
+        - 2.5
+        - 3.0
+        - 3.5
+        - 4.0
+      * - tt (%)
+        - 37.0
+        - 2.62
+        - 0.315
+        - 0.361
+        - 0.502
+        - 0.564
+      * - ss_cold (%)
+        - 124.6
+        - 19.0
+        - 4.62
+        - 0.785
+        - 0.469
+        - 0.452
+      * - ff_hot (%)
+        - 15.1
+        - 1.04
+        - 0.332
+        - 0.460
+        - 0.536
+        - 0.480
+
+   At the crossings sf_hot_low needs the most (2.24, 0.41 and 0.27 % at 3, 3.5 and 4 ns), so the reset
+   at 50 Mfps is 4 ns, about 1 ns beyond the edge. The frame stays 20 ns and STROBE 17 ns, so the
+   integration window falls from 15.8 ns to 13 ns. A larger IBIAS does not shorten the clamp's recovery,
+   and 15 uA stays: at 4 ns, 12 uA gave 0.797 V of function at ss_cold and 13.5 uA 0.816 V.
+
+Power at 50 Mfps (open)
+   The ``frames`` bench reads 715 uW at tt with the 4 ns reset (497 uW with 1.2 ns). The strobe takes
+   121 uW. Each nanosecond of reset adds 78 uW at 15 uA and 52 uW at 6 uA, the followers' reset sinks
+   (230 to 250 uA together) and the clamp's replicas (15 IBIAS). The rest of the pixel takes 282 uW. The
+   least found was 349 uW, at 6 uA with the 1.2 ns reset, where lag misses, and at 6 uA with 3 ns the
+   function row falls to 0.667 V, because the mirror needs about 15 uA to follow a light step within the
+   13 ns window. The row stays on the pending list until the reset sinks, the clamp current and the
+   strobe energy are all reduced.
+
+Function at 50 Mfps
+   The light of frames 2 and 4 runs on the second half of each frame and ends on the boundary, so at
+   20 ns 3 ns of the 10 ns fall after STROBE (30 %, against 12 % at 20 Mfps). With the body-tied
+   followers the row reads 0.869, 0.831 and 0.854 V at tt, ss_cold and ff_hot with the 4 ns reset (0.938,
+   0.875 and 0.935 V with 1.2 ns). Outside CI it misses at three crossings (0.752 V at ff_hot_low, 0.768 V
+   at sf_hot_low and 0.746 V at ff_hot_wcs, ``signoff sim signoff/crossings.toml frames --corner ...
+   --samples 0 --at mode=50``). At ff_hot_low the mid-code dark offset (355 mV) uses up N10's headroom at
+   3.0 V and leaves M8 64 mV at the strobe. At ff_hot_wcs the node gain is 7.70 uV/e- against 8.75 at
+   ff_hot, and the signal is simply smaller.
+
+Linear swing at 50 Mfps (open)
+   OUT10's steps grow about 8 % over the first fifteen frames (52.6 to 61 mV at tt), so every span lies
+   1.0 to 1.5 % off its endpoint line and passes only where the top's compression cancels that. The
+   figure therefore flips between about 1.2 V and 0.05 V with small changes: 1.110, 0.923 and 1.129 V at
+   tt, ss_cold and ff_hot with 1.2 ns, 1.148, 0.974 and 1.165 V with 3 ns, and 0.053, 1.004 and 1.239 V
+   with 4 ns. About 4 mV of the first step is the bench's dark reference, taken one 20 ns frame after the
+   operating point, which still sits 3 to 4 mV above the settled dark level. At ss_cold N10's steps grow
+   7 %, and OUT10's incremental gain over N10 rises from 0.86 to 0.92, because at 50 Mfps the follower is
+   still slewing at the strobe.
 
 Dark offset at 50 Mfps
    The null of the ``trim_corner`` search moves from 20.6 codes at 20 Mfps to 24.9 at 50 Mfps (tt),
-   so the systematic dark offset does not scale with IBIAS as the mismatch does. A code found at 20 Mfps
+   so the systematic dark offset does not scale with IBIAS as the mismatch does. M6A's excess is sized to
+   cancel the clamp's release over 44 ns at 6 uA, and over 13 ns at 15 uA it cancels much less. With the
+   4 ns reset the null is 24.8, 23.4 and 29.5 codes at tt, ss_cold and ff_hot, and at the crossing
+   ff_hot_wcs the 50 Mfps search never changes its decision, so the null lies beyond code 31 there. A code found at 20 Mfps
    leaves 127 to 204 mV at 50 Mfps in two mismatch samples of the ``trim`` bench, against 14 to 19 mV at
    20 Mfps. Each mode must be trimmed in that mode.
 

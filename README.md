@@ -89,13 +89,15 @@ results).
 
 The frame-rate modes scale IBIAS with the frame rate, which keeps the conversion gain, the dark
 spread and the trim LSB in volts about where they are. Each mode keeps STROBE 3 ns before the frame
-ends and FCLK 1 ns into the next frame.
+ends and FCLK 1 ns into the next frame. The 50 Mfps reset is 4 ns rather than a scaled 1.2 ns, because
+the reset clamp needs about 3 ns to restore GP and PD after a bright frame, so its integration window
+is 13 ns.
 
 | Mode | Frame | RST width | STROBE | FCLK | IBIAS |
 | --- | --- | --- | --- | --- | --- |
 | 10 Mfps | 100 ns | 6 ns | 97 ns | 101 ns | 2.5 uA |
 | 20 Mfps | 50 ns | 3 ns | 47 ns | 51 ns | 6 uA |
-| 50 Mfps | 20 ns | 1.2 ns | 17 ns | 21 ns | 15 uA |
+| 50 Mfps | 20 ns | 4 ns | 17 ns | 21 ns | 15 uA |
 
 ## Results
 
