@@ -46,6 +46,15 @@ CLG outg 0 110f
 
 .control
 set num_threads=1
+
+* the small-signal sweep runs first: started from the transient's last state, the DC solver settled
+* the isolbox follower's output at VDD
+save v(g) v(outg)
+dc VG 1.05 1.15 0.05
+let gain = (v(outg)[2] - v(outg)[0]) / (v(g)[2] - v(g)[0])
+let vgs_v = v(g)[1] - v(outg)[1]
+print gain vgs_v
+
 save v(out) v(n) v(vdd) i(vddf)
 tran 20p 101n
 meas tran out_fall find v(out) at=4n
@@ -57,10 +66,5 @@ let return_mv = abs(out_fall - out_settled) * 1000
 let power_uw = -i_frame * v_supply * 1e6
 print return_mv power_uw
 wrdata follower_wave.txt v(n) v(out)
-save v(g) v(outg)
-dc VG 1.05 1.15 0.05
-let gain = (v(outg)[2] - v(outg)[0]) / (v(g)[2] - v(g)[0])
-let vgs_v = v(g)[1] - v(outg)[1]
-print gain vgs_v
 .endc
 .end

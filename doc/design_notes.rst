@@ -920,3 +920,9 @@ Dark offset rose with the body tie
    21.4 to 21.9. M6A is drawn as two fingers on the 10 nm grid, so its next width (1.90 um) would move the
    null by about -1.6 codes, to an offset of the other sign and about the same size. M6A stays at 1.88 um
    and the trim absorbs the offset.
+
+Follower bench read a gain of zero
+   The ``follower`` block bench ran its transient first and its small-signal sweep after it. Started from
+   the transient's last state, ngspice's DC solver settled the body-tied follower's output at VDD (gain
+   -0.0007, gate-source voltage -2.2 V at tt), while the operating point before the transient had it at
+   0.497 V. The sweep now runs first and reads 0.974 at every corner and crossing.
