@@ -50,12 +50,12 @@ ss_cold_bcs,ff_hot_wcs`` for each bench and keeps every row it prints in
 Results
 -------
 
-The figures are from the run of ``make crossings`` at revision af8e7a3, with every cell drawn and
-extracted and the pixel benches at 20 Mfps. Every locked row of the specification that the benches print
-holds at every crossing, the linear swing among them. At the sign-off corner ff_hot (3.6 V) the linear
-swing misses (see the pending list), while ff_hot_low and ff_hot_wcs pass, because the span passes only
-where the top of the ramp's compression cancels the followers' expansion, and that balance moves with
-the supply.
+The figures are from the run of ``make crossings`` (``CROSSING_JOBS=2``) at revision fc2a1a4, with every
+cell drawn and extracted, the body-tied followers with their isolboxes among them, and the pixel benches
+at 20 Mfps. Every locked row of the specification that the benches print holds at every crossing. The
+lowest linear swing is 1.206 V at ff_hot_low, and the lowest OUT100 signal 1.265 V at ff_hot_wcs. The
+comparator was changed after this run (see the design notes), which moves the power row and the
+comparator's own block rows but none of the others.
 
 .. list-table::
    :header-rows: 1
@@ -67,62 +67,72 @@ the supply.
      - ss_cold_bcs
      - ff_hot_wcs
    * - ``function`` (V)
-     - 1.268
-     - 1.277
-     - 1.283
-     - 1.319
-     - 1.251
+     - 1.420
+     - 1.450
+     - 1.477
+     - 1.500
+     - 1.422
    * - ``conversion_gain`` (uV/e-)
-     - 9.70
-     - 9.70
-     - 8.77
-     - 9.80
-     - 8.66
+     - 9.91
+     - 9.90
+     - 8.95
+     - 10.02
+     - 8.84
    * - ``linear_swing`` (V)
-     - 1.050
-     - 1.115
-     - 1.717
-     - 1.156
-     - 1.611
+     - 1.206
+     - 1.214
+     - 1.905
+     - 1.257
+     - 1.766
    * - ``lag`` (%)
-     - 0.33
-     - 0.30
-     - 0.45
-     - 0.34
-     - 0.31
+     - 0.26
+     - 0.39
+     - 0.41
+     - 0.29
+     - 0.25
    * - ``hdr_out50`` (V)
-     - 1.358
-     - 1.342
-     - 1.217
-     - 1.393
-     - 1.195
+     - 1.536
+     - 1.531
+     - 1.392
+     - 1.593
+     - 1.354
    * - ``hdr_out100`` (V)
-     - 1.296
-     - 1.271
-     - 1.108
-     - 1.293
-     - 1.118
+     - 1.469
+     - 1.452
+     - 1.267
+     - 1.479
+     - 1.265
    * - ``power`` (uW)
-     - 201
-     - 189
-     - 248
-     - 188
-     - 265
+     - 205
+     - 191
+     - 251
+     - 190
+     - 269
    * - ``dark_offset`` (mV)
-     - 22
-     - -16
-     - 15
-     - 17
-     - 27
+     - 75
+     - 20
+     - 48
+     - 54
+     - 76
 
-The run before every cell was drawn, on the schematics with the extracted mirror_core, gave a lowest
-linear swing of 1.107 V (sf_hot_low) and a lowest OUT100 signal of 1.104 V (ss_cold_high). The first run
-of the crossings, before the GP replica's current was doubled and VBNC lowered, found lag of 1.19 % at
+The ``follower`` block bench of that run read a gain of zero at every crossing, because its DC sweep
+followed its transient (design notes). Its rerun with the sweep first (``signoff sim
+signoff/crossings.toml follower --corner ... --samples 0``) reads a gain of 0.973 to 0.975, a gate-source
+voltage of at most 0.690 V (ss_cold_bcs), a return after a saturated frame within 6.4 mV and a power of
+at most 31.9 uW.
+
+The run before the followers' bodies were tied to their outputs, at revision af8e7a3, gave a lowest
+linear swing of 1.050 V (ff_hot_low), with the sign-off corner ff_hot missing at 0.647 V. The run before
+every cell was drawn, on the schematics with the extracted mirror_core, gave a lowest linear swing of
+1.107 V (sf_hot_low) and a lowest OUT100 signal of 1.104 V (ss_cold_high). The first run of the
+crossings, before the GP replica's current was doubled and VBNC lowered, found lag of 1.19 % at
 ff_hot_low and 1.49 % at sf_hot_low, and a linear swing of 0.30 V at sf_hot_low. Both were mended in the
 circuit (see the design notes).
 
 The block benches' stretch rows miss at the crossings where they miss at the corners: the gate-node and
 photodiode-node pole budgets and M9's transconductance, which the reset clamp has replaced as the cure
-for lag, the trim DAC's mean current over the compare frame after its first full-scale step, and the
-comparator's power and decision time. They are listed in the pending list. The trim search at every
-corner (``trim_corner``), the frame-rate modes and the mismatch runs were not run at the crossings.
+for lag, the trim DAC's mean current over the compare frame after its first full-scale step, the
+comparator's power and decision time, and the 50 fF branch's release pedestal at ff_hot_low (46.5 mV
+against 30 mV). The trim search at every corner (``trim_corner``), the frame-rate modes and the mismatch
+runs were not run at the crossings, except the 50 Mfps lag and function runs recorded in the design
+notes.
