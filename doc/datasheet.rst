@@ -315,10 +315,10 @@ clean-clone run at revision 35a2439). Mismatch rows use 40 fixed-seed samples at
      - 0.50 %
      - 2.41 %
 
-The linear swing misses at ff_hot, where every span of the swing bench's ramp from 0.9 to 1.4 V lies
-1.0 to 1.2 % off its endpoint line. The NMOS followers' body effect raises OUT10's incremental gain
-from 0.78 to 0.85 over the ramp, and a span passes only where the ramp's compression at the top cancels
-that expansion (1.52 V with mirror_core drawn alone). The row is on the pending list.
+Each output follower's transistor sits in the kit's isolbox with its body on its source, so its gain is
+0.974 at every corner and moves by about 0.3 % over the branch node's span. With its body at VSS the gain
+rose from 0.82 to 0.86 over the ramp, which bent OUT10's transfer enough to cut the linear swing at ff_hot
+to 0.647 V once every cell was drawn.
 
 The trim search of every corner, with 5 LSB of dark current at PD and no mismatch (``trim_corner``
 bench, cells extracted), ends at the code that the null calls for, and its decision and code paths close
@@ -613,10 +613,10 @@ next edge at 50 ns. The code outputs keep about 48 ns. Each output is loaded wit
 Limits not met
 --------------
 
-One row of the specification is missed with every cell drawn: the linear swing at ff_hot (0.647 V against
-1.0 V, above). The rows of the frame-rate modes missed at 50 Mfps (function at ss_cold, linear swing at
-ss_cold, lag at every corner and power), the stretch budgets of the blocks that are still missed, and the
-parts not built are listed in ``signoff/pending`` with their best figures:
+Every row of the specification holds at 20 Mfps with every cell drawn and extracted. The rows missed at
+50 Mfps, the follower's LVS, which signoff can't read (its isolbox), the stretch budgets of the blocks
+that are still missed, and the parts not built are listed in ``signoff/pending`` with their best
+figures:
 
 * the mirror pole and gate-node budgets, which the reset clamp replaced as the cure for lag;
 * M6a against M2 mismatch, 0.76 % sigma against 0.7 %;
@@ -632,8 +632,11 @@ Layout
 
 Every leaf cell is drawn by a KLayout script of its own in ``layout/`` from its netlist with the kit's
 PCells (``make layout``), and has no DRC error in the kit's KLayout deck (density rules left to the level
-above) and matches its schematic in signoff's LVS. Each cell's own configuration in ``signoff/`` holds
-one row on that cell alone and ended in SIGNOFF PASS in the clean-clone run.
+above) and matches its schematic in signoff's LVS, except the follower. signoff's LVS can't read the
+follower's isolbox, and the kit's KLayout deck (``make lvs-follower``) matches its devices and nets but for
+the isolbox's tub, which that deck leaves on a net of its own. The follower is simulated from Magic's
+netlist with the isolbox that the deck finds. Each cell's own configuration in ``signoff/`` holds one row
+on that cell alone.
 
 .. list-table::
    :header-rows: 1
@@ -664,10 +667,10 @@ one row on that cell alone and ended in SIGNOFF PASS in the clean-clone run.
      - node capacitance, at most 89 and 156 fF
      - 55.5, 60.6, 50.5 fF and 106.5, 116.9, 96.4 fF
    * - follower
-     - 8.1 x 9.0
-     - one cell for OUT10, OUT50, OUT100 and OUTR
-     - gain at least 0.80
-     - 0.827, 0.823, 0.828
+     - 12.1 x 8.5
+     - one cell for OUT10, OUT50, OUT100 and OUTR, M1 alone in its isolbox
+     - gain at least 0.95, its spread to 2.6 V at most 1 %
+     - 0.974, 0.974, 0.974 and 0.27, 0.29, 0.30 %
    * - trim_dac
      - 72.0 x 70.7
      - unit fingers in one row, each bit's centroid at the centre, dummies
