@@ -126,8 +126,8 @@ def klayout_source(text):
                 if line[:1].upper() != "C":
                     line = "C" + line
             elif model == "isolbox":
-                # the deck finds the tub as a net of its own, because the PCell's diode marker over the
-                # ring keeps its contacts from forming a tap; the source gives the tub a net of its own too
+                # the deck extracts the tub as a net of its own, since the PCell's diode marker over the
+                # ring keeps the ring's contacts from forming a tap, so the source gives it one too
                 name, well, _, substrate = words[:4]
                 name = name[1:] if name[1:2].upper() == "D" else "D" + name[1:]
                 line = f"{name} {well} {name}_tub {substrate} " + " ".join(words[4:])
@@ -181,12 +181,12 @@ if __name__ == "__main__":
     try:
         text = Path(arguments.netlist).read_text()
         if arguments.deck:
-            sys_text = with_isolboxes(text, Path(arguments.deck).read_text(), arguments.tub)
+            output = with_isolboxes(text, Path(arguments.deck).read_text(), arguments.tub)
         else:
-            sys_text = klayout_source(text)
+            output = klayout_source(text)
     except OSError as error:
         raise SystemExit(f"{error.filename}: {error.strerror}")
     except NetlistError as error:
         raise SystemExit(f"netlist: {error}")
-    print(sys_text, end="")
+    print(output, end="")
 
