@@ -17,7 +17,7 @@ xmbf vbf vbf 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
 vstrobe strobe_drive 0 pulse(0 {vdd} 6n {edge} {edge} 1.3n 10n)
 rstrobe strobe_drive strobe 500
 
-* follower gates at the reset level 1.1 V, INP - INN 12 mV (about 10 mV after the followers)
+* follower gates at the reset level 1.1 V, INP - INN 12 mV (11.7 mV after the followers)
 * decisions 0 to 2: -, +, -
 * decisions 3 to 183: staircase from -90 to +90 mV in 1 mV steps at the follower gates
 * decisions 184 to 185: -, + at 1.4 V

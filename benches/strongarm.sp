@@ -6,13 +6,16 @@ strongarm alone: decisions on 5 mV either way around OUTR's dark level, through 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
-* followers as in the pixel, their sinks from a 3.2 uA diode, so the strobe's kick meets the real source
+* followers as in the pixel, their sinks from a 2.4 uA diode, so the strobe's kick meets the real source
+* M1's body is on its source, as in the follower cell's isolated well, which sets the dark level
 ibf vdd vbf {0.4*ibias}
 xmbf vbf vbf 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
-xm1p vdd inp_gate inp 0 sg13_hv_nmos w=2.5u l=0.45u ng=1 m=1
+xm1p vdd inp_gate inp inp sg13_hv_nmos w=2.5u l=0.45u ng=1 m=1
 xm2p inp vbf 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
-xm1n vdd inn_gate inn 0 sg13_hv_nmos w=2.5u l=0.45u ng=1 m=1
+xm1n vdd inn_gate inn inn sg13_hv_nmos w=2.5u l=0.45u ng=1 m=1
 xm2n inn vbf 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
+xd1p inp vdd 0 isolbox l=5u w=5u
+xd1n inn vdd 0 isolbox l=5u w=5u
 cinp inp 0 3f
 cinn inn 0 3f
 
