@@ -12,11 +12,13 @@ import draw  # noqa: E402
 NETLIST = globals().get("netlist", str(ROOT / "build/netlist/strongarm.spice"))
 OUTPUT = globals().get("output", str(ROOT / "build/layout/strongarm.gds"))
 
-TRACK, LANE = 0.30, 0.60
+# lanes and bridges stand wider apart than the rules ask, because their coupling was most of the load
+# on XP, XN, DP and DN
+TRACK, LANE = 0.30, 0.80
 ACTIV_GAP = 0.34
 GATE_PAD = 0.46
 COLUMN_PITCH = 0.70
-BRIDGE_PITCH = 0.60
+BRIDGE_PITCH = 1.20
 KIND = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV"}
 
 NETS = {
@@ -77,7 +79,7 @@ PLAN = ["VDD", "core.sd", "core", "core.gate", "latch.gate", "latch", "latch.sd"
         "VSS", "setreset.sd", "setreset", "setreset.gate", "pullup.gate", "pullup", "pullup.sd", "VDD"]
 PORTS = {"INP": "core.gate", "INN": "core.gate", "STROBE": "pullup.gate", "Q": "pullup.sd"}
 CENTRED = ["STROBEB"]
-BRIDGED = {"core": [("XP", "XN"), ("DP", "DN"), ("INP", "INN")], "pullup": [("Q", "QB")]}
+BRIDGED = {"core": [("DP", "DN"), ("INP", "INN")], "latch": [("XP", "XN")], "pullup": [("Q", "QB")]}
 TWIN = ["BOOSTB"]
 
 # netlist check
