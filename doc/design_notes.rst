@@ -926,3 +926,58 @@ Follower bench read a gain of zero
    the transient's last state, ngspice's DC solver settled the body-tied follower's output at VDD (gain
    -0.0007, gate-source voltage -2.2 V at tt), while the operating point before the transient had it at
    0.497 V. The sweep now runs first and reads 0.974 at every corner and crossing.
+
+Comparator energy and offset
+----------------------------
+
+Energy per decision
+   Each group of the extracted comparator's devices was given its own supply in a copy of the
+   ``comparator`` bench's stimulus (not kept in the project), and the charge over two decisions gave
+   these shares at tt, ss_cold and ff_hot, in pJ a decision, before the resize: the tail and its boost
+   2.09, 1.61 and 2.70 (every core node, the pair's channel, SET and RESET), the boost's delay inverters
+   0.43, 0.34 and 0.53, the strobe inverter 0.39, 0.30 and 0.51, the detectors' precharge 0.33, 0.25 and
+   0.41, and the SR output latch 0.22, 0.18 and 0.27, 3.46, 2.68 and 4.41 in all. The pair's gate charge
+   drawn from OUT10 and OUTR nets to zero over a strobe. About 0.18 pJ of the tail's charge arrives after
+   Q has crossed, from the boost still charging, and the drawn wiring adds 48 % to the schematic's
+   2.34 pJ at tt.
+
+Comparator resized and its tracks spread
+   The strobe pull-up, the boost, its delay inverters, the reset devices and the output stage were
+   roughly halved, and the layout's tracks and bridges spread, with XP and XN bridged over the latch row,
+   which cut their wiring from 26.9 to 19.8 fF. The input pair, the latch and the tail are unchanged.
+   The ``comparator`` bench (cells extracted, follower as a schematic) reads 58.0, 45.3 and 73.5 uW at
+   tt, ss_cold and ff_hot, against 69.4, 53.6 and 88.3 uW, and decisions of 0.954, 1.175 and 0.870 ns,
+   against 1.005, 1.21 and 0.93 ns. The offset is unchanged at 6.5 mV sigma at tt. The power, offset and
+   decision budgets stay on the pending list.
+
+Offset set by the kit's length draw
+   Deterministic gate-shift and length-shift runs on the schematic at tt show that a 3 nm shift of one
+   device's length, the kit's sigma for every instance whatever its area, moves the offset by 4.3, 4.2 and
+   2.0 mV on M1, M3 and M5, against 2.3, 2.2 and 3.3 mV from the pairs' thresholds, because the HV PMOS
+   current moves 0.78 % per 3 nm at L = 0.5 um and the pair runs near a gm/Id of 1.8 when the latch
+   decides. The schematic, one instance a device, predicts 10.1 mV against 10.6 mV measured over 10
+   seeds. The drawn cell splits each device into four pieces, which halves the length terms (6.4 mV
+   predicted, 6.2 mV measured). The offset therefore falls only with more pieces or longer devices, not
+   with the pair's area alone.
+
+Smaller comparator (attempt 1)
+   A pair of 8u/0.5u, a 2u latch, MT at 0.6u and MB at 3u took 1.10, 0.85 and 1.42 pJ on the schematic,
+   but drawn with the same script and extracted 2.33, 1.78 and 2.94 pJ, with decisions of 1.56, 1.98 and
+   1.43 ns, past the strobe at ss_cold, because the four-piece rows keep XP's wiring at 22 to 24 fF when
+   the devices shrink. Not kept.
+
+Comparator without its boost (attempt 2)
+   One tail of 1.5u or 3u with a 4u/2u pair and a 1u latch took 0.93 to 1.06 pJ at tt on the schematic,
+   but decided in 1.13 to 1.27 ns, and its offset was 20.6 mV sigma over 10 seeds, since the latch's
+   small devices then dominate. A weak tail (0.5u/0.8u) made no decision within the strobe. Not kept.
+
+Comparator with long channels (attempt 3)
+   Pairs of 6u to 8u by 1 um and latches of 0.6 to 0.9 um predicted 10.9 to 12.2 mV of offset on the
+   schematic, since M5's share rose from 0.39 to 0.74 mV per mV, and decided in 1.1 to 1.6 ns at ss_cold.
+   Not kept.
+
+Tail shut off after the decision (attempt 4)
+   NAND gates of STROBE or DELAY with SETB and RESETB cut the charge after the decision from 60 to 15 fC,
+   but their own gate charge left 1.07 pJ against 1.10 pJ at tt. Not kept. A drawing with shared
+   diffusion, or M3 and M4 with their bodies on their sources (DP must rise about 1.6 V before M3
+   conducts), is the next step.
