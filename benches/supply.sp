@@ -15,8 +15,8 @@ save v(out10) v(outr) v(xdut.xpixel.n10) v(xdut.xpixel.gp) v(pd) v(xdut.vcg) v(x
 let stop = 8 * frame
 let shifted = vsupply + supply_step
 
-* the same dark run three times: at VDD, with the step in the middle of frame 3's integration, and
-* from an operating point at the offset VDD; vvdd keeps the rig's 1 ohm wiring
+* dark runs at VDD, with the step in the middle of frame 3's integration, and from an operating
+* point at the offset VDD; vvdd keeps the rig's 1 ohm wiring
 alter @vvdd[pwl] = [ 0 $&vsupply ]
 tran 50p $&stop 0 0.5n
 set wr_singlescale
@@ -47,6 +47,15 @@ tran 50p $&stop 0 0.5n
 let when = tstrobe + 7 * frame
 meas tran offset_last find v(out10) at=$&when
 meas tran offset_last_r find v(outr) at=$&when
+set offset = $curplot
+
+* the same offset with the column's RST driver on the pixel supply, so its high level moves too
+let width = treset - edge
+alter @vrst[pulse] = [ 0 $&shifted 0 $&edge $&edge $&width $&frame ]
+tran 50p $&stop 0 0.5n
+let when = tstrobe + 7 * frame
+meas tran reset_last find v(out10) at=$&when
+meas tran reset_last_r find v(outr) at=$&when
 
 * dark error per volt of supply, OUT10 less OUTR and OUT10 alone
 let base_next = {$base}.base_next
@@ -61,9 +70,12 @@ let step_next_vv = ((step_next - step_next_r) - (base_next - base_next_r)) / sup
 let step_next_out10_vv = (step_next - base_next) / supply_step
 let step_last_vv = ((step_last - step_last_r) - (base_last - base_last_r)) / supply_step
 let step_last_out10_vv = (step_last - base_last) / supply_step
+let offset_last = {$offset}.offset_last
+let offset_last_r = {$offset}.offset_last_r
 let dark_vv = ((offset_last - offset_last_r) - (base_last - base_last_r)) / supply_step
 let out10_vv = (offset_last - base_last) / supply_step
 let outr_vv = (offset_last_r - base_last_r) / supply_step
+let dark_rst_vv = ((reset_last - reset_last_r) - (base_last - base_last_r)) / supply_step
 let dark_mv = 1000 * (base_last - base_last_r)
-print step_next_vv step_next_out10_vv step_last_vv step_last_out10_vv dark_vv out10_vv outr_vv dark_mv
+print step_next_vv step_next_out10_vv step_last_vv step_last_out10_vv dark_vv out10_vv outr_vv dark_rst_vv dark_mv
 .endc
