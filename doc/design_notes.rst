@@ -981,3 +981,98 @@ Tail shut off after the decision (attempt 4)
    but their own gate charge left 1.07 pJ against 1.10 pJ at tt. Not kept. A drawing with shared
    diffusion, or M3 and M4 with their bodies on their sources (DP must rise about 1.6 V before M3
    conducts), is the next step.
+
+Supply rejection
+----------------
+
+The ``supply`` bench runs a dark pixel at the mid code on the pixel rig four times: at VDD, with a 30 mV
+VDD step in the middle of frame 3's integration held to the end of the run, from an operating point at
+VDD plus 30 mV, and at that offset with RST's high level moved as well. The step comes through the rig's
+1 ohm wiring with a 0.2 ns edge, and it points back toward 3.3 V, so it is -30 mV at ff_hot. The
+figures are OUT10 less OUTR per volt of VDD (``signoff sim signoff/cenmir.toml supply --corner
+tt,ss_cold,ff_hot -j 2``, cells extracted, follower as a schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step frame
+     - Next frame
+     - Frame 8
+     - Steady
+     - OUT10 alone, steady
+     - Steady, RST moved too
+   * - tt
+     - 1.38
+     - -0.187
+     - -0.188
+     - -0.149
+     - -0.128
+     - -0.031
+   * - ss_cold
+     - 1.33
+     - -0.148
+     - -0.143
+     - -0.091
+     - -0.071
+     - -0.010
+   * - ff_hot
+     - 1.41
+     - -0.222
+     - -0.193
+     - -0.146
+     - -0.125
+     - -0.002
+
+OUTR moves by +0.021 V/V at every corner. With every cell as a schematic the next-frame, frame-8 and
+steady figures are -0.181, -0.141 and -0.134 at tt and -0.157, -0.157 and -0.152 at ff_hot, and at the
+revision before the followers' isolbox they are -0.162, -0.143 and -0.101 at tt and -0.209, -0.125 and
+-0.081 at ff_hot. The settled figure therefore did not grow when the cells were drawn, and the 0.3 to
+0.6 V/V read earlier was not reproduced. The drawn cells add to the frames that follow a step. A
+30-frame run of the step case comes within 0.015 V/V of the steady figure by frame 30.
+
+VDD step in the integrating frame
+   A step during integration gives 1.4 V/V in that frame at every corner, about 0.7 LSB for 30 mV. At
+   ff_hot, 0.5 ns after the edge, N10 has moved by 0.33 of the step, and GP lags VDD by 6 mV for about
+   2 ns (26.6 mV of 30 at 2 ns, 29.8 mV at 10 ns), which M10a integrates, so N10 ends the frame 43.6 mV
+   off. M10a's source follows VDD at once and its gate only through the gate-node pole. The part at the
+   edge (about 0.3 V/V) is N10's capacitance to VDD. A quiet pixel VDD during integration, or a slower
+   supply edge, is the remedy, and no cell change is proposed.
+
+Dark level after a step, carried by the trim DAC's P to VB coupling
+   With the trim DAC's schematic in the pixel, the next-frame figure is -0.121 at tt and -0.143 at
+   ff_hot, against -0.187 and -0.222 with its drawing, and no other cell moves it by more than 0.03 at
+   both corners. Stepping only the DAC's VDD, with the other blocks on a second, quiet VDD, gives
+   -0.057 in the next frame and -0.072 at frame 8 at tt, but only -0.005 when steady. The extracted
+   trim_dac holds 5.0 fF between P, the gate of its PMOS 5:1 mirror, and VB, the gate of the slave sinks.
+   P follows VDD, so a step kicks VB by about 0.2 mV, and VB, held by a diode at IBIAS/25, recovers over
+   about 0.7 us, some thirty frames. With that capacitor removed from the extracted netlist the
+   next-frame figure reads -0.146 at tt and -0.182 at ff_hot. VB should be drawn away from P, with a VSS
+   track between them, and kept off VDD.
+
+Settled supply sensitivity, carried by the GP replica's release level
+   The steady error appears within 7 ns of each reset's release, not as a ramp. At tt GP leaves the
+   clamp 30.92 mV up after a +30 mV step and settles at 29.99 mV, so the GP replica's level moves 3 %
+   more than VDD, and N10 gains about -6 mV per mV of that error. Moving RST's high level with VDD
+   brings the steady figure from -0.149 to -0.031 at tt and from -0.146 to -0.002 at ff_hot, so most of
+   it tracks VDD less RST. In the reset clamp MGK (gate RST) carries the replica current from GR, about
+   0.9 V below VDD, and its drop depends on RST less GR. Gating MGK from a copy of RST buffered on the
+   pixel supply (an inverter in a copy of the extracted clamp) gave -0.065 at tt and -0.104 at ff_hot,
+   but also moved the dark offset by +128 mV at tt, so it is an indication, not a measured fix. A local
+   RST buffer on VDD for MGK and MPK, or a wider MGK, is expected to give about -0.03 V/V.
+
+Light response depends on the trim code (PRNU)
+   The ``trim`` bench's PRNU reads 1.62 % at tt over 40 samples with every cell extracted (follower as a
+   schematic) and 0.78 % with the trim DAC's schematic in place of its drawing. It is not the DAC's
+   matching: with mismatch turned off on every device of the extracted DAC, a 40-sample gain run reads
+   1.61 % against 1.56 % as drawn. It is the capacitance of the steering nodes X0 to X4 (4.1, 8.8, 11.9,
+   15.6 and 12.4 fF in the extraction, mostly to VSS). In a lit frame S6A rises with N10 (26 mV for
+   1.05 V at N10, through M5's finite gain), and the steering nodes of the bits that are on take that
+   charge out of N10. Between codes 01111 and 10000 the capacitance on S6A changes by 28 fF, and with
+   nominal devices the response at OUT10 reads 1.003 V at code 15 and 1.044 V at code 16 (4.2 %),
+   against 1.067 V and 1.074 V (0.6 %) with the DAC's schematic. The trim spreads the samples over about
+   four codes, so the code becomes gain spread. With the capacitance on X0 to X4 removed from the
+   extraction the step is 0.4 % and the gain spread 0.86 %. The steering should be drawn with each
+   switch pair at its sink group, about 1 fF on each X node, which is expected to bring PRNU near 0.78 %.
+   Mirror_core, branch_10f, the input stage and the reset clamp, each put back to its schematic, moved
+   the gain spread by no more than the 40-sample run's own noise (1.37 to 1.65 %).
