@@ -677,7 +677,7 @@ on that cell alone.
      - DNL over 10 mismatch samples at tt, at most 0.5 LSB
      - 0.35 LSB
    * - strongarm
-     - 24.0 x 36.2
+     - 24.0 x 38.1
      - input pair and latch halves in ABBA with mirror-image wiring
      - wrong decisions of 9 at 5 mV, 0
      - 0, 0, 0

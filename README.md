@@ -209,7 +209,7 @@ layout.
 | branch_100f | 14.3 x 11.0 um | as its schematic | node capacitance, at most 156 fF | 106.5 fF | 116.9 fF | 96.4 fF |
 | follower | 12.1 x 8.5 um | one cell for all four outputs, M1 alone in its isolbox | gain at least 0.95, and its spread from the reset level to 2.6 V at most 1 % | 0.974, 0.27 % | 0.974, 0.29 % | 0.974, 0.30 % |
 | trim_dac | 72.0 x 70.7 um | unit fingers in one row about bit 0, each bit's centroid at the centre, dummies | DNL over 10 mismatch samples, at most 0.5 LSB | 0.35 LSB | | |
-| strongarm | 24.0 x 36.2 um | input pair and latch halves in ABBA, mirror-image wiring | wrong decisions of 9 at 5 mV, 0 | 0 | 0 | 0 |
+| strongarm | 24.0 x 38.1 um | input pair and latch halves in ABBA, mirror-image wiring | wrong decisions of 9 at 5 mV, 0 | 0 | 0 | 0 |
 | level_up | 10.1 x 11.7 um | as its schematic | delay into one DAC bit, at most 2 ns (0 to 85 C) | 0.88 ns | 1.21 ns | 0.69 ns |
 | level_down | 4.7 x 9.2 um | as its schematic | delay, at most 2.5 ns (0 to 85 C) | 0.22 ns | 0.41 ns | 0.15 ns |
 | bias | 43.2 x 37.3 um | as its schematic | unit current, 5.7 to 6.3 uA | 5.96 uA | 5.96 uA | 5.97 uA |
