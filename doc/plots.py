@@ -124,8 +124,11 @@ def view(folder):
         lines = (Path(folder) / "cells.spice").read_text().splitlines()
     except OSError as error:
         raise PlotError(f"{folder}/cells.spice: {error.strerror}") from None
-    cells = [line[2:] for line in lines if line.startswith("* ") and not line.startswith("* The cells of")]
-    extracted = [cell.split(",")[0] for cell in cells if ", extracted" in cell]
+    # an extraction of the project's own keeps Magic's title comment, so cells are read from .subckt lines
+    cells = [line.split()[1] for line in lines if line.lower().startswith(".subckt ") and len(line.split()) > 1]
+    extracted = [cell for cell in cells if any(line.startswith(f"* {cell}, extracted") for line in lines)]
+    if not cells:
+        raise PlotError(f"{folder}/cells.spice: no cell")
     if not extracted:
         return "schematic cells"
     if len(extracted) == len(cells):

@@ -82,6 +82,7 @@ class Decks(unittest.TestCase):
     def test_view(self):
         self.assertEqual(plots.view(CASES / "plots_cells"), "schematic cells with mirror_core extracted")
         self.assertEqual(plots.view(CASES / "plots_cells_all"), "cells extracted")
+        self.assertEqual(plots.view(CASES / "plots_cells_project"), "cells extracted")
         with self.assertRaises(plots.PlotError):
             plots.view(CASES / "plots_samples")
 
