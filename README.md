@@ -101,33 +101,35 @@ is 13 ns.
 
 ## Results
 
-Every figure below is from the `signoff run` that `make test` made in a clean clone at revision 35a2439,
-whose `.ci/run` exited 0 (a clean-clone run at 40767fb gave the same figures). The pixel's configuration (`signoff/cenmir.toml`) ended in SIGNOFF OPEN, open
-on the rows listed in `signoff/pending`, and every drawn cell's own configuration ended in SIGNOFF PASS.
+Every figure below is from the `signoff run` that `make test` made in a clean clone at revision 897752e,
+whose `.ci/run` exited 0. The pixel's configuration (`signoff/cenmir.toml`) ended in SIGNOFF OPEN, open
+only on the two 50 Mfps rows listed in `signoff/pending`. Every drawn cell's own configuration ended in
+SIGNOFF PASS except the follower's, which ended in SIGNOFF OPEN on its LVS (see Drawn cells).
 The datasheet (`doc/datasheet.rst`) gives the same figures with the model's parameters and the plots.
 Every leaf cell is drawn, and the pixel benches simulate each one extracted (capacitance only, by
-signoff's Magic extraction); this view is named "cells extracted" below. The estimated wire loads between
+signoff's Magic extraction, and for the follower Magic's netlist with the isolbox that the kit's KLayout
+deck finds); this view is named "cells extracted" below. The estimated wire loads between
 cells in `spice/pixel.spice` stay until the pixel's floorplan is drawn. The corners are tt (3.3 V, 27 C),
 ss_cold (3.0 V, 0 C, passives wcs) and ff_hot (3.6 V, 85 C, passives bcs). Mismatch rows use 40
 fixed-seed samples at tt. The noise figure is an estimate from .noise.
 
 | Row of the specification | Limit | View | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| Function: light signal at OUT10, smaller of frames 2 and 4 less dark frame 1 (`frames.light10_v`) | at least 0.8 V | cells extracted | 1.349 V | 1.230 V | 1.415 V |
-| Conversion gain of the 10 fF branch at its node (`gain.cg10_uv`) | at least 7 uV/e- | cells extracted | 9.27 | 8.70 | 9.80 |
-| The same at OUT10, printed (`gain.cg10_out_uv`) | | cells extracted | 7.63 | 7.14 | 8.03 |
-| Linear output swing at OUT10 (`swing.linear10_v`) | at least 1.0 V | cells extracted | 1.410 V | 1.173 V | **0.647 V, not met** |
-| Lag into the frame after a saturating frame, worse of 2 uA and 30 uA of light (`lag.lag10_pct`) | at most 1 % | cells extracted | 0.37 % | 0.32 % | 0.32 % |
-| Dark residual after trim, mean square over 40 samples (`trim.residual2_mv2`) | at most 900 mV2 | cells extracted | 307 mV2 (17.5 mV rms) | | |
-| Dark residual before trim, printed (`trim.untrimmed2_mv2`) | | cells extracted | 43507 mV2 (209 mV rms) | | |
-| Signed mean of the trimmed residual (`trim.residual_mv`) | | cells extracted | -3.6 mV | | |
+| Function: light signal at OUT10, smaller of frames 2 and 4 less dark frame 1 (`frames.light10_v`) | at least 0.8 V | cells extracted | 1.543 V | 1.408 V | 1.613 V |
+| Conversion gain of the 10 fF branch at its node (`gain.cg10_uv`) | at least 7 uV/e- | cells extracted | 9.47 | 8.89 | 10.00 |
+| The same at OUT10, printed (`gain.cg10_out_uv`) | | cells extracted | 8.92 | 8.41 | 9.32 |
+| Linear output swing at OUT10 (`swing.linear10_v`) | at least 1.0 V | cells extracted | 1.547 V | 1.286 V | 1.799 V |
+| Lag into the frame after a saturating frame, worse of 2 uA and 30 uA of light (`lag.lag10_pct`) | at most 1 % | cells extracted | 0.34 % | 0.24 % | 0.37 % |
+| Dark residual after trim, mean square over 40 samples (`trim.residual2_mv2`) | at most 900 mV2 | cells extracted | 261 mV2 (16.1 mV rms) | | |
+| Dark residual before trim, printed (`trim.untrimmed2_mv2`) | | cells extracted | 63970 mV2 (253 mV rms) | | |
+| Signed mean of the trimmed residual (`trim.residual_mv`) | | cells extracted | -0.15 mV | | |
 | Samples whose final code is 00000 or 11111 (`trim.at_rail`) | | cells extracted | 0 of 40 | | |
-| Stretch: mean less and plus 3 sigma of the offset found, as a share of the 16 LSB half range (`trim.spread_share`) | within 0.94 | cells extracted | -0.87 to +0.85 | | |
-| PRNU of the 10 fF branch over 40 samples (`trim.response10_v`) | at most 2 % | cells extracted | 1.46 % | | |
-| Input-referred noise, estimate from .noise (`noise.input_e`) | at most 1500 e- rms | cells extracted | 1273 e- rms | | |
-| Power of the pixel with buffers and comparator, strobed every frame (`frames.power_uw`) | at most 300 uW | cells extracted | 227 uW | | |
-| Stretch: dark residual at 85 C after a trim at 27 C (`trim.hot_residual2_mv2`) | at most 2500 mV2 | cells extracted | 1124 mV2 (33.5 mV rms) | | |
-| Python model against the transistors on the 10 fF conversion gain (`model.cg_error_pct`) | at most 5 % | model, cells extracted | 1.38 % | 0.50 % | 2.41 % |
+| Stretch: mean less and plus 3 sigma of the offset found, as a share of the 16 LSB half range (`trim.spread_share`) | within 0.94 | cells extracted | -0.82 to +0.88 | | |
+| PRNU of the 10 fF branch over 40 samples (`trim.response10_v`) | at most 2 % | cells extracted | 1.55 % | | |
+| Input-referred noise, estimate from .noise (`noise.input_e`) | at most 1500 e- rms | cells extracted | 1272 e- rms | | |
+| Power of the pixel with buffers and comparator, strobed every frame (`frames.power_uw`) | at most 300 uW | cells extracted | 221 uW | | |
+| Stretch: dark residual at 85 C after a trim at 27 C (`trim.hot_residual2_mv2`) | at most 2500 mV2 | cells extracted | 1703 mV2 (41.3 mV rms) | | |
+| Python model against the transistors on the 10 fF conversion gain (`model.cg_error_pct`) | at most 5 % | model, cells extracted | 1.72 % | 0.42 % | 2.95 % |
 | Failures of the trim logic's self-checking bench (`logic.failures`) | 0 | RTL | 0 of 8304 checks | | |
 | Unknown outputs after reset in Icarus (`logic.unknown_outputs`) | 0 | RTL | 0 of 19 checks | | |
 | Routing and antenna violations of trim_sar after the stock flow (`flow.violations`) | 0 | routed | 0 | | |
@@ -150,44 +152,56 @@ The rows of the project's own configuration that gate CI:
 
 | Row | Limit | View | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| OUT50 less OUTR in a frame that fills the 50 fF branch, less dark (`hdr.signal50_v`) | at least 0.8 V | cells extracted | 1.322 V | 1.194 V | 1.436 V |
-| OUT100 less OUTR near the top of the 100 fF branch's span, less dark (`hdr.signal100_v`) | at least 0.8 V | cells extracted | 1.221 V | 1.081 V | 1.352 V |
-| Trim search with 5 LSB of dark current, no mismatch: final code (`trim_corner.code`) | 19 to 23 | cells extracted | 20 | 20 | 21 |
-| Its dark residual (`trim_corner.residual_lsb`) | at most 1 LSB | cells extracted | 0.34 LSB | 0.36 LSB | 0.34 LSB |
-| Decision path slack in the pixel (`trim_corner.decision_slack_ns`) | at least 0 | cells extracted | 2.39 ns | 1.98 ns | 2.50 ns |
-| Code path slack, to the compare frame's reset (`trim_corner.code_slack_ns`) | at least 0 | cells extracted | 49.07 ns | 48.82 ns | 49.14 ns |
+| OUT50 less OUTR in a frame that fills the 50 fF branch, less dark (`hdr.signal50_v`) | at least 0.8 V | cells extracted | 1.505 V | 1.369 V | 1.625 V |
+| OUT100 less OUTR near the top of the 100 fF branch's span, less dark (`hdr.signal100_v`) | at least 0.8 V | cells extracted | 1.390 V | 1.239 V | 1.529 V |
+| Trim search with 5 LSB of dark current, no mismatch: final code (`trim_corner.code`) | 19 to 23 | cells extracted | 21 | 21 | 22 |
+| Its dark residual (`trim_corner.residual_lsb`) | at most 1 LSB | cells extracted | 0.01 LSB | 0.09 LSB | 0.54 LSB |
+| Decision path slack in the pixel (`trim_corner.decision_slack_ns`) | at least 0 | cells extracted | 2.31 ns | 1.89 ns | 2.53 ns |
+| Code path slack, to the compare frame's reset (`trim_corner.code_slack_ns`) | at least 0 | cells extracted | 49.08 ns | 48.83 ns | 49.15 ns |
 
-The frame-rate modes run the specification's rows at their own frame timing and IBIAS. Rows met at
-10 Mfps gate CI; the rows missed at 50 Mfps are listed in `signoff/pending`.
+The frame-rate modes run the specification's rows at their own frame timing and IBIAS. Rows met
+gate CI, and the two rows missed at 50 Mfps, its linear swing and its power, are listed in
+`signoff/pending`. The 50 Mfps mode runs a 4 ns reset.
 
 | Row (cells extracted) | Limit | 10 Mfps tt | ss_cold | ff_hot | 50 Mfps tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Function (`frames.light10_v`) | at least 0.8 V | 1.529 V | 1.385 V | 1.632 V | 0.814 V | **0.755 V** | 0.821 V |
-| Conversion gain (`gain.cg10_uv`) | at least 7 uV/e- | 9.40 | 8.81 | 10.02 | 8.49 | 8.04 | 8.71 |
-| Linear swing (`swing.linear10_v`) | at least 1.0 V | 1.504 V | 1.318 V | 1.767 V | 1.011 V | **0.844 V** | 1.093 V |
-| Lag, worse of the two cases scaled to the frame (`lag.lag10_pct`) | at most 1 % | 0.18 % | 0.21 % | 0.09 % | **36 %** | **125 %** | **15 %** |
-| Lag of OUT50 and OUT100, printed | | 0.012 %, 0.008 % | 0.012 %, 0.008 % | 0.033 %, 0.023 % | 4.5 %, 7.0 % | 25 %, 26 % | 1.6 %, 2.7 % |
-| Noise estimate (`noise.input_e`) | at most 1500 e- rms | 1420 | | | 975 | | |
-| Power, strobed every frame (`frames.power_uw`) | at most 300 uW | 126 uW | | | **491 uW** | | |
-| Power in a dark imaging frame, printed | | 102 uW | | | 365 uW | | |
-| Trim search residual (`trim_corner.residual_lsb`) | at most 1 LSB | 0.33 | 0.40 | 0.20 | 0.29 | 0.01 | 0.23 |
-| Its null in codes, printed | | 21.2 | 20.9 | 21.3 | 24.8 | 23.5 | 28.7 |
+| Function (`frames.light10_v`) | at least 0.8 V | 1.747 V | 1.585 V | 1.864 V | 0.847 V | 0.811 V | 0.831 V |
+| Conversion gain (`gain.cg10_uv`) | at least 7 uV/e- | 9.62 | 9.00 | 10.25 | 8.37 | 7.94 | 8.56 |
+| Linear swing (`swing.linear10_v`) | at least 1.0 V | 1.731 V | 1.454 V | 1.936 V | 1.198 V | **0.986 V** | 1.216 V |
+| Lag, worse of the two cases scaled to the frame (`lag.lag10_pct`) | at most 1 % | 0.17 % | 0.21 % | 0.12 % | 0.38 % | 0.60 % | 0.47 % |
+| Lag of OUT50 and OUT100, printed | | 0.011 %, 0.006 % | 0.013 %, 0.009 % | 0.037 %, 0.027 % | 0.000 %, 0.005 % | 0.022 %, 0.029 % | 0.014 %, 0.022 % |
+| Noise estimate (`noise.input_e`) | at most 1500 e- rms | 1420 | | | 891 | | |
+| Power, strobed every frame (`frames.power_uw`) | at most 300 uW | 125 uW | | | **694 uW** | | |
+| Power in a dark imaging frame, printed | | 107 uW | | | 594 uW | | |
+| Trim search residual (`trim_corner.residual_lsb`) | at most 1 LSB | 0.50 | 0.11 | 0.16 | 0.41 | 0.05 | 0.14 |
+| Its null in codes, printed | | 22.0 | 21.6 | 22.3 | 25.1 | 23.5 | 29.6 |
 
-A code found at 20 Mfps leaves 87.8 mV rms (`trim.residual10_mv2`, 7706 mV2) at 10 Mfps and 164 mV rms
-(26796 mV2) at 50 Mfps over the 40 samples, so each mode is trimmed in that mode.
+A code found at 20 Mfps leaves 106 mV rms (`trim.residual10_mv2`, 11284 mV2) at 10 Mfps and 146 mV rms
+(21345 mV2) at 50 Mfps over the 40 samples, so each mode is trimmed in that mode.
 
 Printed figures:
 
 | Figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| Power in a dark imaging frame, STROBE held low (`frames.imaging_power_uw`) | 176 uW | 149 uW | 201 uW |
-| OUT100 gain ratio between full and half light (`hdr.ratio100`) | 2.03 | 1.98 | 2.08 |
-| Mid-code dark offset at OUT10 (`frames.dark_offset_mv`) | +12.2 mV | +18.2 mV | +20.8 mV |
-| Dark pixel's shift after a 30 uA frame of a pixel on the same bias lines (`neighbor.after_mv`) | 6.0 mV | 4.9 mV | 8.5 mV |
-| The same during the bright frame (`neighbor.during_mv`) | 13.4 mV | 13.4 mV | 17.5 mV |
-| Device area of one pixel, bias cell apart (`area.pixel_um2`), stretch row at 1500 um2 | 1667 um2 | | |
-| The drawn cells' bounding boxes, each counted as often as the pixel holds it, bias apart (`area.drawn_cells_um2`) | 11536 um2 | | |
+| Power in a dark imaging frame, STROBE held low (`frames.imaging_power_uw`) | 183 uW | 155 uW | 209 uW |
+| OUT100 gain ratio between full and half light (`hdr.ratio100`) | 2.02 | 1.98 | 2.07 |
+| Mid-code dark offset at OUT10 (`frames.dark_offset_mv`) | +52.3 mV | +51.1 mV | +73.3 mV |
+| Dark pixel's shift after a 30 uA frame of a pixel on the same bias lines (`neighbor.after_mv`) | 6.9 mV | 5.8 mV | 6.8 mV |
+| The same during the bright frame (`neighbor.during_mv`) | 17.4 mV | 16.9 mV | 19.9 mV |
+| Device area of one pixel, bias cell apart, the four isolboxes' outlines included (`area.pixel_um2`), stretch row at 1500 um2 | 1796 um2 | | |
+| The drawn cells' bounding boxes, each counted as often as the pixel holds it, bias apart (`area.drawn_cells_um2`) | 11699 um2 | | |
 | Bias cell, printed apart (`bias.bias_power_uw`, IBIAS included) | 43.3 uW | 39.4 uW | 47.0 uW |
+| Dark OUT10 less OUTR per volt of a steady VDD offset (`supply.dark_vv`) | -0.114 V/V | -0.081 V/V | -0.145 V/V |
+| The same with RST's high level moved with VDD (`supply.dark_rst_vv`) | 0.001 V/V | -0.003 V/V | -0.013 V/V |
+| The same in the frame of a 30 mV VDD step during integration (`supply.step_frame_vv`) | 1.36 V/V | 1.31 V/V | 1.39 V/V |
+| The same in the frame after the step (`supply.step_next_vv`) | -0.162 V/V | -0.138 V/V | -0.253 V/V |
+
+The mid-code dark offset rose from about +15 mV to +52 to +73 mV (0.9 to 1.2 LSB) with the body-tied
+followers, because the RST sink's release of OUT10 now couples into N10 through M1's gate-to-body
+capacitance as well. The trim absorbs it, and the budget of 1 LSB at ff_hot is listed in
+`signoff/pending`. The supply figures come from the `supply` bench (a dark pixel at the mid code), whose
+paths are traced in the design notes: the trim DAC's P to VB coupling in the frames after a step, and the
+GP replica's release level, which tracks VDD less RST, when settled.
 
 ## Drawn cells
 
