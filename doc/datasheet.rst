@@ -14,9 +14,10 @@ frame bright enough to use the HDR branches leaves no charge for the next one.
 Every figure below names the run that made it and its view:
 
 * cells extracted: the sign-off run of ``make test`` (``signoff run signoff/cenmir.toml``) in a clean
-  clone at revision 35a2439, which simulates signoff's Magic extraction (capacitance only) of every
-  drawn cell, with the estimated wire loads between cells, and the plots of ``make plots`` with the same
-  cells, named in each caption;
+  clone at revision 897752e, which simulates signoff's Magic extraction (capacitance only) of every
+  drawn cell (for the follower, Magic's netlist with the isolbox that the kit's KLayout deck finds), with
+  the estimated wire loads between cells, and the plots drawn by ``doc/plots.py`` from that run's
+  folders, named in each caption;
 * model: the ``model`` bench of the same run, or ``make records`` where a figure says so;
 * RTL or routed: the ``logic`` and ``flow`` benches of the same run.
 
@@ -181,12 +182,12 @@ times the capacitance, so they reach their swing at about 16 and 32 times the li
 
 .. figure:: plots/frames.png
 
-   Six frames at tt, light in frames 2 and 4 (``frames`` bench, cells extracted, ``make plots``).
+   Six frames at tt, light in frames 2 and 4 (``frames`` bench, cells extracted, clean-clone run at 897752e).
 
 .. figure:: plots/swing.png
 
    OUT10 less OUTR over a ramp of light at the three corners (``swing`` bench, cells extracted,
-   ``make plots``).
+   clean-clone run at 897752e).
 
 .. figure:: plots/hdr_curve.png
 
@@ -195,12 +196,12 @@ times the capacitance, so they reach their swing at about 16 and 32 times the li
 .. figure:: plots/lag.png
 
    A bright frame (30 uA on its second half) and the dark frame after it, at tt (``lag`` bench, cells
-   extracted, ``make plots``).
+   extracted, clean-clone run at 897752e).
 
 Trim
 ----
 
-Raw mismatch leaves about 210 mV rms of dark offset at OUT10, mostly from M10a against M9 and M6a against
+Raw mismatch leaves about 250 mV rms of dark offset at OUT10, mostly from M10a against M9 and M6a against
 M2. A rising TRIM starts a search at the next FCLK edge with the code at 10000. Each trial, one bit from
 the top down, takes two dark frames. The code set at an FCLK edge settles through the rest of that
 frame (the settle frame), whose decision trim_sar ignores, and the decision of the next frame (the
@@ -208,17 +209,17 @@ compare frame) keeps the bit while DECISION is high (OUT10 above OUTR, so the co
 A search is ten frames. After the fifth compare frame DONE goes high from the eleventh frame on and
 switches on the half-LSB cell, which moves the final error from between 0 and 1 LSB on one side to
 within half an LSB either way. The code is held until the next rising TRIM. One LSB is IBIAS/250
-(24 nA), about 50 mV at OUT10.
+(24 nA), about 58 mV at OUT10 at tt.
 
 .. figure:: plots/trim_search.png
 
    A search with 5 LSB of dark current and no mismatch at tt (``trim_corner`` bench, cells extracted,
-   ``make plots``).
+   clean-clone run at 897752e).
 
 .. figure:: plots/trim_residual.png
 
    Dark residual at OUT10 before and after trim over 40 mismatch samples at tt (``trim`` bench, cells
-   extracted, ``make plots``).
+   extracted, clean-clone run at 897752e).
 
 .. figure:: plots/fpn_map.png
 
@@ -229,7 +230,7 @@ Electrical characteristics
 --------------------------
 
 Rows of the specification with every cell extracted (``signoff run signoff/cenmir.toml`` in the
-clean-clone run at revision 35a2439). Mismatch rows use 40 fixed-seed samples at tt.
+clean-clone run at revision 897752e). Mismatch rows use 40 fixed-seed samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -241,79 +242,79 @@ clean-clone run at revision 35a2439). Mismatch rows use 40 fixed-seed samples at
      - ff_hot
    * - Light signal at OUT10, smaller of frames 2 and 4 less dark frame 1
      - at least 0.8 V
-     - 1.349 V
-     - 1.230 V
-     - 1.415 V
+     - 1.543 V
+     - 1.408 V
+     - 1.613 V
    * - Conversion gain of the 10 fF branch at its node
      - at least 7 uV/e-
-     - 9.27
-     - 8.70
-     - 9.80
+     - 9.47
+     - 8.89
+     - 10.00
    * - Conversion gain at OUT10 (printed)
      -
-     - 7.63
-     - 7.14
-     - 8.03
+     - 8.92
+     - 8.41
+     - 9.32
    * - Linear output swing at OUT10
      - at least 1.0 V
-     - 1.410 V
-     - 1.173 V
-     - 0.647 V, not met
+     - 1.547 V
+     - 1.286 V
+     - 1.799 V
    * - Lag after a saturating frame, worse of 2 uA and 30 uA
      - at most 1 %
+     - 0.34 %
+     - 0.24 %
      - 0.37 %
-     - 0.32 %
-     - 0.32 %
    * - OUT50 less OUTR in a frame that fills the 50 fF branch
      - at least 0.8 V
-     - 1.322 V
-     - 1.194 V
-     - 1.436 V
+     - 1.505 V
+     - 1.369 V
+     - 1.625 V
    * - OUT100 less OUTR near the top of the 100 fF branch
      - at least 0.8 V
-     - 1.221 V
-     - 1.081 V
-     - 1.352 V
+     - 1.390 V
+     - 1.239 V
+     - 1.529 V
    * - Dark residual after trim, mean square
      - at most 900 mV2
-     - 307 mV2 (17.5 mV rms)
+     - 261 mV2 (16.1 mV rms)
      -
      -
    * - Dark residual before trim (printed)
      -
-     - 43507 mV2 (209 mV rms)
+     - 63970 mV2 (253 mV rms)
      -
      -
    * - PRNU of the 10 fF branch
      - at most 2 %
-     - 1.46 %
+     - 1.55 %
      -
      -
    * - Input-referred noise, estimate from .noise
      - at most 1500 e- rms
-     - 1273 e- rms
+     - 1272 e- rms
      -
      -
    * - Power of the pixel with followers and comparator, strobed every frame
      - at most 300 uW
-     - 227 uW
+     - 221 uW
      -
      -
    * - Power in a dark imaging frame, STROBE held low (printed)
      -
-     - 176 uW
-     - 149 uW
-     - 201 uW
+     - 183 uW
+     - 155 uW
+     - 209 uW
    * - Dark residual at 85 C after a trim at 27 C (stretch)
      - at most 2500 mV2
-     - 1124 mV2
+     - 1703 mV2
      -
      -
    * - Model against the transistors, 10 fF conversion gain
      - at most 5 %
-     - 1.38 %
-     - 0.50 %
-     - 2.41 %
+     - 1.72 %
+     - 0.42 %
+     - 2.95 %
 
 Each output follower's transistor sits in the kit's isolbox with its body on its source, so its gain is
 0.974 at every corner and moves by about 0.3 % over the branch node's span. With its body at VSS the gain
@@ -334,24 +335,24 @@ inside the frame:
      - ff_hot
    * - Final code
      - 19 to 23
-     - 20
-     - 20
      - 21
+     - 21
+     - 22
    * - Dark residual after the search
      - at most 1 LSB
-     - 0.34 LSB
-     - 0.36 LSB
-     - 0.34 LSB
+     - 0.01 LSB
+     - 0.09 LSB
+     - 0.54 LSB
    * - Decision path slack (DECISION settled before FCLK, less setup and 0.2 ns)
      - at least 0
-     - 2.39 ns
-     - 1.98 ns
-     - 2.50 ns
+     - 2.31 ns
+     - 1.89 ns
+     - 2.53 ns
    * - Code path slack (BIT lines and 0.65 ns of DAC settling, 1 ns before the compare frame's reset ends)
      - at least 0
-     - 49.07 ns
-     - 48.82 ns
-     - 49.14 ns
+     - 49.08 ns
+     - 48.83 ns
+     - 49.15 ns
 
 The frame-rate modes run the same rows at their own frame timing and IBIAS (tt, ss_cold and ff_hot
 in each cell, figures in bold missed and on the pending list):
@@ -365,45 +366,47 @@ in each cell, figures in bold missed and on the pending list):
      - 50 Mfps
    * - Function
      - at least 0.8 V
-     - 1.529, 1.385, 1.632 V
-     - 0.814, **0.755**, 0.821 V
+     - 1.747, 1.585, 1.864 V
+     - 0.847, 0.811, 0.831 V
    * - Conversion gain at N10
      - at least 7 uV/e-
-     - 9.40, 8.81, 10.02
-     - 8.49, 8.04, 8.71
+     - 9.62, 9.00, 10.25
+     - 8.37, 7.94, 8.56
    * - Linear swing
      - at least 1.0 V
-     - 1.504, 1.318, 1.767 V
-     - 1.011, **0.844**, 1.093 V
+     - 1.731, 1.454, 1.936 V
+     - 1.198, **0.986**, 1.216 V
    * - Lag, worse of 2 uA and 30 uA scaled to the frame
      - at most 1 %
-     - 0.18, 0.21, 0.09 %
-     - **36, 125, 15 %**
+     - 0.17, 0.21, 0.12 %
+     - 0.38, 0.60, 0.47 %
    * - Noise estimate at tt
      - at most 1500 e- rms
      - 1420 e- rms
-     - 975 e- rms
+     - 891 e- rms
    * - Power at tt, strobed every frame
      - at most 300 uW
-     - 126 uW
-     - **491 uW**
+     - 125 uW
+     - **694 uW**
    * - Power at tt in a dark imaging frame (printed)
      -
-     - 102 uW
-     - 365 uW
+     - 107 uW
+     - 594 uW
    * - Trim search residual
      - at most 1 LSB
-     - 0.33, 0.40, 0.20 LSB
-     - 0.29, 0.01, 0.23 LSB
+     - 0.50, 0.11, 0.16 LSB
+     - 0.41, 0.05, 0.14 LSB
    * - Residual of a code trimmed at 20 Mfps, 40 samples (printed)
      -
-     - 87.8 mV rms
-     - 164 mV rms
+     - 106 mV rms
+     - 146 mV rms
 
-Other figures printed by the same run: the mid-code dark offset at OUT10 before trim is +12.2, +18.2
-and +20.8 mV at tt, ss_cold and ff_hot, the lag of OUT50 and OUT100 after 30 uA stays below 0.02 %, and
-a dark pixel on the same bias lines as a pixel under 30 uA moves by 4.9 to 8.5 mV in the following
-frame. The bias cell, which a column shares, draws 39 to 47 uW with IBIAS included.
+Other figures printed by the same run: the mid-code dark offset at OUT10 before trim is +52.3, +51.1
+and +73.3 mV at tt, ss_cold and ff_hot (0.9 to 1.2 LSB, raised by the body-tied followers' release, see
+the design notes), the lag of OUT50 and OUT100 after 30 uA stays below 0.04 %, and a dark pixel on the
+same bias lines as a pixel under 30 uA moves by 5.8 to 6.9 mV in the following frame. A steady VDD
+offset moves the dark OUT10 less OUTR by -0.114, -0.081 and -0.145 V/V, and a VDD step during
+integration by 1.36 to 1.39 V/V in that frame and -0.14 to -0.25 V/V in the next (``supply`` bench). The bias cell, which a column shares, draws 39 to 47 uW with IBIAS included.
 
 Crossings and mismatch
 ----------------------
@@ -412,8 +415,9 @@ The specification's ranges also allow five crossings of process, supply, tempera
 the three corners (ff_hot_low, sf_hot_low, ss_cold_high, ss_cold_bcs and ff_hot_wcs). ``make crossings``
 ran every block bench and the ``frames``, ``gain``, ``swing``, ``lag`` and ``hdr`` benches there once,
 outside CI, with every cell extracted, and every locked row that those benches print held at every
-crossing. The lowest figures were a linear swing of 1.050 V (ff_hot_low), a lag of 0.45 % (ss_cold_high)
-and an OUT100 signal of 1.108 V (ss_cold_high). The crossings record keeps the whole table. The trim
+crossing. In the run at revision fc2a1a4, with the body-tied followers and before the comparator's resize,
+the lowest figures were a linear swing of 1.206 V (ff_hot_low), a lag of 0.41 % (ss_cold_high) and an
+OUT100 signal of 1.265 V (ff_hot_wcs). The crossings record keeps the whole table. The trim
 search, the frame-rate modes and the mismatch runs were not run at the crossings.
 
 .. list-table::
@@ -424,16 +428,16 @@ search, the frame-rate modes and the mismatch runs were not run at the crossings
      - Result
    * - ``trim`` bench, the whole pixel with the search through d_cosim
      - 40 at tt
-     - residual 17.5 mV rms after trim from 209 mV rms, no sample at code 00000 or 11111
+     - residual 16.1 mV rms after trim from 253 mV rms, no sample at code 00000 or 11111
    * - ``comparator`` bench
      - 10 at tt
-     - input offset 6.5 mV sigma (stretch budget 5 mV)
+     - input offset 6.6 mV sigma (stretch budget 5 mV)
    * - ``mirror`` bench
      - 10 at tt
      - M10a against M9 1.22 % sigma, M6a against M2 0.76 % sigma
    * - ``dac`` bench
      - 10 at tt
-     - worst DNL 0.28 LSB
+     - worst DNL 0.28 LSB (mean 0.17 LSB)
    * - ``model`` and ``comparator`` benches (``make records``)
      - 20 at tt
      - M10a's current 1.86 %, M6a's 0.95 %, the LSB 2.21 %, GP's release 3.6 mV and the comparator
@@ -496,13 +500,13 @@ that case on the whole pixel itself.
      - 24.46
      - 24.37
    * - N10 capacitance C10 (fF)
-     - 16.82
-     - 18.12
-     - 15.54
+     - 16.42
+     - 17.75
+     - 15.15
    * - Follower gain
-     - 0.8415
-     - 0.8373
-     - 0.8434
+     - 0.9654
+     - 0.9667
+     - 0.9617
    * - PD pole (ns)
      - 1.11
      - 1.05
@@ -520,49 +524,51 @@ that case on the whole pixel itself.
      - 4.9
      - 2.6
    * - Conversion gain, model (uV/e-)
-     - 9.40
-     - 8.75
-     - 10.04
+     - 9.63
+     - 8.93
+     - 10.29
    * - Conversion gain, transistors (uV/e-)
-     - 9.27
-     - 8.70
-     - 9.80
+     - 9.47
+     - 8.89
+     - 10.00
    * - Model error
-     - 1.38 %
-     - 0.50 %
-     - 2.41 %
+     - 1.72 %
+     - 0.42 %
+     - 2.95 %
    * - LSB at OUT10 (mV)
-     - 53.4
-     - 49.4
-     - 57.1
+     - 62.7
+     - 58.2
+     - 66.7
    * - Dark offset at OUT10, mid code (mV)
-     - +75.1
-     - +45.6
-     - +120.5
+     - +88.2
+     - +53.7
+     - +140.8
    * - Lag after a saturating frame
      - 0.06 %
      - 0.04 %
-     - 0.23 %
+     - 0.25 %
    * - Input-referred noise (e- rms)
      - 1243
      - 1205
      - 1302
    * - Photocurrent that fills OUT50 (uA)
-     - 12.5
-     - 12.0
-     - 12.9
+     - 12.2
+     - 11.7
+     - 12.6
    * - Photocurrent that fills OUT100 (uA)
+     - 25.5
+     - 24.7
      - 26.0
-     - 25.1
-     - 26.7
 
-The model's longer records come from ``make records`` at tt with every cell extracted: 20 mismatch
+The model's parameters above are from the same clean-clone run. Its longer records were not run again
+after the followers' bodies were tied to their outputs. They come from ``make records`` at tt, at
+revision 35a2439 with the followers' bodies at VSS, and every cell extracted: 20 mismatch
 samples of the ``model`` and ``comparator`` benches give the spreads above, and a 32 x 32 array drawn
 from them reads 269 mV rms of dark offset at the mid code and 16.7 mV rms after each pixel's own search
 (one code at a rail), against 209 and 17.5 mV rms in the ``trim`` bench's 40 transistor samples. The HDR
 curve reaches the swing of OUT10, OUT50 and OUT100 at 0.79, 12.5 and 26.0 uA of photocurrent, and the
 10 fF branch's noise of 1243 e- rms over the 44 ns window is 4.5 nA, so the three branches span 75 dB.
-The model's mid-code dark offset (+75 mV at tt) is higher than the ``frames`` bench's +12 mV with the
+The model's mid-code dark offset (+88 mV at tt) is higher than the ``frames`` bench's +52 mV with the
 drawn cells. The cause was not looked into. The model is compared with the transistors on the conversion
 gain alone.
 
@@ -618,13 +624,19 @@ Every row of the specification holds at 20 Mfps with every cell drawn and extrac
 that are still missed, and the parts not built are listed in ``signoff/pending`` with their best
 figures:
 
+* at 50 Mfps, the linear swing at ss_cold (0.986 V against 1.0 V) and the power at tt (694 uW against
+  300 uW), and outside CI the function at three crossings;
+* the follower's LVS, which signoff can't read (tool), with the kit deck's run in its place;
+* the mid-code dark offset at ff_hot (1.22 LSB against 1 LSB) and the branch's release pedestal at
+  ff_hot (34.5 mV against 30 mV), both raised by the body-tied followers' release;
 * the mirror pole and gate-node budgets, which the reset clamp replaced as the cure for lag;
 * M6a against M2 mismatch, 0.76 % sigma against 0.7 %;
-* the comparator's offset (6.5 mV sigma against 5 mV), decision time at ss_cold (1.23 ns against 1 ns)
-  and power when strobed every frame (54 to 89 uW against 20 uW);
-* the trim DAC's mean current over the compare frame after its first full-scale step, 0.16 LSB at
+* the comparator's offset (6.6 mV sigma against 5 mV), decision time at ss_cold (1.18 ns against 1 ns)
+  and power when strobed every frame (45 to 74 uW against 20 uW);
+* the trim DAC's code-dependent light response (4.2 % between codes 01111 and 10000), which sets most
+  of the PRNU, and its mean current over the compare frame after its first full-scale step, 0.16 LSB at
   ss_cold against 0.1 LSB;
-* the pixel's device area, 1667 um2 against 1500 um2;
+* the pixel's device area, 1796 um2 against 1500 um2, the four isolboxes included;
 * the readout toward a column ADC, which is not built.
 
 Layout
@@ -698,8 +710,8 @@ on that cell alone.
    branch_50f, branch_100f, trim_dac, follower, strongarm, level_up, level_down and bias
    (``make picture``).
 
-The pixel's device area, summed from the netlists with the column's bias cell apart, is 1667 um2
-(``area`` bench) against a stretch row of 1500 um2. The drawn cells' bounding boxes, each counted as often
-as the pixel holds it, sum to 11536 um2, the starting figure for the pixel's floorplan, which is the step
+The pixel's device area, summed from the netlists with the column's bias cell apart and the four
+isolboxes' outlines included, is 1796 um2 (``area`` bench) against a stretch row of 1500 um2. The drawn
+cells' bounding boxes, each counted as often as the pixel holds it, sum to 11699 um2, the starting figure for the pixel's floorplan, which is the step
 after this one. The trim DAC (5092 um2), the input stage with its 2 pF VCG capacitor (1727 um2) and the
 mirror core (1518 um2) take most of it.
