@@ -56,18 +56,19 @@ tie_left = snap(source_activ.width() + THICK_OVER_ACTIV + THICK_OVER_ACTIV + 0.0
 opening_right = snap(tie_left + TIE_WIDTH + NWELL_TO_ACTIV)
 opening_top = GATE_PAD + 0.44
 box_l, box_w = opening_right - opening_left + 2 * RING, opening_top - opening_bottom + 2 * RING
-if abs(box_l - sizes["D1"]["l"] * 1e6) > 1e-3 or abs(box_w - sizes["D1"]["w"] * 1e6) > 1e-3:
+if abs(box_l - box_device["l"] * 1e6) > 1e-3 or abs(box_w - box_device["w"] * 1e6) > 1e-3:
     draw.refuse(f"follower: the isolbox is drawn {box_l:.2f} x {box_w:.2f} um, so D1 needs l={box_l:.2f}u w={box_w:.2f}u")
 
 box_cell = canvas.pcell("isolbox", {"l": draw.um(box_l * 1e-6), "w": draw.um(box_w * 1e-6), "cont_ring": "O"})
 canvas.place(box_cell, pya.DTrans(opening_left, opening_bottom))
-ring_metal = [box for box in boxes(box_cell, "Metal1", pya.DTrans(opening_left, opening_bottom))]
+ring_metal = boxes(box_cell, "Metal1", pya.DTrans(opening_left, opening_bottom))
 ring_left = min(box.left for box in ring_metal)
 ring_bottom = min(box.bottom for box in ring_metal)
 
 trans = pya.DTrans(snap(-source_activ.left), snap(-source_activ.top))
 canvas.place(source_cell, trans)
-drain_strip, source_strip = boxes(source_cell, "Metal1", trans)[0], boxes(source_cell, "Metal1", trans)[-1]
+strips = boxes(source_cell, "Metal1", trans)
+drain_strip, source_strip = strips[0], strips[-1]
 gate = extent(boxes(source_cell, "GatPoly", trans))
 gate_x = canvas.gate_contact(gate, GATE_PAD)
 rect("ThickGateOx", -THICK_OVER_ACTIV, gate.bottom - THICK_OVER_GATE,
