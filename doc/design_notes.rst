@@ -927,6 +927,11 @@ Follower bench read a gain of zero
    -0.0007, gate-source voltage -2.2 V at tt), while the operating point before the transient had it at
    0.497 V. The sweep now runs first and reads 0.974 at every corner and crossing.
 
+Plots labelled the extracted pixel as schematic
+   The plots script took every comment line of a run's cell file as a cell, and the follower's own
+   extraction keeps Magic's title comment, so the captions of the clean-clone run read "schematic cells
+   with ... extracted". The script now reads the cells from the file's .subckt lines.
+
 Comparator energy and offset
 ----------------------------
 
