@@ -24,25 +24,13 @@ DECK = """cenmir trim search at {corner}
 .include {netlist}
 .include {root}/benches/rig.spice
 
-.param hold=0 held0=0 held1=0 held2=0 held3=0 held4=0 helddone=0
 .param light={light}
 
 * the trim logic, through d_cosim
 {logic}
 
 * standard-cell outputs drive the shifters; in the hot rerun the code found at 27 C is held
-bcode0 code0_source 0 v = hold > 0.5 ? held0 * {vddd} : v(sar0)
-bcode1 code1_source 0 v = hold > 0.5 ? held1 * {vddd} : v(sar1)
-bcode2 code2_source 0 v = hold > 0.5 ? held2 * {vddd} : v(sar2)
-bcode3 code3_source 0 v = hold > 0.5 ? held3 * {vddd} : v(sar3)
-bcode4 code4_source 0 v = hold > 0.5 ? held4 * {vddd} : v(sar4)
-bdone done_source 0 v = hold > 0.5 ? helddone * {vddd} : v(sar_done)
-rcode0 code0_source code0 1k
-rcode1 code1_source code1 1k
-rcode2 code2_source code2 1k
-rcode3 code3_source code3 1k
-rcode4 code4_source code4 1k
-rdone done_source done 1k
+{held}
 
 * uniform light in the last frame of the search run
 iph pd 0 pwl(0 0 {light_on} 0 {light_on_edge} {{light}} {light_off} {{light}} {light_off_edge} 0)
@@ -58,29 +46,12 @@ let signal = v(out10) - v(outr)
 meas tran untrimmed find signal at={untrimmed_at}
 meas tran trimmed find signal at={trimmed_at}
 meas tran lit find signal at={lit_at}
-meas tran final0 find v(code0) at={trimmed_at}
-meas tran final1 find v(code1) at={trimmed_at}
-meas tran final2 find v(code2) at={trimmed_at}
-meas tran final3 find v(code3) at={trimmed_at}
-meas tran final4 find v(code4) at={trimmed_at}
-meas tran finaldone find v(done) at={trimmed_at}
+{final}
 print untrimmed trimmed lit final0 final1 final2 final3 final4 finaldone
 
 * same sample at 85 C, code held, dark frames only
-let bit0 = final0 gt {half}
-let bit1 = final1 gt {half}
-let bit2 = final2 gt {half}
-let bit3 = final3 gt {half}
-let bit4 = final4 gt {half}
-let bitdone = finaldone gt {half}
-alterparam hold = 1
+{hold}
 alterparam light = 0
-alterparam held0 = $&bit0
-alterparam held1 = $&bit1
-alterparam held2 = $&bit2
-alterparam held3 = $&bit3
-alterparam held4 = $&bit4
-alterparam helddone = $&bitdone
 reset
 option temp={hot}
 save v(out10) v(outr)
@@ -151,10 +122,11 @@ def main():
     light_start = (TRIM_FRAMES - 1) * frame + 10e-9
     text = DECK.format(
         corner=os.environ.get("SIGNOFF_CORNER", "tt"), header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        root=ROOT, logic=search.logic(vddd), vddd=vddd, half=vddd / 2,
+        root=ROOT, logic=search.logic(vddd), held=search.held(vddd), hold=search.hold(vddd),
         light=LIGHT, light_on=f"{light_start:.4g}", light_on_edge=f"{light_start + 1e-9:.4g}",
         light_off=f"{light_start + 30e-9:.4g}", light_off_edge=f"{light_start + 31e-9:.4g}",
         stop=f"{TRIM_FRAMES * frame:.4g}", untrimmed_at=at_strobe(2), trimmed_at=at_strobe(TRIM_FRAMES - 1),
+        final=search.final_measures(at_strobe(TRIM_FRAMES - 1)),
         lit_at=at_strobe(TRIM_FRAMES), hot=HOT_CELSIUS, hot_stop=f"{HOT_FRAMES * frame:.4g}", hot_at=at_strobe(HOT_FRAMES),
         modes=mode_runs(float(os.environ.get("SIGNOFF_TEMP", "27"))))
     for name, value in figures(ngspice.run(folder, "trim", text, NAMES), vddd).items():

@@ -14,14 +14,14 @@ PORTS = ["VDD", "VSS", "RST", "GP", "PD", "VCG", "VBN"]
 EXPECTED = {
     "MI1": ("sg13_hv_pmos", ["RSTB", "RST", "VDD", "VDD"], 1),
     "MI2": ("sg13_hv_nmos", ["RSTB", "RST", "VSS", "VSS"], 1),
-    "MGR": ("sg13_hv_pmos", ["GR", "GR", "VDD", "VDD"], 8),
+    "MGR": ("sg13_hv_pmos", ["GR", "GR", "VDD", "VDD"], 16),
     "MGS": ("sg13_hv_pmos", ["GP", "RSTB", "GR", "VDD"], 1),
     "MGK": ("sg13_hv_nmos", ["GR", "RST", "GK", "VSS"], 1),
-    "MGI": ("sg13_hv_nmos", ["GK", "VBN", "GKR", "VSS"], 2),
-    "MPR": ("sg13_hv_nmos", ["VDD", "VCG", "PR", "VSS"], 6),
+    "MGI": ("sg13_hv_nmos", ["GK", "VBN", "GKR", "VSS"], 4),
+    "MPR": ("sg13_hv_nmos", ["VDD", "VCG", "PR", "VSS"], 18),
     "MPS": ("sg13_hv_nmos", ["PD", "RST", "PR", "VSS"], 1),
     "MPK": ("sg13_hv_nmos", ["PR", "RST", "PK", "VSS"], 1),
-    "MPI": ("sg13_hv_nmos", ["PK", "VBN", "PKR", "VSS"], 1),
+    "MPI": ("sg13_hv_nmos", ["PK", "VBN", "PKR", "VSS"], 3),
     "RGI": ("rppd", ["GKR", "VSS", "VSS"], 1),
     "RPI": ("rppd", ["PKR", "VSS", "VSS"], 1),
 }
