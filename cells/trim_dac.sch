@@ -115,21 +115,21 @@ C {lab_pin.sym} 700 400 0 0 {name=l67 lab=B0}
 C {lab_pin.sym} 740 430 0 0 {name=l68 lab=D}
 C {lab_pin.sym} 740 400 0 0 {name=l69 lab=VSS}
 T {dummy on d, cancels the dump switch's kick} 760 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 400 0 0 {name=M16 l=20u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 370 0 0 {name=l74 lab=X1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 400 0 0 {name=M16 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 370 0 0 {name=l74 lab=X1A}
 C {lab_pin.sym} 1420 400 0 0 {name=l75 lab=VB}
 C {lab_pin.sym} 1460 430 0 0 {name=l76 lab=VSS}
 C {lab_pin.sym} 1460 400 0 0 {name=l77 lab=VSS}
-T {2 lsb units} 1480 440 0 0 0.2 0.2 {}
+T {bit 1 is two single units, each with its own switches} 1480 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 400 0 0 {name=M17 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 370 0 0 {name=l78 lab=S}
 C {lab_pin.sym} 1660 400 0 0 {name=l79 lab=B1}
-C {lab_pin.sym} 1700 430 0 0 {name=l80 lab=X1}
+C {lab_pin.sym} 1700 430 0 0 {name=l80 lab=X1A}
 C {lab_pin.sym} 1700 400 0 0 {name=l81 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=M18 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l82 lab=D}
 C {lab_pin.sym} -20 600 0 0 {name=l83 lab=B1_B}
-C {lab_pin.sym} 20 630 0 0 {name=l84 lab=X1}
+C {lab_pin.sym} 20 630 0 0 {name=l84 lab=X1A}
 C {lab_pin.sym} 20 600 0 0 {name=l85 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 600 0 0 {name=M19 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 570 0 0 {name=l86 lab=VDD}
@@ -146,21 +146,21 @@ C {lab_pin.sym} 740 570 0 0 {name=l94 lab=D}
 C {lab_pin.sym} 700 600 0 0 {name=l95 lab=B1}
 C {lab_pin.sym} 740 630 0 0 {name=l96 lab=D}
 C {lab_pin.sym} 740 600 0 0 {name=l97 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 600 0 0 {name=M22 l=20u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 570 0 0 {name=l102 lab=X2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 600 0 0 {name=M22 l=20u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 570 0 0 {name=l102 lab=X2A}
 C {lab_pin.sym} 1420 600 0 0 {name=l103 lab=VB}
 C {lab_pin.sym} 1460 630 0 0 {name=l104 lab=VSS}
 C {lab_pin.sym} 1460 600 0 0 {name=l105 lab=VSS}
-T {4 lsb units} 1480 640 0 0 0.2 0.2 {}
+T {bit 2 is two groups of 2 units} 1480 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 600 0 0 {name=M23 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 570 0 0 {name=l106 lab=S}
 C {lab_pin.sym} 1660 600 0 0 {name=l107 lab=B2}
-C {lab_pin.sym} 1700 630 0 0 {name=l108 lab=X2}
+C {lab_pin.sym} 1700 630 0 0 {name=l108 lab=X2A}
 C {lab_pin.sym} 1700 600 0 0 {name=l109 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=M24 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l110 lab=D}
 C {lab_pin.sym} -20 800 0 0 {name=l111 lab=B2_B}
-C {lab_pin.sym} 20 830 0 0 {name=l112 lab=X2}
+C {lab_pin.sym} 20 830 0 0 {name=l112 lab=X2A}
 C {lab_pin.sym} 20 800 0 0 {name=l113 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 800 0 0 {name=M25 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 770 0 0 {name=l114 lab=VDD}
@@ -177,21 +177,21 @@ C {lab_pin.sym} 740 770 0 0 {name=l122 lab=D}
 C {lab_pin.sym} 700 800 0 0 {name=l123 lab=B2}
 C {lab_pin.sym} 740 830 0 0 {name=l124 lab=D}
 C {lab_pin.sym} 740 800 0 0 {name=l125 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 800 0 0 {name=M28 l=20u w=4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 770 0 0 {name=l130 lab=X3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 800 0 0 {name=M28 l=20u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 770 0 0 {name=l130 lab=X3A}
 C {lab_pin.sym} 1420 800 0 0 {name=l131 lab=VB}
 C {lab_pin.sym} 1460 830 0 0 {name=l132 lab=VSS}
 C {lab_pin.sym} 1460 800 0 0 {name=l133 lab=VSS}
-T {8 lsb units} 1480 840 0 0 0.2 0.2 {}
+T {bit 3 is two groups of 4 units} 1480 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 0 {name=M29 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 770 0 0 {name=l134 lab=S}
 C {lab_pin.sym} 1660 800 0 0 {name=l135 lab=B3}
-C {lab_pin.sym} 1700 830 0 0 {name=l136 lab=X3}
+C {lab_pin.sym} 1700 830 0 0 {name=l136 lab=X3A}
 C {lab_pin.sym} 1700 800 0 0 {name=l137 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=M30 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l138 lab=D}
 C {lab_pin.sym} -20 1000 0 0 {name=l139 lab=B3_B}
-C {lab_pin.sym} 20 1030 0 0 {name=l140 lab=X3}
+C {lab_pin.sym} 20 1030 0 0 {name=l140 lab=X3A}
 C {lab_pin.sym} 20 1000 0 0 {name=l141 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 1000 0 0 {name=M31 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 970 0 0 {name=l142 lab=VDD}
@@ -208,21 +208,21 @@ C {lab_pin.sym} 740 970 0 0 {name=l150 lab=D}
 C {lab_pin.sym} 700 1000 0 0 {name=l151 lab=B3}
 C {lab_pin.sym} 740 1030 0 0 {name=l152 lab=D}
 C {lab_pin.sym} 740 1000 0 0 {name=l153 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1000 0 0 {name=M34 l=20u w=8u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 970 0 0 {name=l158 lab=X4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1000 0 0 {name=M34 l=20u w=4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 970 0 0 {name=l158 lab=X4A}
 C {lab_pin.sym} 1420 1000 0 0 {name=l159 lab=VB}
 C {lab_pin.sym} 1460 1030 0 0 {name=l160 lab=VSS}
 C {lab_pin.sym} 1460 1000 0 0 {name=l161 lab=VSS}
-T {16 lsb units} 1480 1040 0 0 0.2 0.2 {}
+T {bit 4 is two groups of 8 units, one in each half of the row, so each steering node stays short} 1480 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1000 0 0 {name=M35 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 970 0 0 {name=l162 lab=S}
 C {lab_pin.sym} 1660 1000 0 0 {name=l163 lab=B4}
-C {lab_pin.sym} 1700 1030 0 0 {name=l164 lab=X4}
+C {lab_pin.sym} 1700 1030 0 0 {name=l164 lab=X4A}
 C {lab_pin.sym} 1700 1000 0 0 {name=l165 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=M36 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l166 lab=D}
 C {lab_pin.sym} -20 1200 0 0 {name=l167 lab=B4_B}
-C {lab_pin.sym} 20 1230 0 0 {name=l168 lab=X4}
+C {lab_pin.sym} 20 1230 0 0 {name=l168 lab=X4A}
 C {lab_pin.sym} 20 1200 0 0 {name=l169 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 1200 0 0 {name=M37 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 1170 0 0 {name=l170 lab=VDD}
@@ -275,3 +275,89 @@ C {lab_pin.sym} 980 1370 0 0 {name=l210 lab=D}
 C {lab_pin.sym} 940 1400 0 0 {name=l211 lab=HALF}
 C {lab_pin.sym} 980 1430 0 0 {name=l212 lab=D}
 C {lab_pin.sym} 980 1400 0 0 {name=l213 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=M47 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=l301 lab=X1B}
+C {lab_pin.sym} -20 1600 0 0 {name=l302 lab=VB}
+C {lab_pin.sym} 20 1630 0 0 {name=l303 lab=VSS}
+C {lab_pin.sym} 20 1600 0 0 {name=l304 lab=VSS}
+T {bit 1's second unit} 40 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 1600 0 0 {name=M48 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 1570 0 0 {name=l305 lab=S}
+C {lab_pin.sym} 220 1600 0 0 {name=l306 lab=B1}
+C {lab_pin.sym} 260 1630 0 0 {name=l307 lab=X1B}
+C {lab_pin.sym} 260 1600 0 0 {name=l308 lab=VSS}
+T {each group has its own steering pair} 280 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 1600 0 0 {name=M49 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1570 0 0 {name=l309 lab=D}
+C {lab_pin.sym} 460 1600 0 0 {name=l310 lab=B1_B}
+C {lab_pin.sym} 500 1630 0 0 {name=l311 lab=X1B}
+C {lab_pin.sym} 500 1600 0 0 {name=l312 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1600 0 0 {name=M50 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1570 0 0 {name=l313 lab=D}
+C {lab_pin.sym} 700 1600 0 0 {name=l314 lab=B1}
+C {lab_pin.sym} 740 1630 0 0 {name=l315 lab=D}
+C {lab_pin.sym} 740 1600 0 0 {name=l316 lab=VSS}
+T {a dummy for each dump switch} 760 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=M51 l=20u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l317 lab=X2B}
+C {lab_pin.sym} -20 1800 0 0 {name=l318 lab=VB}
+C {lab_pin.sym} 20 1830 0 0 {name=l319 lab=VSS}
+C {lab_pin.sym} 20 1800 0 0 {name=l320 lab=VSS}
+T {bit 2's second group} 40 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 1800 0 0 {name=M52 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 1770 0 0 {name=l321 lab=S}
+C {lab_pin.sym} 220 1800 0 0 {name=l322 lab=B2}
+C {lab_pin.sym} 260 1830 0 0 {name=l323 lab=X2B}
+C {lab_pin.sym} 260 1800 0 0 {name=l324 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 1800 0 0 {name=M53 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1770 0 0 {name=l325 lab=D}
+C {lab_pin.sym} 460 1800 0 0 {name=l326 lab=B2_B}
+C {lab_pin.sym} 500 1830 0 0 {name=l327 lab=X2B}
+C {lab_pin.sym} 500 1800 0 0 {name=l328 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1800 0 0 {name=M54 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1770 0 0 {name=l329 lab=D}
+C {lab_pin.sym} 700 1800 0 0 {name=l330 lab=B2}
+C {lab_pin.sym} 740 1830 0 0 {name=l331 lab=D}
+C {lab_pin.sym} 740 1800 0 0 {name=l332 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2000 0 0 {name=M55 l=20u w=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 0 {name=l333 lab=X3B}
+C {lab_pin.sym} -20 2000 0 0 {name=l334 lab=VB}
+C {lab_pin.sym} 20 2030 0 0 {name=l335 lab=VSS}
+C {lab_pin.sym} 20 2000 0 0 {name=l336 lab=VSS}
+T {bit 3's second group} 40 2040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 2000 0 0 {name=M56 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 1970 0 0 {name=l337 lab=S}
+C {lab_pin.sym} 220 2000 0 0 {name=l338 lab=B3}
+C {lab_pin.sym} 260 2030 0 0 {name=l339 lab=X3B}
+C {lab_pin.sym} 260 2000 0 0 {name=l340 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 2000 0 0 {name=M57 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1970 0 0 {name=l341 lab=D}
+C {lab_pin.sym} 460 2000 0 0 {name=l342 lab=B3_B}
+C {lab_pin.sym} 500 2030 0 0 {name=l343 lab=X3B}
+C {lab_pin.sym} 500 2000 0 0 {name=l344 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 2000 0 0 {name=M58 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1970 0 0 {name=l345 lab=D}
+C {lab_pin.sym} 700 2000 0 0 {name=l346 lab=B3}
+C {lab_pin.sym} 740 2030 0 0 {name=l347 lab=D}
+C {lab_pin.sym} 740 2000 0 0 {name=l348 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2200 0 0 {name=M59 l=20u w=4u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 0 {name=l349 lab=X4B}
+C {lab_pin.sym} -20 2200 0 0 {name=l350 lab=VB}
+C {lab_pin.sym} 20 2230 0 0 {name=l351 lab=VSS}
+C {lab_pin.sym} 20 2200 0 0 {name=l352 lab=VSS}
+T {bit 4's second group} 40 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 2200 0 0 {name=M60 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 2170 0 0 {name=l353 lab=S}
+C {lab_pin.sym} 220 2200 0 0 {name=l354 lab=B4}
+C {lab_pin.sym} 260 2230 0 0 {name=l355 lab=X4B}
+C {lab_pin.sym} 260 2200 0 0 {name=l356 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 2200 0 0 {name=M61 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 2170 0 0 {name=l357 lab=D}
+C {lab_pin.sym} 460 2200 0 0 {name=l358 lab=B4_B}
+C {lab_pin.sym} 500 2230 0 0 {name=l359 lab=X4B}
+C {lab_pin.sym} 500 2200 0 0 {name=l360 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 2200 0 0 {name=M62 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 2170 0 0 {name=l361 lab=D}
+C {lab_pin.sym} 700 2200 0 0 {name=l362 lab=B4}
+C {lab_pin.sym} 740 2230 0 0 {name=l363 lab=D}
+C {lab_pin.sym} 740 2200 0 0 {name=l364 lab=VSS}
