@@ -1081,3 +1081,29 @@ Light response depends on the trim code (PRNU)
    switch pair at its sink group, about 1 fF on each X node, which is expected to bring PRNU near 0.78 %.
    Mirror_core, branch_10f, the input stage and the reset clamp, each put back to its schematic, moved
    the gain spread by no more than the 40-sample run's own noise (1.37 to 1.65 %).
+
+Trim DAC steering drawn at its sink groups
+   In the previous drawing each bit's fingers, spread over the common-centroid row, met on one track that
+   ran to one switch pair, and Magic's extraction (``make pex-trim_dac``, coupling counted on both nets)
+   gave 4.1, 8.8, 11.9, 15.6, 12.4 and 10.0 fF on X0 to X4 and XH. The nodes of the bits that are on
+   sit on S6A, and the ``lag_trimmed`` row read 1.06 % at code 01111 with DONE high (``signoff sim
+   signoff/cenmir.toml lag_trimmed``, every cell extracted). Bits 1 to 4 are now two equal sink groups
+   each, one in each half of the row, and every group has its own switch to S, switch to D and dummy
+   placed over it. The three share their diffusions, so a steering node is one contact between two
+   gates, strapped to its group's drains. The ten steering nodes extract at 0.6 to 1.3 fF, S at 8.9 fF
+   (5.3 fF before) and D at 6.2 fF (12.7 fF before), and the same run reads 0.12 % at code 01111 with
+   DONE high. The VBN stack moved into a column beside the row, and P takes the top track of its
+   bundle behind a VSS shield, so P to VB fell from 5.0 to 0.4 fF. The cell's own DNL row reads
+   0.27 LSB over 10 mismatch samples (``signoff run signoff/trim_dac.toml``, extracted).
+
+   The ``dac`` bench's window row now reads 0.130, 0.236 and 0.051 LSB at tt, ss_cold and ff_hot
+   (``signoff sim signoff/cenmir.toml dac --corner tt,ss_cold,ff_hot``, extracted), against 0.077, 0.159
+   and 0.098 LSB with the previous drawing and 0.152, 0.230 and 0.045 LSB with the schematic (the
+   bench's deck in ngspice outside signoff). At tt and ss_cold the figure is the tail of the first
+   full-scale step, when every steering node moves from D to S and the sinks' gate-drain capacitance
+   kicks VB. In the previous drawing B0 kicked P through 0.17 fF, and P's recovery through M7 offset
+   part of that tail. With that one capacitor removed from its extraction the deck reads 0.096 LSB at
+   tt. A first cut of the new drawing whose steering gates crossed P's track read 0.055, 0.130 and
+   0.153 LSB, so such an offset moves with the corner and was not kept. With M9 at 1u instead of 0.5u
+   in the new extraction the deck reads 0.082, 0.197 and 0.080 LSB, since D then sits closer to S at
+   the full dump current. M9 is unchanged.
