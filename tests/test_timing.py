@@ -152,3 +152,18 @@ def test_unknown_mode_fails(monkeypatch, text):
     monkeypatch.setenv("SIGNOFF_MODE", text)
     with pytest.raises(timing.TimingError):
         timing.read()
+
+
+def test_held_code_reads_what_the_search_set():
+    measured = search.final_measures("612n").splitlines()
+    assert [line.split()[2] for line in measured] == search.FINAL
+    assert measured[4] == "meas tran final4 find v(code4) at=612n"
+    assert measured[5] == "meas tran finaldone find v(done) at=612n"
+
+    # each held line is compared with half of VDDD, and each code line driven at VDDD once held
+    hold = search.hold(1.08)
+    assert "let bit3 = final3 gt 0.54" in hold
+    assert "alterparam helddone = $&bitdone" in hold
+    held = search.held(1.32)
+    assert "bcode4 code4_source 0 v = hold > 0.5 ? held4 * 1.32 : v(sar4)" in held
+    assert held.count(" 1k") == 6
