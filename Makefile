@@ -24,7 +24,10 @@ ISOLBOX_NETLISTS := $(ISOLBOX_CELLS:%=build/isolbox/%.spice)
 # the pixel's configuration, then each drawn cell's own; the crossings run outside CI
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) signoff/cenmir.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
-CROSSINGS := ff_hot_low,sf_hot_low,ss_cold_high,ss_cold_bcs,ff_hot_wcs
+CROSSINGS := ff_hot_low,sf_hot_low,ss_hot_low,ss_cold_high,ss_cold_bcs,ff_hot_wcs
+# the trimmed lag row sets 85 C, so its runs give each crossing's own temperature again
+HOT_CROSSINGS := ff_hot_low,sf_hot_low,ss_hot_low,ff_hot_wcs
+COLD_CROSSINGS := ss_cold_high,ss_cold_bcs
 CROSSING_JOBS ?= 5
 
 PLOTS := build/plots
@@ -75,7 +78,10 @@ crossings: all
 	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --at mode=20 -j $(CROSSING_JOBS) --out build/crossings/$$bench | grep '^row '; \
 	done; for bench in $(BLOCK_BENCHES); do \
 	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out build/crossings/$$bench | grep '^row '; \
-	done; } | tee build/crossings/summary.txt
+	done; \
+	signoff sim signoff/crossings.toml lag_trimmed --corner $(HOT_CROSSINGS) --samples 0 --at temp=85 -j $(CROSSING_JOBS) --out build/crossings/lag_trimmed_hot | grep '^row '; \
+	signoff sim signoff/crossings.toml lag_trimmed --corner $(COLD_CROSSINGS) --samples 0 --at temp=0 -j $(CROSSING_JOBS) --out build/crossings/lag_trimmed_cold | grep '^row '; \
+	} | tee build/crossings/summary.txt
 
 # the frame-rate modes' benches at every corner, printed whether met or not
 MODE_BENCHES := frames gain swing lag trim_corner
