@@ -52,7 +52,7 @@ let power_uw = -1e6 * ((supply - column) * vsupply + logic * vlogic)
 let bias_power_uw = -1e6 * column * vsupply
 print power_uw bias_power_uw
 
-* imaging frames, dark, with STROBE held low; the second frame is summed
+* imaging frames with STROBE held low and the same light; the second frame is summed
 alterparam strobes=0
 reset
 save i(vvdd) i(vvddd) i(vvddb)

@@ -54,7 +54,10 @@ Ports
    * - VRST
      - input
      - 1.1 V
-     - reset level of every branch and input of the reference follower
+     - reset level of every branch and input of the reference follower, driven through at most 200 ohm
+       per pixel (the benches' source); after a saturating frame each pixel returns its branches' charge
+       into VRST during the reset, so a line shared by pixels that reset together needs a driver that
+       much stiffer
    * - PD
      - input
      - photodiode cathode

@@ -1094,7 +1094,9 @@ Trim DAC steering drawn at its sink groups
    (5.3 fF before) and D at 6.2 fF (12.7 fF before), and the same run reads 0.12 % at code 01111 with
    DONE high. The VBN stack moved into a column beside the row, and P takes the top track of its
    bundle behind a VSS shield, so P to VB fell from 5.0 to 0.4 fF. The cell's own DNL row reads
-   0.27 LSB over 10 mismatch samples (``signoff run signoff/trim_dac.toml``, extracted).
+   0.27 LSB over 10 mismatch samples (``signoff run signoff/trim_dac.toml``, extracted). The ``trim``
+   bench's PRNU reads 0.92 % over 40 samples with the new drawing and 1.49 % with the previous one, the
+   reset clamp repaired in both (``signoff sim signoff/cenmir.toml trim --samples 40``, extracted).
 
    The ``dac`` bench's window row now reads 0.130, 0.236 and 0.051 LSB at tt, ss_cold and ff_hot
    (``signoff sim signoff/cenmir.toml dac --corner tt,ss_cold,ff_hot``, extracted), against 0.077, 0.159
@@ -1107,3 +1109,56 @@ Trim DAC steering drawn at its sink groups
    0.153 LSB, so such an offset moves with the corner and was not kept. With M9 at 1u instead of 0.5u
    in the new extraction the deck reads 0.082, 0.197 and 0.080 LSB, since D then sits closer to S at
    the full dump current. M9 is unchanged.
+
+Lag at slow silicon, 3.0 V and 85 C
+-----------------------------------
+
+Lag of a trimmed pixel after a bright frame
+   At slow silicon, 3.0 V, 85 C and wcs passives, with the code that a dark search finds there and DONE
+   high (10001), the lag after 30 uA on the second half of a frame read 1.33 % at a 20 ps step (the
+   ``lag`` deck with that code held, every cell extracted). The ``lag`` bench holds 10000 with DONE low
+   and steps up to 0.5 ns, which reads this case lower, and neither the sign-off corners nor the
+   crossings held it. On the schematic GP and PD ended the 3 ns reset 2.9 and 1.4 mV short of their
+   levels after a dark frame. PD settled with a time constant of about 0.7 ns, set by the PD replica's
+   source resistance at 3 IBIAS in series with MPS on PD's 211 fF, and GP followed through MCG. The ``lag_trimmed``
+   bench now runs a dark search and then the ``lag`` bench's frames with the code found, at a 20 ps step,
+   and its row holds that corner. ``make crossings`` runs it as the crossing ss_hot_low.
+
+Reset clamp replicas at 9 and 24 IBIAS
+   The PD replica carries 9 IBIAS (MPR 216u) and the GP replica 24 IBIAS (MGR 44.8u), each at the
+   density of the device that it copies, MPS is 3u and MGS 3.3u. On the schematic at that corner (code
+   10001 with DONE high, 20 ps), twice the PD replica brought the 30 uA lag from 1.50 to 0.81 %, a 4u MPS
+   alone to 1.40 %, and both replicas with both switches widened to 0.23 %. Sinks of 1 um at these
+   currents kicked VBN by 143 mV at each reset, which settled over several frames, and the ``lag`` bench
+   read 0.59 to 0.74 % at 50 Mfps on the schematic. The sinks are 0.5 um long at half the width, which
+   reads 0.13 to 0.36 % there. A short sink carries about 20 %
+   more than its share with the unit's degeneration, so RGI is 2.2 um and RPI 5 um, which give 24.8 and
+   9.7 IBIAS at tt. MGS's channel charge at the release sets how much of the clamp's release reaches N10
+   (+3.0 LSB with 2u and -0.7 LSB with 4u, clamp bench, schematic), and at 3.3u the release and the
+   clamp's gate level stay where M6A's excess was sized (-52, -45 and -57 mV at tt, ss_cold and ff_hot,
+   ``signoff sim signoff/input_stage.toml clamp``, extracted). With the clamp repaired the search at that
+   corner finds 01111, where the trim DAC's steering nodes still gave 1.06 % (entry above).
+
+Lag bench's figure after the clamp repair
+   With every cell extracted the ``lag`` bench now reads 0.51 to 0.65 % at 20 Mfps, against 0.24 to
+   0.37 % before the repair, and the dark frames after a bright frame sit lower than the dark reference,
+   where the clamp's residual had left them higher. With the bias cell as a schematic the bench reads
+   0.62, 0.56 and 0.71 % at tt, ss_cold and ff_hot, and with an ideal 200 pF on VBNC 0.23, 0.18 and
+   0.39 %. A bright frame moves VBNC through the branch cascodes by a few millivolts, and the bias cell
+   restores it over the next frame. Before the repair the clamp's residual, of the other sign, hid most of
+   that term. A stiffer VBNC (more than MCBN's 0.25 pF, or a lower-impedance line) is the remedy and is
+   not built.
+
+Costs of the stronger clamp
+   The figures are from ``signoff sim`` runs with every cell extracted, at revision 0046930 (the trim
+   DAC's steering redrawn). Power at tt rose from 221 to 246 uW at 20 Mfps and from 694 to 854 uW at
+   50 Mfps, where the replicas' 33 IBIAS (495 uA at 15 uA) flow for a fifth of the frame. The 0.5 um sinks
+   carry about 6 % less at 85 C than at 27 C, against 2 % for 1 um ones, so the dark level in the
+   ``frames`` bench's first frame falls 22 mV from 27 to 85 C at tt, where it rose 8 mV with the earlier
+   clamp. The hot residual after a 27 C trim reads 928 mV2 over 40 samples (1703 mV2 before, with the
+   earlier DAC drawing). MGK now carries 24 IBIAS, so the dark level moves more with a steady
+   VDD offset at tt (``supply`` bench, -0.173 V/V against -0.114 V/V before). A dark pixel on the same
+   bias lines as a bright one moves 8.4 mV after the bright frame at tt (``neighbor`` bench, 6.9 mV
+   before). At 50 Mfps OUT10's steps grow 12 to 16 % over the ``swing`` ramp with the clamp drawn,
+   against 10 % with its schematic and about 8 % with the earlier clamp, so that row reads 0.156 V at tt
+   (pending list).

@@ -247,6 +247,12 @@ finding, its fix and the bench or row that covers it in this project.
      - low
      - The area bench counts each isolbox's outline as a kind of its own.
      - ``pixel_area`` row (stretch) and ``area.drawn_cells_um2``.
+   * - L1
+     - Slow silicon, 3.0 V, 85 C, trimmed code. The clamp returns GP and PD too slowly, 1.33 % lag
+       after 30 uA.
+     - high
+     - Clamp replicas of 9 and 24 IBIAS, DAC steering redrawn.
+     - ``lag_trimmed_hot_low`` row, crossing ss_hot_low.
 
 The findings R19 to R23 come from the review of the second phase of the plan, which was given with
 the specification and the landed netlists to one reviewer who had no part in it. R23 is covered
@@ -267,3 +273,5 @@ reverse bias in every transient (OUT stays at least 0.5 V below VDD), its leakag
 OUT), the comparator's input range at the new dark levels, and the absence of any loop or self-biased
 node. It estimated the follower's release kick on N10 at 0.3 LSB, which the pixel benches measure in the
 design notes (dark offset rose with the body tie).
+
+L1 was found by a bench of the project, not by a reviewer.
