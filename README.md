@@ -48,7 +48,7 @@ has none.
 | VDDD | supply | 1.2 V (1.08 to 1.32 V) | trim logic and the low side of the shifters |
 | VSS | supply | 0 V | |
 | IBIAS | input | 6 uA into the IP at 20 Mfps (2.5 uA at 10 Mfps, 15 uA at 50 Mfps) | bandwidth, noise and power, and the trim LSB (IBIAS/250) |
-| VRST | input | 1.1 V | reset level of every branch and input of the reference follower |
+| VRST | input | 1.1 V | reset level of every branch and input of the reference follower, driven through at most 200 ohm per pixel (the benches' source); after a saturating frame each pixel returns its branches' charge into VRST during the reset, so a line shared by pixels that reset together needs a driver that much stiffer |
 | PD | input | photodiode cathode | |
 | RST | input | 3.3 V, 3 ns at each frame start | resets the integration nodes and clamps GP and PD |
 | STROBE | input | 3.3 V, rising 3 ns before the frame ends, in trim frames only | comparator decision |
