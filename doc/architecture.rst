@@ -91,7 +91,7 @@ and the code a whole frame. The routed trim_sar now meets its timing without the
 each output port a flop of its own.
 
 Imaging frames hold STROBE low. The comparator then draws only leakage and kicks neither output, and the
-pixel's power in a dark imaging frame is printed beside the power row, which keeps a strobe in every
+pixel's power in an imaging frame, STROBE held low, is printed beside the power row, which keeps a strobe in every
 frame.
 
 Frame-rate modes of 10 and 50 Mfps run beside the specification's 20 Mfps, each with its own frame

@@ -14,7 +14,7 @@ frame bright enough to use the HDR branches leaves no charge for the next one.
 Every figure below names the run that made it and its view:
 
 * cells extracted: the sign-off run of ``make test`` (``signoff run signoff/cenmir.toml``) in a clean
-  clone at revision 897752e, which simulates signoff's Magic extraction (capacitance only) of every
+  clone at revision a5e840c, which simulates signoff's Magic extraction (capacitance only) of every
   drawn cell (for the follower, Magic's netlist with the isolbox that the kit's KLayout deck finds), with
   the estimated wire loads between cells, and the plots drawn by ``doc/plots.py`` from that run's
   folders, named in each caption;
@@ -125,8 +125,8 @@ A frame lasts 50 ns at the specification's 20 Mfps. Every bench reads these time
      - trim_sar takes the decision of the frame that ended and applies the next code
 
 STROBE is held low in imaging frames, so the comparator draws only leakage and kicks neither output.
-In a trim frame the comparator's regeneration lifts OUTR by about 0.44 V within 1.2 ns of STROBE, and
-OUT10 with it (waveform of the ``frames`` bench at tt, which strobes every frame), so an output is
+In a trim frame the comparator's regeneration lifts OUTR by 0.32 V at tt and 0.37 V at ff_hot within
+1.2 ns of STROBE, and OUT10 with it (waveform of the ``frames`` bench, which strobes every frame), so an output is
 always sampled before STROBE rises. The routed trim_sar's clock tree takes about 0.35 ns at the slow
 corner, so the column drives the FCLK pin that much ahead of 51.0 ns.
 
@@ -168,7 +168,8 @@ photocurrents so that each frame takes the charge it takes at 20 Mfps.
      - 15 uA
 
 IBIAS of each mode was chosen from lag and noise runs at tt (design notes). The 50 Mfps reset is 4 ns,
-since the reset clamp needs about 3 ns to restore GP and PD after a bright frame. A code trimmed in one mode
+chosen from lag runs with the earlier reset clamp, which needed about 3 ns to restore GP and PD after a
+bright frame. A code trimmed in one mode
 does not serve another, because the systematic dark offset moves with the mode (about 4 LSB between
 20 and 50 Mfps) and the mirrors' current mismatch grows as IBIAS falls, so each mode is trimmed in that
 mode.
@@ -185,12 +186,12 @@ times the capacitance, so they reach their swing at about 16 and 32 times the li
 
 .. figure:: plots/frames.png
 
-   Six frames at tt, light in frames 2 and 4 (``frames`` bench, cells extracted, clean-clone run at 897752e).
+   Six frames at tt, light in frames 2 and 4 (``frames`` bench, cells extracted, clean-clone run at a5e840c).
 
 .. figure:: plots/swing.png
 
    OUT10 less OUTR over a ramp of light at the three corners (``swing`` bench, cells extracted,
-   clean-clone run at 897752e).
+   clean-clone run at a5e840c).
 
 .. figure:: plots/hdr_curve.png
 
@@ -199,7 +200,7 @@ times the capacitance, so they reach their swing at about 16 and 32 times the li
 .. figure:: plots/lag.png
 
    A bright frame (30 uA on its second half) and the dark frame after it, at tt (``lag`` bench, cells
-   extracted, clean-clone run at 897752e).
+   extracted, clean-clone run at a5e840c).
 
 Trim
 ----
@@ -217,12 +218,12 @@ within half an LSB either way. The code is held until the next rising TRIM. One 
 .. figure:: plots/trim_search.png
 
    A search with 5 LSB of dark current and no mismatch at tt (``trim_corner`` bench, cells extracted,
-   clean-clone run at 897752e).
+   clean-clone run at a5e840c).
 
 .. figure:: plots/trim_residual.png
 
    Dark residual at OUT10 before and after trim over 40 mismatch samples at tt (``trim`` bench, cells
-   extracted, clean-clone run at 897752e).
+   extracted, clean-clone run at a5e840c).
 
 .. figure:: plots/fpn_map.png
 
@@ -233,7 +234,7 @@ Electrical characteristics
 --------------------------
 
 Rows of the specification with every cell extracted (``signoff run signoff/cenmir.toml`` in the
-clean-clone run at revision 897752e). Mismatch rows use 40 fixed-seed samples at tt.
+clean-clone run at revision a5e840c). Mismatch rows use 40 fixed-seed samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -245,52 +246,58 @@ clean-clone run at revision 897752e). Mismatch rows use 40 fixed-seed samples at
      - ff_hot
    * - Light signal at OUT10, smaller of frames 2 and 4 less dark frame 1
      - at least 0.8 V
-     - 1.543 V
-     - 1.408 V
-     - 1.613 V
+     - 1.544 V
+     - 1.418 V
+     - 1.607 V
    * - Conversion gain of the 10 fF branch at its node
      - at least 7 uV/e-
-     - 9.47
-     - 8.89
-     - 10.00
+     - 9.52
+     - 8.93
+     - 10.06
    * - Conversion gain at OUT10 (printed)
      -
-     - 8.92
-     - 8.41
-     - 9.32
+     - 8.97
+     - 8.44
+     - 9.38
    * - Linear output swing at OUT10
      - at least 1.0 V
-     - 1.547 V
-     - 1.286 V
-     - 1.799 V
+     - 1.625 V
+     - 1.364 V
+     - 1.801 V
    * - Lag after a saturating frame, worse of 2 uA and 30 uA
      - at most 1 %
-     - 0.34 %
-     - 0.24 %
-     - 0.37 %
+     - 0.57 %
+     - 0.51 %
+     - 0.65 %
+   * - The same for a pixel trimmed by a dark search, 20 ps step, at slow silicon, 3.0 V, 85 C and wcs
+       passives (``lag_trimmed``, project's row)
+     - at most 1 %
+     -
+     - 0.12 % at 85 C
+     -
    * - OUT50 less OUTR in a frame that fills the 50 fF branch
      - at least 0.8 V
      - 1.505 V
-     - 1.369 V
-     - 1.625 V
+     - 1.368 V
+     - 1.624 V
    * - OUT100 less OUTR near the top of the 100 fF branch
      - at least 0.8 V
-     - 1.390 V
-     - 1.239 V
-     - 1.529 V
+     - 1.389 V
+     - 1.238 V
+     - 1.527 V
    * - Dark residual after trim, mean square
      - at most 900 mV2
-     - 261 mV2 (16.1 mV rms)
+     - 313 mV2 (17.7 mV rms)
      -
      -
    * - Dark residual before trim (printed)
      -
-     - 63970 mV2 (253 mV rms)
+     - 60450 mV2 (246 mV rms)
      -
      -
    * - PRNU of the 10 fF branch
      - at most 2 %
-     - 1.55 %
+     - 0.92 %
      -
      -
    * - Input-referred noise, estimate from .noise
@@ -300,24 +307,34 @@ clean-clone run at revision 897752e). Mismatch rows use 40 fixed-seed samples at
      -
    * - Power of the pixel with followers and comparator, strobed every frame
      - at most 300 uW
-     - 221 uW
+     - 246 uW
      -
      -
-   * - Power in a dark imaging frame, STROBE held low (printed)
+   * - Power in an imaging frame lit by 1.55 uA on its second half, STROBE held low (printed)
      -
-     - 183 uW
-     - 155 uW
-     - 209 uW
+     - 208 uW
+     - 176 uW
+     - 237 uW
    * - Dark residual at 85 C after a trim at 27 C (stretch)
      - at most 2500 mV2
-     - 1703 mV2
+     - 928 mV2
      -
      -
    * - Model against the transistors, 10 fF conversion gain
      - at most 5 %
-     - 1.72 %
-     - 0.42 %
-     - 2.95 %
+     - 0.70 %
+     - 0.48 %
+     - 1.30 %
+
+The lag row holds after frames of up to 30 uA on the second half of a frame, near the top of OUT100's
+range. Brighter frames can leave more lag than the row allows. In the ``lag`` bench at the mid code
+(``signoff sim signoff/cenmir.toml lag --at ibright=...`` at revision 0046930, cells extracted), 40 and
+50 uA leave at most 0.66 % at every corner, 60 uA leaves 1.23 % at ss_cold, and 80 uA leaves 2.6, 4.4 and
+1.6 % at tt, ss_cold and ff_hot. After 40 uA the trimmed pixel at slow silicon, 3.0 V and 85 C reads
+0.59 % (``lag_trimmed``). The reset clamp's replicas carry 24 IBIAS (GP) and 9 IBIAS (PD) while RST is
+high, so GP and PD return to their dark levels within the 3 ns reset at that corner too. What the
+``lag`` bench reads is then mostly VBNC, which a bright frame moves through the branch cascodes and the
+bias cell restores over the next frame (design notes).
 
 Each output follower's transistor sits in the kit's isolbox with its body on its source, so its gain is
 0.974 at every corner and moves by about 0.3 % over the branch node's span. With its body at VSS the gain
@@ -339,23 +356,23 @@ inside the frame:
    * - Final code
      - 19 to 23
      - 21
+     - 20
      - 21
-     - 22
    * - Dark residual after the search
      - at most 1 LSB
+     - 0.52 LSB
+     - 0.15 LSB
      - 0.01 LSB
-     - 0.09 LSB
-     - 0.54 LSB
    * - Decision path slack (DECISION settled before FCLK, less setup and 0.2 ns)
      - at least 0
-     - 2.31 ns
-     - 1.89 ns
-     - 2.53 ns
+     - 2.35 ns
+     - 1.99 ns
+     - 2.32 ns
    * - Code path slack (BIT lines and 0.65 ns of DAC settling, 1 ns before the compare frame's reset ends)
      - at least 0
-     - 49.08 ns
-     - 48.83 ns
-     - 49.15 ns
+     - 48.99 ns
+     - 48.68 ns
+     - 49.02 ns
 
 The frame-rate modes run the same rows at their own frame timing and IBIAS (tt, ss_cold and ff_hot
 in each cell, figures in bold missed and on the pending list):
@@ -369,59 +386,65 @@ in each cell, figures in bold missed and on the pending list):
      - 50 Mfps
    * - Function
      - at least 0.8 V
-     - 1.747, 1.585, 1.864 V
-     - 0.847, 0.811, 0.831 V
+     - 1.723, 1.571, 1.833 V
+     - 0.848, 0.813, 0.835 V
    * - Conversion gain at N10
      - at least 7 uV/e-
-     - 9.62, 9.00, 10.25
-     - 8.37, 7.94, 8.56
+     - 9.66, 9.05, 10.31
+     - 8.32, 7.89, 8.55
    * - Linear swing
      - at least 1.0 V
-     - 1.731, 1.454, 1.936 V
-     - 1.198, **0.986**, 1.216 V
+     - 1.639, 1.447, 1.830 V
+     - **0.156**, **0.047**, 1.433 V
    * - Lag, worse of 2 uA and 30 uA scaled to the frame
      - at most 1 %
-     - 0.17, 0.21, 0.12 %
-     - 0.38, 0.60, 0.47 %
+     - 0.28, 0.29, 0.29 %
+     - 0.30, 0.35, 0.26 %
    * - Noise estimate at tt
      - at most 1500 e- rms
      - 1420 e- rms
      - 891 e- rms
    * - Power at tt, strobed every frame
      - at most 300 uW
-     - 125 uW
-     - **694 uW**
-   * - Power at tt in a dark imaging frame (printed)
+     - 138 uW
+     - **854 uW**
+   * - Power at tt in an imaging frame lit on its second half, STROBE held low (printed)
      -
-     - 107 uW
-     - 594 uW
+     - 120 uW
+     - 746 uW
    * - Trim search residual
      - at most 1 LSB
-     - 0.50, 0.11, 0.16 LSB
-     - 0.41, 0.05, 0.14 LSB
+     - 0.41, 0.41, 0.48 LSB
+     - 0.33, 0.52, 0.08 LSB
    * - Residual of a code trimmed at 20 Mfps, 40 samples (printed)
      -
-     - 106 mV rms
-     - 146 mV rms
+     - 152 mV rms
+     - 64 mV rms
 
-Other figures printed by the same run: the mid-code dark offset at OUT10 before trim is +52.3, +51.1
-and +73.3 mV at tt, ss_cold and ff_hot (0.9 to 1.2 LSB, raised by the body-tied followers' release, see
-the design notes), the lag of OUT50 and OUT100 after 30 uA stays below 0.04 %, and a dark pixel on the
-same bias lines as a pixel under 30 uA moves by 5.8 to 6.9 mV in the following frame. A steady VDD
-offset moves the dark OUT10 less OUTR by -0.114, -0.081 and -0.145 V/V, and a VDD step during
-integration by 1.36 to 1.39 V/V in that frame and -0.14 to -0.25 V/V in the next (``supply`` bench). The bias cell, which a column shares, draws 39 to 47 uW with IBIAS included.
+Other figures printed by the same run: the mid-code dark offset at OUT10 before trim is +29.4, +17.2
+and +60.7 mV at tt, ss_cold and ff_hot in the ``frames`` bench's first frame after the operating point,
+and +32.3, +11.4 and +70.1 mV (0.56, 0.21 and 1.16 LSB) in the next dark frame, the ``lag`` bench's
+reference (raised at ff_hot by the body-tied followers' release, see the design notes). The lag of OUT50
+and OUT100 after 30 uA stays below 0.02 %, and a dark pixel on the same bias lines as a pixel under 30 uA
+moves by 5.2 to 8.4 mV in the following frame. A steady VDD offset moves the dark OUT10 less OUTR by
+-0.173, -0.159 and -0.141 V/V, and a VDD step during integration by 1.48 to 1.57 V/V in that frame and
+-0.17 to -0.27 V/V in the next (``supply`` bench). The bias cell, which a column shares, draws 39 to 47 uW with IBIAS included.
 
 Crossings and mismatch
 ----------------------
 
-The specification's ranges also allow five crossings of process, supply, temperature and passives beyond
-the three corners (ff_hot_low, sf_hot_low, ss_cold_high, ss_cold_bcs and ff_hot_wcs). ``make crossings``
-ran every block bench and the ``frames``, ``gain``, ``swing``, ``lag`` and ``hdr`` benches there once,
-outside CI, with every cell extracted, and every locked row that those benches print held at every
-crossing. In the run at revision fc2a1a4, with the body-tied followers and before the comparator's resize,
-the lowest figures were a linear swing of 1.206 V (ff_hot_low), a lag of 0.41 % (ss_cold_high) and an
-OUT100 signal of 1.265 V (ff_hot_wcs). The crossings record keeps the whole table. The trim
-search, the frame-rate modes and the mismatch runs were not run at the crossings.
+The specification's ranges allow crossings of process, supply, temperature and passives beyond the three
+corners. Six of them were run once, outside CI, with every cell extracted: ff_hot_low, sf_hot_low and
+ss_hot_low (3.0 V and 85 C), ss_cold_high and ss_cold_bcs (0 C), and ff_hot_wcs (3.6 V and 85 C).
+``make crossings`` ran every block bench and the ``frames``, ``gain``, ``swing``, ``lag``, ``hdr`` and
+``lag_trimmed`` benches there. In that run, at revision 0046930, every locked row that those benches print
+held at every crossing, and so did the ``lag_trimmed_hot_low`` row. The lowest figures were a function
+signal of 1.364 V and an OUT100 signal of 1.165 V (both ss_hot_low) and a linear swing of 1.209 V
+(ff_hot_low), the highest lag 0.64 % (ff_hot_low) and the trimmed lag 0.48 % (ss_cold_high). The
+crossings record keeps the whole table. The other crossings that the ranges allow, among them fast
+silicon at 3.6 V and 0 C and typical silicon at the ends of both ranges, were not run, nor were the trim
+search with a planted dark current, the frame-rate modes (but for the 50 Mfps function at three
+crossings, in the limits not met) and the mismatch runs.
 
 .. list-table::
    :header-rows: 1
@@ -431,7 +454,7 @@ search, the frame-rate modes and the mismatch runs were not run at the crossings
      - Result
    * - ``trim`` bench, the whole pixel with the search through d_cosim
      - 40 at tt
-     - residual 16.1 mV rms after trim from 253 mV rms, no sample at code 00000 or 11111
+     - residual 17.7 mV rms after trim from 246 mV rms, no sample at code 00000 or 11111
    * - ``comparator`` bench
      - 10 at tt
      - input offset 6.6 mV sigma (stretch budget 5 mV)
@@ -440,7 +463,7 @@ search, the frame-rate modes and the mismatch runs were not run at the crossings
      - M10a against M9 1.22 % sigma, M6a against M2 0.76 % sigma
    * - ``dac`` bench
      - 10 at tt
-     - worst DNL 0.28 LSB (mean 0.17 LSB)
+     - worst DNL 0.16 LSB (mean 0.11 LSB)
    * - ``model`` and ``comparator`` benches (``make records``)
      - 20 at tt
      - M10a's current 1.86 %, M6a's 0.95 %, the LSB 2.21 %, GP's release 3.6 mV and the comparator
@@ -503,9 +526,9 @@ that case on the whole pixel itself.
      - 24.46
      - 24.37
    * - N10 capacitance C10 (fF)
-     - 16.42
-     - 17.75
-     - 15.15
+     - 16.48
+     - 17.83
+     - 15.30
    * - Follower gain
      - 0.9654
      - 0.9667
@@ -515,63 +538,64 @@ that case on the whole pixel itself.
      - 1.05
      - 1.26
    * - GP pole (ns)
-     - 1.60
-     - 1.53
-     - 1.79
+     - 1.61
+     - 1.54
+     - 1.80
    * - GP at the clamp's release less settled (mV)
-     - -50.0
-     - -46.9
-     - -52.1
+     - -53.8
+     - -46.1
+     - -59.1
    * - PD at the clamp's release less settled (mV)
-     - 3.8
-     - 4.9
-     - 2.6
+     - 3.3
+     - 6.0
+     - -0.2
    * - Conversion gain, model (uV/e-)
-     - 9.63
-     - 8.93
-     - 10.29
-   * - Conversion gain, transistors (uV/e-)
-     - 9.47
+     - 9.59
      - 8.89
-     - 10.00
+     - 10.19
+   * - Conversion gain, transistors (uV/e-)
+     - 9.52
+     - 8.93
+     - 10.06
    * - Model error
-     - 1.72 %
-     - 0.42 %
-     - 2.95 %
+     - 0.70 %
+     - 0.48 %
+     - 1.30 %
    * - LSB at OUT10 (mV)
-     - 62.7
-     - 58.2
-     - 66.7
+     - 62.5
+     - 57.9
+     - 66.1
    * - Dark offset at OUT10, mid code (mV)
-     - +88.2
-     - +53.7
-     - +140.8
+     - +108.0
+     - +40.9
+     - +197.9
    * - Lag after a saturating frame
-     - 0.06 %
-     - 0.04 %
-     - 0.25 %
+     - 0.07 %
+     - 0.02 %
+     - 0.03 %
    * - Input-referred noise (e- rms)
-     - 1243
+     - 1244
      - 1205
      - 1302
    * - Photocurrent that fills OUT50 (uA)
-     - 12.2
-     - 11.7
-     - 12.6
+     - 12.3
+     - 11.8
+     - 12.7
    * - Photocurrent that fills OUT100 (uA)
-     - 25.5
+     - 25.6
      - 24.7
      - 26.0
 
 The model's parameters above are from the same clean-clone run. Its longer records were not run again
-after the followers' bodies were tied to their outputs. They come from ``make records`` at tt, at
-revision 35a2439 with the followers' bodies at VSS, and every cell extracted: 20 mismatch
+after the followers' bodies were tied to their outputs, nor after the reset clamp and the trim DAC's
+steering were changed. They come from ``make records`` at tt, at revision 35a2439 with the followers'
+bodies at VSS, the earlier clamp and DAC drawing, and every cell extracted: 20 mismatch
 samples of the ``model`` and ``comparator`` benches give the spreads above, and a 32 x 32 array drawn
 from them reads 269 mV rms of dark offset at the mid code and 16.7 mV rms after each pixel's own search
 (one code at a rail), against 209 and 17.5 mV rms in the ``trim`` bench's 40 transistor samples. The HDR
 curve reaches the swing of OUT10, OUT50 and OUT100 at 0.79, 12.5 and 26.0 uA of photocurrent, and the
 10 fF branch's noise of 1243 e- rms over the 44 ns window is 4.5 nA, so the three branches span 75 dB.
-The model's mid-code dark offset (+88 mV at tt) is higher than the ``frames`` bench's +52 mV with the
+The model's mid-code dark offset (+108 mV at tt) is higher than the ``frames`` bench's +29 mV with the
 drawn cells. The cause was not looked into. The model is compared with the transistors on the conversion
 gain alone.
 
@@ -622,24 +646,26 @@ next edge at 50 ns. The code outputs keep about 48 ns. Each output is loaded wit
 Limits not met
 --------------
 
-Every row of the specification holds at 20 Mfps with every cell drawn and extracted. The rows missed at
+Every row of the specification holds at 20 Mfps with every cell drawn and extracted, and the lag row
+holds at the crossing of slow silicon, 3.0 V and 85 C with a trimmed code. The rows missed at
 50 Mfps, the follower's LVS, which signoff can't read (its isolbox), the stretch budgets of the blocks
 that are still missed, and the parts not built are listed in ``signoff/pending`` with their best
 figures:
 
-* at 50 Mfps, the linear swing at ss_cold (0.986 V against 1.0 V) and the power at tt (694 uW against
-  300 uW), and outside CI the function at three crossings;
+* at 50 Mfps, the linear swing at tt and ss_cold (0.156 and 0.047 V against 1.0 V, 1.250 V at tt with
+  the reset clamp's schematic) and the power at tt (854 uW against 300 uW), and outside CI the function
+  at three crossings;
 * the follower's LVS, which signoff can't read (tool), with the kit deck's run in its place;
-* the mid-code dark offset at ff_hot (1.22 LSB against 1 LSB) and the branch's release pedestal at
-  ff_hot (34.5 mV against 30 mV), both raised by the body-tied followers' release;
+* the mid-code dark offset at ff_hot (1.16 LSB against 1 LSB in a dark frame after the first) and the
+  branch's release pedestal at ff_hot (34.5 mV against 30 mV), both raised by the body-tied followers'
+  release;
 * the mirror pole and gate-node budgets, which the reset clamp replaced as the cure for lag;
 * M6a against M2 mismatch, 0.76 % sigma against 0.7 %;
 * the comparator's offset (6.6 mV sigma against 5 mV), decision time at ss_cold (1.18 ns against 1 ns)
   and power when strobed every frame (45 to 74 uW against 20 uW);
-* the trim DAC's code-dependent light response (4.2 % between codes 01111 and 10000), which sets most
-  of the PRNU, and its mean current over the compare frame after its first full-scale step, 0.16 LSB at
-  ss_cold against 0.1 LSB;
-* the pixel's device area, 1796 um2 against 1500 um2, the four isolboxes included;
+* the trim DAC's mean current over the compare frame after its first full-scale step, 0.13 and
+  0.24 LSB at tt and ss_cold against 0.1 LSB;
+* the pixel's device area, 1874 um2 against 1500 um2, the four isolboxes included;
 * the readout toward a column ADC, which is not built.
 
 Layout
@@ -667,10 +693,10 @@ on that cell alone.
      - M6A's excess over M10A, -3 to 45 nA
      - 20.9, 22.3, 19.5 nA
    * - input_stage, reset_clamp
-     - 31.0 x 55.6, 20.6 x 43.2
+     - 31.0 x 55.6, 31.6 x 46.7
      - MGR and MPR drawn in the form of M9 and MCG
      - GP clamped less its dark level, -69 to -29 mV
-     - -49.0, -45.9, -51.0 mV
+     - -52.4, -44.7, -57.2 mV
    * - branch_10f
      - 9.5 x 12.0
      - N shared by the drains of M8 and M5, MIM beside a short N bar
@@ -687,10 +713,11 @@ on that cell alone.
      - gain at least 0.95, its spread to 2.6 V at most 1 %
      - 0.974, 0.974, 0.974 and 0.27, 0.29, 0.30 %
    * - trim_dac
-     - 72.0 x 70.7
-     - unit fingers in one row, each bit's centroid at the centre, dummies
+     - 68.8 x 59.1
+     - unit fingers in one row, each bit's centroid at the centre, dummies, bits 1 to 4 in two groups
+       each with its switch pair over the group
      - DNL over 10 mismatch samples at tt, at most 0.5 LSB
-     - 0.35 LSB
+     - 0.27 LSB
    * - strongarm
      - 24.0 x 38.1
      - input pair and latch halves in ABBA with mirror-image wiring
@@ -714,7 +741,8 @@ on that cell alone.
    (``make picture``).
 
 The pixel's device area, summed from the netlists with the column's bias cell apart and the four
-isolboxes' outlines included, is 1796 um2 (``area`` bench) against a stretch row of 1500 um2. The drawn
-cells' bounding boxes, each counted as often as the pixel holds it, sum to 11699 um2, the starting figure for the pixel's floorplan, which is the step
-after this one. The trim DAC (5092 um2), the input stage with its 2 pF VCG capacitor (1727 um2) and the
+isolboxes' outlines included, is 1874 um2 (``area`` bench) against a stretch row of 1500 um2. The drawn
+cells' bounding boxes, each counted as often as the pixel holds it, sum to 11263 um2, the starting
+figure for the pixel's floorplan, which is the step after this one. The trim DAC (4068 um2), the input
+stage with its 2 pF VCG capacitor (1727 um2) and the
 mirror core (1518 um2) take most of it.

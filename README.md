@@ -65,8 +65,8 @@ while DECISION is high. A search is ten dark frames, and DONE switches the half-
 eleventh.
 
 STROBE is needed only during a search. In imaging frames it stays low, so the comparator draws only
-leakage and kicks neither OUT10 nor OUTR. Each strobe lifts both outputs by about 0.44 V for its
-1.9 ns, so an output is always sampled before STROBE.
+leakage and kicks neither OUT10 nor OUTR. Each strobe lifts both outputs for its 1.9 ns (OUTR by 0.32 V
+at tt and 0.37 V at ff_hot in the `frames` bench), so an output is always sampled before STROBE.
 
 ## Frame timing
 
@@ -89,9 +89,9 @@ results).
 
 The frame-rate modes scale IBIAS with the frame rate, which keeps the conversion gain, the dark
 spread and the trim LSB in volts about where they are. Each mode keeps STROBE 3 ns before the frame
-ends and FCLK 1 ns into the next frame. The 50 Mfps reset is 4 ns rather than a scaled 1.2 ns, because
-the reset clamp needs about 3 ns to restore GP and PD after a bright frame, so its integration window
-is 13 ns.
+ends and FCLK 1 ns into the next frame. The 50 Mfps reset is 4 ns rather than a scaled 1.2 ns, chosen
+from lag runs with the earlier reset clamp, which needed about 3 ns to restore GP and PD after a bright
+frame (design notes), so its integration window is 13 ns.
 
 | Mode | Frame | RST width | STROBE | FCLK | IBIAS |
 | --- | --- | --- | --- | --- | --- |
@@ -101,10 +101,10 @@ is 13 ns.
 
 ## Results
 
-Every figure below is from the `signoff run` that `make test` made in a clean clone at revision 897752e,
-whose `.ci/run` exited 0. The pixel's configuration (`signoff/cenmir.toml`) ended in SIGNOFF OPEN, open
-only on the two 50 Mfps rows listed in `signoff/pending`. Every drawn cell's own configuration ended in
-SIGNOFF PASS except the follower's, which ended in SIGNOFF OPEN on its LVS (see Drawn cells).
+Every figure below is from the `signoff run` that `make test` made in a clean clone at revision a5e840c,
+unless a row names another run. The pixel's configuration (`signoff/cenmir.toml`) ended in SIGNOFF OPEN,
+open only on the two 50 Mfps rows listed in `signoff/pending`. Every drawn cell's own configuration ended
+in SIGNOFF PASS except the follower's, which ended in SIGNOFF OPEN on its LVS (see Drawn cells).
 The datasheet (`doc/datasheet.rst`) gives the same figures with the model's parameters and the plots.
 Every leaf cell is drawn, and the pixel benches simulate each one extracted (capacitance only, by
 signoff's Magic extraction, and for the follower Magic's netlist with the isolbox that the kit's KLayout
@@ -115,21 +115,21 @@ fixed-seed samples at tt. The noise figure is an estimate from .noise.
 
 | Row of the specification | Limit | View | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| Function: light signal at OUT10, smaller of frames 2 and 4 less dark frame 1 (`frames.light10_v`) | at least 0.8 V | cells extracted | 1.543 V | 1.408 V | 1.613 V |
-| Conversion gain of the 10 fF branch at its node (`gain.cg10_uv`) | at least 7 uV/e- | cells extracted | 9.47 | 8.89 | 10.00 |
-| The same at OUT10, printed (`gain.cg10_out_uv`) | | cells extracted | 8.92 | 8.41 | 9.32 |
-| Linear output swing at OUT10 (`swing.linear10_v`) | at least 1.0 V | cells extracted | 1.547 V | 1.286 V | 1.799 V |
-| Lag into the frame after a saturating frame, worse of 2 uA and 30 uA of light (`lag.lag10_pct`) | at most 1 % | cells extracted | 0.34 % | 0.24 % | 0.37 % |
-| Dark residual after trim, mean square over 40 samples (`trim.residual2_mv2`) | at most 900 mV2 | cells extracted | 261 mV2 (16.1 mV rms) | | |
-| Dark residual before trim, printed (`trim.untrimmed2_mv2`) | | cells extracted | 63970 mV2 (253 mV rms) | | |
-| Signed mean of the trimmed residual (`trim.residual_mv`) | | cells extracted | -0.15 mV | | |
+| Function: light signal at OUT10, smaller of frames 2 and 4 less dark frame 1 (`frames.light10_v`) | at least 0.8 V | cells extracted | 1.544 V | 1.418 V | 1.607 V |
+| Conversion gain of the 10 fF branch at its node (`gain.cg10_uv`) | at least 7 uV/e- | cells extracted | 9.52 | 8.93 | 10.06 |
+| The same at OUT10, printed (`gain.cg10_out_uv`) | | cells extracted | 8.97 | 8.44 | 9.38 |
+| Linear output swing at OUT10 (`swing.linear10_v`) | at least 1.0 V | cells extracted | 1.625 V | 1.364 V | 1.801 V |
+| Lag into the frame after a saturating frame, worse of 2 uA and 30 uA of light (`lag.lag10_pct`) | at most 1 % | cells extracted | 0.57 % | 0.51 % | 0.65 % |
+| Dark residual after trim, mean square over 40 samples (`trim.residual2_mv2`) | at most 900 mV2 | cells extracted | 313 mV2 (17.7 mV rms) | | |
+| Dark residual before trim, printed (`trim.untrimmed2_mv2`) | | cells extracted | 60450 mV2 (246 mV rms) | | |
+| Signed mean of the trimmed residual (`trim.residual_mv`) | | cells extracted | -3.03 mV | | |
 | Samples whose final code is 00000 or 11111 (`trim.at_rail`) | | cells extracted | 0 of 40 | | |
-| Stretch: mean less and plus 3 sigma of the offset found, as a share of the 16 LSB half range (`trim.spread_share`) | within 0.94 | cells extracted | -0.82 to +0.88 | | |
-| PRNU of the 10 fF branch over 40 samples (`trim.response10_v`) | at most 2 % | cells extracted | 1.55 % | | |
+| Stretch: mean less and plus 3 sigma of the offset found, as a share of the 16 LSB half range (`trim.spread_share`) | within 0.94 | cells extracted | -0.85 to +0.85 | | |
+| PRNU of the 10 fF branch over 40 samples (`trim.response10_v`) | at most 2 % | cells extracted | 0.92 % | | |
 | Input-referred noise, estimate from .noise (`noise.input_e`) | at most 1500 e- rms | cells extracted | 1272 e- rms | | |
-| Power of the pixel with buffers and comparator, strobed every frame (`frames.power_uw`) | at most 300 uW | cells extracted | 221 uW | | |
-| Stretch: dark residual at 85 C after a trim at 27 C (`trim.hot_residual2_mv2`) | at most 2500 mV2 | cells extracted | 1703 mV2 (41.3 mV rms) | | |
-| Python model against the transistors on the 10 fF conversion gain (`model.cg_error_pct`) | at most 5 % | model, cells extracted | 1.72 % | 0.42 % | 2.95 % |
+| Power of the pixel with buffers and comparator, strobed every frame (`frames.power_uw`) | at most 300 uW | cells extracted | 246 uW | | |
+| Stretch: dark residual at 85 C after a trim at 27 C (`trim.hot_residual2_mv2`) | at most 2500 mV2 | cells extracted | 928 mV2 (30.5 mV rms) | | |
+| Python model against the transistors on the 10 fF conversion gain (`model.cg_error_pct`) | at most 5 % | model, cells extracted | 0.70 % | 0.48 % | 1.30 % |
 | Failures of the trim logic's self-checking bench (`logic.failures`) | 0 | RTL | 0 of 8304 checks | | |
 | Unknown outputs after reset in Icarus (`logic.unknown_outputs`) | 0 | RTL | 0 of 19 checks | | |
 | Routing and antenna violations of trim_sar after the stock flow (`flow.violations`) | 0 | routed | 0 | | |
@@ -143,6 +143,15 @@ to 0.86 over the ramp, and the linear swing at ff_hot fell to 0.647 V once every
 notes). The swing bench runs at a 0.1 ns time step, because at 0.5 ns its frame steps carried about 2 % of
 numerical jitter.
 
+The lag row holds after frames of up to 30 uA on the second half of a frame, near the top of OUT100's
+range. Brighter frames can leave more lag than the row allows. In the `lag` bench at the mid code
+(`signoff sim signoff/cenmir.toml lag --at ibright=...` at revision 0046930, cells extracted), 40 and
+50 uA leave at most 0.66 % at every corner, 60 uA leaves 1.23 % at ss_cold, and 80 uA leaves 2.6, 4.4
+and 1.6 % at tt, ss_cold and ff_hot. The reset clamp's replicas carry 24 IBIAS (GP) and 9 IBIAS (PD)
+while RST is high, so GP and PD return to their dark levels within the 3 ns reset even at slow silicon,
+3.0 V and 85 C (the `lag_trimmed` row), and the row's figure is mostly VBNC, which a bright frame moves
+through the branch cascodes and the bias cell restores over the next frame (design notes).
+
 The model row compares the model bench's prediction from block runs with the same bench's run of the
 `gain` case on the whole pixel. The logic rows are from Icarus runs of the RTL, and the flow rows from
 trim_sar routed by the stock OpenROAD flow, each run once, since the flow times its own slow (1.08 V,
@@ -152,12 +161,13 @@ The rows of the project's own configuration that gate CI:
 
 | Row | Limit | View | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| OUT50 less OUTR in a frame that fills the 50 fF branch, less dark (`hdr.signal50_v`) | at least 0.8 V | cells extracted | 1.505 V | 1.369 V | 1.625 V |
-| OUT100 less OUTR near the top of the 100 fF branch's span, less dark (`hdr.signal100_v`) | at least 0.8 V | cells extracted | 1.390 V | 1.239 V | 1.529 V |
-| Trim search with 5 LSB of dark current, no mismatch: final code (`trim_corner.code`) | 19 to 23 | cells extracted | 21 | 21 | 22 |
-| Its dark residual (`trim_corner.residual_lsb`) | at most 1 LSB | cells extracted | 0.01 LSB | 0.09 LSB | 0.54 LSB |
-| Decision path slack in the pixel (`trim_corner.decision_slack_ns`) | at least 0 | cells extracted | 2.31 ns | 1.89 ns | 2.53 ns |
-| Code path slack, to the compare frame's reset (`trim_corner.code_slack_ns`) | at least 0 | cells extracted | 49.08 ns | 48.83 ns | 49.15 ns |
+| OUT50 less OUTR in a frame that fills the 50 fF branch, less dark (`hdr.signal50_v`) | at least 0.8 V | cells extracted | 1.505 V | 1.368 V | 1.624 V |
+| OUT100 less OUTR near the top of the 100 fF branch's span, less dark (`hdr.signal100_v`) | at least 0.8 V | cells extracted | 1.389 V | 1.238 V | 1.527 V |
+| Trim search with 5 LSB of dark current, no mismatch: final code (`trim_corner.code`) | 19 to 23 | cells extracted | 21 | 20 | 21 |
+| Its dark residual (`trim_corner.residual_lsb`) | at most 1 LSB | cells extracted | 0.52 LSB | 0.15 LSB | 0.01 LSB |
+| Decision path slack in the pixel (`trim_corner.decision_slack_ns`) | at least 0 | cells extracted | 2.35 ns | 1.99 ns | 2.32 ns |
+| Code path slack, to the compare frame's reset (`trim_corner.code_slack_ns`) | at least 0 | cells extracted | 48.99 ns | 48.68 ns | 49.02 ns |
+| Lag of a pixel trimmed by a dark search without mismatch, worse of 2 uA and 30 uA, 20 ps step, at slow silicon, 3.0 V, 85 C and wcs passives (`lag_trimmed.lag10_pct`) | at most 1 % | cells extracted | | 0.12 % at 85 C | |
 
 The frame-rate modes run the specification's rows at their own frame timing and IBIAS. Rows met
 gate CI, and the two rows missed at 50 Mfps, its linear swing and its power, are listed in
@@ -165,40 +175,42 @@ gate CI, and the two rows missed at 50 Mfps, its linear swing and its power, are
 
 | Row (cells extracted) | Limit | 10 Mfps tt | ss_cold | ff_hot | 50 Mfps tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Function (`frames.light10_v`) | at least 0.8 V | 1.747 V | 1.585 V | 1.864 V | 0.847 V | 0.811 V | 0.831 V |
-| Conversion gain (`gain.cg10_uv`) | at least 7 uV/e- | 9.62 | 9.00 | 10.25 | 8.37 | 7.94 | 8.56 |
-| Linear swing (`swing.linear10_v`) | at least 1.0 V | 1.731 V | 1.454 V | 1.936 V | 1.198 V | **0.986 V** | 1.216 V |
-| Lag, worse of the two cases scaled to the frame (`lag.lag10_pct`) | at most 1 % | 0.17 % | 0.21 % | 0.12 % | 0.38 % | 0.60 % | 0.47 % |
-| Lag of OUT50 and OUT100, printed | | 0.011 %, 0.006 % | 0.013 %, 0.009 % | 0.037 %, 0.027 % | 0.000 %, 0.005 % | 0.022 %, 0.029 % | 0.014 %, 0.022 % |
+| Function (`frames.light10_v`) | at least 0.8 V | 1.723 V | 1.571 V | 1.833 V | 0.848 V | 0.813 V | 0.835 V |
+| Conversion gain (`gain.cg10_uv`) | at least 7 uV/e- | 9.66 | 9.05 | 10.31 | 8.32 | 7.89 | 8.55 |
+| Linear swing (`swing.linear10_v`) | at least 1.0 V | 1.639 V | 1.447 V | 1.830 V | **0.156 V** | **0.047 V** | 1.433 V |
+| Lag, worse of the two cases scaled to the frame (`lag.lag10_pct`) | at most 1 % | 0.28 % | 0.29 % | 0.29 % | 0.30 % | 0.35 % | 0.26 % |
+| Lag of OUT50 and OUT100, printed | | 0.003 %, 0.001 % | 0.002 %, 0.001 % | 0.006 %, 0.005 % | 0.000 %, 0.004 % | 0.006 %, 0.013 % | 0.004 %, 0.012 % |
 | Noise estimate (`noise.input_e`) | at most 1500 e- rms | 1420 | | | 891 | | |
-| Power, strobed every frame (`frames.power_uw`) | at most 300 uW | 125 uW | | | **694 uW** | | |
-| Power in a dark imaging frame, printed | | 107 uW | | | 594 uW | | |
-| Trim search residual (`trim_corner.residual_lsb`) | at most 1 LSB | 0.50 | 0.11 | 0.16 | 0.41 | 0.05 | 0.14 |
-| Its null in codes, printed | | 22.0 | 21.6 | 22.3 | 25.1 | 23.5 | 29.6 |
+| Power, strobed every frame (`frames.power_uw`) | at most 300 uW | 138 uW | | | **854 uW** | | |
+| Power in an imaging frame lit on its second half, STROBE held low, printed | | 120 uW | | | 746 uW | | |
+| Trim search residual (`trim_corner.residual_lsb`) | at most 1 LSB | 0.41 | 0.41 | 0.48 | 0.33 | 0.52 | 0.08 |
+| Its null in codes, printed | | 23.1 | 22.1 | 24.0 | 20.2 | 19.0 | 24.4 |
 
-A code found at 20 Mfps leaves 106 mV rms (`trim.residual10_mv2`, 11284 mV2) at 10 Mfps and 146 mV rms
-(21345 mV2) at 50 Mfps over the 40 samples, so each mode is trimmed in that mode.
+A code found at 20 Mfps leaves 152 mV rms (`trim.residual10_mv2`, 23111 mV2) at 10 Mfps and 64 mV rms
+(4099 mV2) at 50 Mfps over the 40 samples, so each mode is trimmed in that mode.
 
 Printed figures:
 
 | Figure | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| Power in a dark imaging frame, STROBE held low (`frames.imaging_power_uw`) | 183 uW | 155 uW | 209 uW |
+| Power in an imaging frame lit by 1.55 uA on its second half, STROBE held low (`frames.imaging_power_uw`) | 208 uW | 176 uW | 237 uW |
 | OUT100 gain ratio between full and half light (`hdr.ratio100`) | 2.02 | 1.98 | 2.07 |
-| Mid-code dark offset at OUT10 (`frames.dark_offset_mv`) | +52.3 mV | +51.1 mV | +73.3 mV |
-| Dark pixel's shift after a 30 uA frame of a pixel on the same bias lines (`neighbor.after_mv`) | 6.9 mV | 5.8 mV | 6.8 mV |
-| The same during the bright frame (`neighbor.during_mv`) | 17.4 mV | 16.9 mV | 19.9 mV |
-| Device area of one pixel, bias cell apart, the four isolboxes' outlines included (`area.pixel_um2`), stretch row at 1500 um2 | 1796 um2 | | |
-| The drawn cells' bounding boxes, each counted as often as the pixel holds it, bias apart (`area.drawn_cells_um2`) | 11699 um2 | | |
+| Mid-code dark offset at OUT10 in the first frame after the operating point (`frames.dark_offset_mv`) | +29.4 mV | +17.2 mV | +60.7 mV |
+| The same in the next dark frame (`lag` bench's dark reference) | +32.3 mV | +11.4 mV | +70.1 mV |
+| Dark pixel's shift after a 30 uA frame of a pixel on the same bias lines (`neighbor.after_mv`) | 8.4 mV | 5.2 mV | 8.2 mV |
+| The same during the bright frame (`neighbor.during_mv`) | 17.5 mV | 16.3 mV | 19.3 mV |
+| Device area of one pixel, bias cell apart, the four isolboxes' outlines included (`area.pixel_um2`), stretch row at 1500 um2 | 1874 um2 | | |
+| The drawn cells' bounding boxes, each counted as often as the pixel holds it, bias apart (`area.drawn_cells_um2`) | 11263 um2 | | |
+| Lag of the trimmed pixel after 40 uA on the second half of a frame, at slow silicon, 3.0 V, 85 C (`lag_trimmed.lag10_beyond_pct`) | | 0.59 % | |
 | Bias cell, printed apart (`bias.bias_power_uw`, IBIAS included) | 43.3 uW | 39.4 uW | 47.0 uW |
-| Dark OUT10 less OUTR per volt of a steady VDD offset (`supply.dark_vv`) | -0.114 V/V | -0.081 V/V | -0.145 V/V |
-| The same with RST's high level moved with VDD (`supply.dark_rst_vv`) | 0.001 V/V | -0.003 V/V | -0.013 V/V |
-| The same in the frame of a 30 mV VDD step during integration (`supply.step_frame_vv`) | 1.36 V/V | 1.31 V/V | 1.39 V/V |
-| The same in the frame after the step (`supply.step_next_vv`) | -0.162 V/V | -0.138 V/V | -0.253 V/V |
+| Dark OUT10 less OUTR per volt of a steady VDD offset (`supply.dark_vv`) | -0.173 V/V | -0.159 V/V | -0.141 V/V |
+| The same with RST's high level moved with VDD (`supply.dark_rst_vv`) | -0.012 V/V | -0.028 V/V | 0.029 V/V |
+| The same in the frame of a 30 mV VDD step during integration (`supply.step_frame_vv`) | 1.54 V/V | 1.48 V/V | 1.57 V/V |
+| The same in the frame after the step (`supply.step_next_vv`) | -0.214 V/V | -0.172 V/V | -0.270 V/V |
 
-The mid-code dark offset rose from about +15 mV to +52 to +73 mV (0.9 to 1.2 LSB) with the body-tied
-followers, because the RST sink's release of OUT10 now couples into N10 through M1's gate-to-body
-capacitance as well. The trim absorbs it, and the budget of 1 LSB at ff_hot is listed in
+The mid-code dark offset reads +11 to +70 mV (0.2 to 1.2 LSB) in a dark frame after the first. The
+body-tied followers' release of OUT10 couples into N10 through M1's gate-to-body capacitance, which
+raises it most at ff_hot. The trim absorbs it, and the budget of 1 LSB, missed at ff_hot, is listed in
 `signoff/pending`. The supply figures come from the `supply` bench (a dark pixel at the mid code), whose
 paths are traced in the design notes: the trim DAC's P to VB coupling in the frames after a step, and the
 GP replica's release level, which tracks VDD less RST, when settled.
@@ -217,12 +229,12 @@ layout.
 | Cell | Size | Matching | Own row | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
 | mirror_core | 46.2 x 32.8 um | M9/M10A and M2/M6A in common centroid, dummies | M6A's excess over M10A, -3 to 45 nA | 20.9 nA | 22.3 nA | 19.5 nA |
-| input_stage, reset_clamp | 31.0 x 55.6 um, 20.6 x 43.2 um | MGR and MPR in the form of M9 and MCG | GP clamped less its dark level, -69 to -29 mV | -49.0 mV | -45.9 mV | -51.0 mV |
+| input_stage, reset_clamp | 31.0 x 55.6 um, 31.6 x 46.7 um | MGR and MPR in the form of M9 and MCG | GP clamped less its dark level, -69 to -29 mV | -52.4 mV | -44.7 mV | -57.2 mV |
 | branch_10f | 9.5 x 12.0 um | shared N drain of M8 and M5, MIM beside a short N bar | node capacitance, at most 21 fF | 16.1 fF | 17.2 fF | 15.0 fF |
 | branch_50f | 11.9 x 10.5 um | as its schematic | node capacitance, at most 89 fF | 55.5 fF | 60.6 fF | 50.5 fF |
 | branch_100f | 14.3 x 11.0 um | as its schematic | node capacitance, at most 156 fF | 106.5 fF | 116.9 fF | 96.4 fF |
 | follower | 12.1 x 8.5 um | one cell for all four outputs, M1 alone in its isolbox | gain at least 0.95, and its spread from the reset level to 2.6 V at most 1 % | 0.974, 0.27 % | 0.974, 0.29 % | 0.974, 0.30 % |
-| trim_dac | 72.0 x 70.7 um | unit fingers in one row about bit 0, each bit's centroid at the centre, dummies | DNL over 10 mismatch samples, at most 0.5 LSB | 0.35 LSB | | |
+| trim_dac | 68.8 x 59.1 um | unit fingers in one row about bit 0, each bit's centroid at the centre, dummies, and bits 1 to 4 in two groups each with their switch pair over the group | DNL over 10 mismatch samples, at most 0.5 LSB | 0.27 LSB | | |
 | strongarm | 24.0 x 38.1 um | input pair and latch halves in ABBA, mirror-image wiring | wrong decisions of 9 at 5 mV, 0 | 0 | 0 | 0 |
 | level_up | 10.1 x 11.7 um | as its schematic | delay into one DAC bit, at most 2 ns (0 to 85 C) | 0.88 ns | 1.21 ns | 0.69 ns |
 | level_down | 4.7 x 9.2 um | as its schematic | delay, at most 2.5 ns (0 to 85 C) | 0.22 ns | 0.41 ns | 0.15 ns |
@@ -238,7 +250,7 @@ null (the `trim_corner` code row), a trim search that takes each decision from t
 compare frame, two FCLK edges late (the `trim_corner` code row), DONE raised during the last trial (the
 logic bench's failure count), branch_10f's MIM cap drawn 3.16 um a side instead of 2.53 um (its node
 capacitance row), the trim DAC's half cell drawn without the jumper on its series node (LVS), and the
-reset clamp's PD replica drawn with four of its six fingers (LVS).
+reset clamp's PD replica drawn with sixteen of its eighteen fingers (LVS).
 
 Rows not met, stretch figures missed and parts not built yet are listed in `signoff/pending`. The
 crossings of the specification's ranges are recorded in `doc/crossings.rst`.
