@@ -131,9 +131,11 @@ build/isolbox/%.spice: build/layout/%.gds build/netlist/%.spice layout/extract.t
 
 # drawn cells, each from its own script and netlist
 layout: $(GDS)
+# the kit's PCell library writes its preprocessed modules under TMPDIR by fixed names, so each KLayout run
+# gets a folder of its own: two at once (make -j, or signoff's fault builds in their copies) broke each other
 build/layout/%.gds: layout/%.py $(LAYOUT_MODULES) cenmir/netlist.py build/netlist/%.spice
-	@mkdir -p $(@D)
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/$*.py -rd netlist=build/netlist/$*.spice -rd output=$@
+	@mkdir -p $(@D) build/tmp/$*
+	TMPDIR=$(abspath build/tmp/$*) KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/$*.py -rd netlist=build/netlist/$*.spice -rd output=$@
 
 drc: $(DRAWN:%=drc-%)
 lvs: $(DRAWN:%=lvs-%)
@@ -186,5 +188,6 @@ plots: all
 # the pixel's cells in signal order, then the column's bias cell
 PICTURE_GDS := $(foreach cell,mirror_core input_stage reset_clamp branch_10f branch_50f branch_100f trim_dac follower strongarm level_up level_down bias,$(filter build/layout/$(cell).gds,$(GDS)))
 picture: $(GDS)
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py -rd gds=$(CORE_GDS) -rd output=doc/mirror_core_layout.png
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py -rd gds=$(subst $(space),$(comma),$(PICTURE_GDS)) -rd output=doc/drawn_cells.png
+	@mkdir -p build/tmp/picture
+	TMPDIR=$(abspath build/tmp/picture) KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py -rd gds=$(CORE_GDS) -rd output=doc/mirror_core_layout.png
+	TMPDIR=$(abspath build/tmp/picture) KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py -rd gds=$(subst $(space),$(comma),$(PICTURE_GDS)) -rd output=doc/drawn_cells.png

@@ -824,6 +824,15 @@ Comparator wiring
    agree within 0.01 fF. XP and XN still carry 27 fF, and the decision time at ss_cold is 1.23 ns
    against the 1 ns budget (0.73 ns on the schematics).
 
+Fault builds raced on the kit's PCell files
+   Two clean-clone CI runs failed one planted fault each (m10a_finger_width, then r6a_copied_length),
+   because the fault's layout build stopped on "No such file or directory: '/tmp/via_stack_code_pre.py'".
+   The kit's PCell library writes its preprocessed modules under TMPDIR by fixed names and deletes them
+   after loading, so two KLayout runs at once remove each other's files. signoff builds the faults'
+   copies at the same time, and ``make -j`` did the same. Each layout build and the picture now run with a
+   TMPDIR of their own under build/tmp, and ``make -j8 layout`` draws every cell alike (compared by
+   KLayout's layout diff).
+
 Pixel with every cell drawn
 ---------------------------
 
