@@ -1169,5 +1169,9 @@ Costs of the stronger clamp
    VDD offset at tt (``supply`` bench, -0.173 V/V against -0.114 V/V before). A dark pixel on the same
    bias lines as a bright one moves 8.4 mV after the bright frame at tt (``neighbor`` bench, 6.9 mV
    before). At 50 Mfps OUT10's steps grow 12 to 16 % over the ``swing`` ramp with the clamp drawn,
-   against 10 % with its schematic and about 8 % with the earlier clamp, so that row reads 0.156 V at tt
-   (pending list).
+   against 10 % with its schematic and about 8 % with the earlier clamp, so that row, which was already
+   missed at ss_cold, reads 0.156 V at tt (pending list). Its figure flips with small changes: at tt it
+   reads 1.250 V with the clamp's schematic and 1.245 V with the drawn clamp's 7.6 fF on RSTB taken out
+   of its extraction, but 0.214 V with only RSTB's 3.9 fF to GR taken out and 0.051 and 0.272 V with the
+   RST inverter at twice and three times its width. Holding VCG or VBN on an ideal 200 pF leaves it
+   unchanged.
