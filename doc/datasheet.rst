@@ -14,7 +14,7 @@ frame bright enough to use the HDR branches leaves no charge for the next one.
 Every figure below names the run that made it and its view:
 
 * cells extracted: the sign-off run of ``make test`` (``signoff run signoff/cenmir.toml``) in a clean
-  clone at revision a5e840c, which simulates signoff's Magic extraction (capacitance only) of every
+  clone at revision 65119bd, which simulates signoff's Magic extraction (capacitance only) of every
   drawn cell (for the follower, Magic's netlist with the isolbox that the kit's KLayout deck finds), with
   the estimated wire loads between cells, and the plots drawn by ``doc/plots.py`` from that run's
   folders, named in each caption;
@@ -186,12 +186,12 @@ times the capacitance, so they reach their swing at about 16 and 32 times the li
 
 .. figure:: plots/frames.png
 
-   Six frames at tt, light in frames 2 and 4 (``frames`` bench, cells extracted, clean-clone run at a5e840c).
+   Six frames at tt, light in frames 2 and 4 (``frames`` bench, cells extracted, clean-clone run at 65119bd).
 
 .. figure:: plots/swing.png
 
    OUT10 less OUTR over a ramp of light at the three corners (``swing`` bench, cells extracted,
-   clean-clone run at a5e840c).
+   clean-clone run at 65119bd).
 
 .. figure:: plots/hdr_curve.png
 
@@ -200,7 +200,7 @@ times the capacitance, so they reach their swing at about 16 and 32 times the li
 .. figure:: plots/lag.png
 
    A bright frame (30 uA on its second half) and the dark frame after it, at tt (``lag`` bench, cells
-   extracted, clean-clone run at a5e840c).
+   extracted, clean-clone run at 65119bd).
 
 Trim
 ----
@@ -218,12 +218,12 @@ within half an LSB either way. The code is held until the next rising TRIM. One 
 .. figure:: plots/trim_search.png
 
    A search with 5 LSB of dark current and no mismatch at tt (``trim_corner`` bench, cells extracted,
-   clean-clone run at a5e840c).
+   clean-clone run at 65119bd).
 
 .. figure:: plots/trim_residual.png
 
    Dark residual at OUT10 before and after trim over 40 mismatch samples at tt (``trim`` bench, cells
-   extracted, clean-clone run at a5e840c).
+   extracted, clean-clone run at 65119bd).
 
 .. figure:: plots/fpn_map.png
 
@@ -234,7 +234,7 @@ Electrical characteristics
 --------------------------
 
 Rows of the specification with every cell extracted (``signoff run signoff/cenmir.toml`` in the
-clean-clone run at revision a5e840c). Mismatch rows use 40 fixed-seed samples at tt.
+clean-clone run at revision 65119bd). Mismatch rows use 40 fixed-seed samples at tt.
 
 .. list-table::
    :header-rows: 1

@@ -101,7 +101,7 @@ frame (design notes), so its integration window is 13 ns.
 
 ## Results
 
-Every figure below is from the `signoff run` that `make test` made in a clean clone at revision a5e840c,
+Every figure below is from the `signoff run` that `make test` made in a clean clone at revision 65119bd,
 unless a row names another run. The pixel's configuration (`signoff/cenmir.toml`) ended in SIGNOFF OPEN,
 open only on the two 50 Mfps rows listed in `signoff/pending`. Every drawn cell's own configuration ended
 in SIGNOFF PASS except the follower's, which ended in SIGNOFF OPEN on its LVS (see Drawn cells).
@@ -122,7 +122,7 @@ fixed-seed samples at tt. The noise figure is an estimate from .noise.
 | Lag into the frame after a saturating frame, worse of 2 uA and 30 uA of light (`lag.lag10_pct`) | at most 1 % | cells extracted | 0.57 % | 0.51 % | 0.65 % |
 | Dark residual after trim, mean square over 40 samples (`trim.residual2_mv2`) | at most 900 mV2 | cells extracted | 313 mV2 (17.7 mV rms) | | |
 | Dark residual before trim, printed (`trim.untrimmed2_mv2`) | | cells extracted | 60450 mV2 (246 mV rms) | | |
-| Signed mean of the trimmed residual (`trim.residual_mv`) | | cells extracted | -3.03 mV | | |
+| Signed mean of the trimmed residual (`trim.residual_mv`) | | cells extracted | -3.02 mV | | |
 | Samples whose final code is 00000 or 11111 (`trim.at_rail`) | | cells extracted | 0 of 40 | | |
 | Stretch: mean less and plus 3 sigma of the offset found, as a share of the 16 LSB half range (`trim.spread_share`) | within 0.94 | cells extracted | -0.85 to +0.85 | | |
 | PRNU of the 10 fF branch over 40 samples (`trim.response10_v`) | at most 2 % | cells extracted | 0.92 % | | |
