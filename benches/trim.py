@@ -66,7 +66,7 @@ print hot
 .end
 """
 
-NAMES = ["untrimmed", "trimmed", "lit", "final0", "final1", "final2", "final3", "final4", "finaldone", "hot"]
+NAMES = ["untrimmed", "trimmed", "lit", *search.FINAL, "hot"]
 NAMES += [f"mode{rate}" for rate in MODE_FRAMES]
 
 MODE_RUN = """alterparam mode = {rate}
